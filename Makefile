@@ -1,0 +1,38 @@
+# foyfront build and checks
+
+RAMP ?= 64
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CONFIG := signoff/foyfront.toml
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: all rtl typ corners mc test pytest signoff clean
+
+all: rtl
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# whole front end at tt, one line per ramp step
+typ: rtl
+	signoff sim $(CONFIG) ramp --corner tt --at nsteps=$(RAMP) | tee build/typ.log
+	python3 -m foyfront.ramp --steps "$$(ls -d build/signoff/foyfront.sim.ramp/spec/ramp/tt*/ | head -n 1)ramp.raw"
+
+corners: rtl
+	for corner in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$corner || exit 1; done
+
+mc: rtl
+	signoff sim $(CONFIG) ramp --corner tt --samples 3
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

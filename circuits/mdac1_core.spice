@@ -1,0 +1,110 @@
+* foyfront stage-1 MDAC core: OTA1, Cs1, banks A and B, and their switches
+
+.subckt mdac1_core vdd vss vinp vinn refp refn vcm ibias
++ out1p out1n s2p s2n out2p out2n dac2p dac2n
++ phi1 phi1b phi1e phi1eb phi2 phi2b
++ a1t a1tb a1b a1bb a2 a2b ar arb
++ b1t b1tb b1b b1bb b2 b2b br brb
++ selp selpb sel0 sel0b seln selnb pre preb
+
+* amplifier
+* The p-side summing node drives the inverting input, so the bank and the
+* autozero switch close negative feedback on the same side.
+Xota vdd vss s1n s1p out1p out1n ibias vcm phi1 phi1b phi2 phi2b pre preb ota1
+
+* autozero, OTA1 in unity feedback until tick 6.5
+Xaz1p s1p out1p phi1e phi1eb vdd vss tg_xl
+Xaz1n s1n out1n phi1e phi1eb vdd vss tg_xl
+
+* input gates
+Xinap vinp hap phi1 phi1b vdd vss tg_l
+Xinbp vinp hbp phi1 phi1b vdd vss tg_l
+Xinan vinn han phi1 phi1b vdd vss tg_l
+Xinbn vinn hbn phi1 phi1b vdd vss tg_l
+
+* Cs1, four 0.75 pF units a side, top plates on the summing node
+* 19.2 um square gives 0.749 pF; each unit is its own instance for mismatch
+XCsa1p s1p hap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCsa2p s1p hap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCsb1p s1p hbp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCsb2p s1p hbp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCsa1n s1n han sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCsa2n s1n han sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCsb1n s1n hbn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCsb2n s1n hbn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+
+* DAC1, half a takes the level and half b returns to vcm
+* The a half moves by Vref/2 differentially for one digit, because Cs1/Cb = 2.
+Xdpp hap refp selp selpb vdd vss tg_l
+Xd0p hap vcm sel0 sel0b vdd vss tg_l
+Xdnp hap refn seln selnb vdd vss tg_l
+Xdpn han refn selp selpb vdd vss tg_l
+Xd0n han vcm sel0 sel0b vdd vss tg_l
+Xdnn han refp seln selnb vdd vss tg_l
+Xdbp hbp vcm phi2 phi2b vdd vss tg_l
+Xdbn hbn vcm phi2 phi2b vdd vss tg_l
+
+* bank A
+Xbka vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
++ a1t a1tb a1b a1bb a2 a2b ar arb bank
+
+* bank B
+Xbkb vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
++ b1t b1tb b1b b1bb b2 b2b br brb bank
+
+* estimated wire loads
+* MIM bottom plates: 20 fF a unit on met3 to substrate; summing nodes 15 fF
+Cws1p s1p vss 15f
+Cws1n s1n vss 15f
+Cwhap hap vss 40f
+Cwhbp hbp vss 40f
+Cwhan han vss 40f
+Cwhbn hbn vss 40f
+Cwo1p out1p vss 30f
+Cwo1n out1n vss 30f
+.ends mdac1_core
+
+* one compound capacitor network, both sides
+* Stage 1: both halves sit across OTA1. Stage 2: the f half goes to the OTA2
+* output and the d half to the DAC2 node, with the tops on the stage-2 summing node.
+.subckt bank vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
++ c1t c1tb c1b c1bb c2 c2b cr crb
+
+* units, 0.75 pF each
+XCfp tp fp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCdp tp dp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCfn tn fn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCdn tn dn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+
+* stage 1
+Xs1tp tp s1p c1t c1tb vdd vss tg_m
+Xs1tn tn s1n c1t c1tb vdd vss tg_m
+Xs1fp fp out1p c1b c1bb vdd vss tg_m
+Xs1dp dp out1p c1b c1bb vdd vss tg_m
+Xs1fn fn out1n c1b c1bb vdd vss tg_m
+Xs1dn dn out1n c1b c1bb vdd vss tg_m
+
+* stage 2
+Xs2tp tp s2p c2 c2b vdd vss tg_m
+Xs2tn tn s2n c2 c2b vdd vss tg_m
+Xs2fp fp out2p c2 c2b vdd vss tg_m
+Xs2fn fn out2n c2 c2b vdd vss tg_m
+Xs2dp dp dac2p c2 c2b vdd vss tg_m
+Xs2dn dn dac2n c2 c2b vdd vss tg_m
+
+* reset to vcm
+Xrtp tp vcm cr crb vdd vss tg_m
+Xrfp fp vcm cr crb vdd vss tg_m
+Xrdp dp vcm cr crb vdd vss tg_m
+Xrtn tn vcm cr crb vdd vss tg_m
+Xrfn fn vcm cr crb vdd vss tg_m
+Xrdn dn vcm cr crb vdd vss tg_m
+
+* estimated wire loads, bottom plates 20 fF a unit
+Cwtp tp vss 10f
+Cwtn tn vss 10f
+Cwfp fp vss 20f
+Cwdp dp vss 20f
+Cwfn fn vss 20f
+Cwdn dn vss 20f
+.ends bank

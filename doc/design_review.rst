@@ -1,0 +1,115 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each row below is a fault that they showed with a
+concrete case, what we changed, and the run that covers it. Where the covering
+run is not built yet, the row says so and the item is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.71 V and -40 C a regular-threshold gate of 10/0.15 measures 12 to
+       18 kohm with both terminals near 0.9 V, so a 1 pF node does not settle in a
+       40 ns phase.
+     - fatal
+     - Every switch that sees 0.6 to 1.2 V is an lvt transmission gate with
+       L = 0.35 um (``tg_s``, ``tg_m``, ``tg_l``), sized so that on-resistance
+       times the driven capacitance stays under 1 ns.
+     - ``switches`` bench at every corner (row ``switch_settling``); the ramp at
+       ss_cold.
+   * - R2
+     - At tt with mismatch, OTA2's offset reaches the input as about half of its
+       value, and the mismatch line of the budget was misadded and left out the
+       capacitors.
+     - fatal
+     - OTA2 stores its offset on 1.5 pF per side while it idles, with the
+       stage-2 summing node reset to ``vcm``. The mismatch budget holds capacitor
+       ratio and autozero residues only.
+     - Row ``residue_error_mismatch`` (three seeds). The OTA2 offset bench of the
+       model is not built yet.
+   * - R3
+     - At ff and 125 C with low MIM, 1 pF banks and a folded-cascode noise factor
+       of 2 give 238 uV rms against 230.
+     - serious
+     - Every stage-1 capacitor is scaled by 1.5 (banks of 1.5 pF, Cs1 of 3.0 pF).
+     - ``noise`` bench at 125 C (not built yet, pending).
+   * - R4
+     - Two 20 kohm ladders draw 60 uA through the bench's 10 ohm, so Vref is
+       1.2 mV short and steps with D1 = D2 = +-1 lose 0.9 mV at the input.
+     - serious
+     - One shared ``res_high_po`` ladder of at least 200 kohm.
+     - The ramp prints the reference pin voltages and judges the residue
+       against the source voltages; the ``subadc`` bench prints the ladder current.
+   * - R5
+     - A control formed by gating phi2 with a bank select after the registers
+       would pulse the reset of the bank that has just taken the residue.
+     - serious
+     - Every switch control leaves its own register (or the AND of a rising and a
+       falling-edge register of the same phase), the selects swap at tick 15.5,
+       and no bank reset overlaps a connection of that bank.
+     - The ramp at every corner (``bank_alternation`` and the residue rows). The
+       self-checking logic bench is not built yet (pending).
+   * - R6
+     - A switched-capacitor CMFB has no DC path, so the first conversions can
+       start with the outputs at a rail and the banks holding power-up charge.
+     - serious
+     - Reset holds both banks and both summing nodes in reset and precharges the
+       CMFB capacitors; reset lasts 200 ns and four conversions are discarded.
+     - The ramp from reset at every corner, which prints the output common mode
+       of the first kept conversion.
+   * - R7
+     - About 450 devices for 7.3 us could take 50 minutes a ramp.
+     - serious
+     - The ramp is budgeted at 15 minutes on one thread at tt; driver stages and
+       forced time points are cut first.
+     - The ramp's run time from its log, and CI's total time.
+   * - R8
+     - If the back end held at the fall of phi1, bank Y's release at tick 7 would
+       inject signal-dependent charge into the held residue.
+     - serious
+     - ``be_sample`` falls with phi1e at tick 6.5, half a tick before bank Y
+       leaves stage 2.
+     - The ramp bench's back-end switches open at the fall of ``be_sample``, and
+       its script refuses a run whose ``be_sample`` does not fall just after a
+       falling clock edge.
+   * - R9
+     - A configuration of kind models checks no DRC or LVS, so a MIM short in the
+       drawn core would pass.
+     - minor
+     - The drawn core gets a configuration of its own, of kind analog.
+     - Not built yet (the layout is pending).
+   * - R10
+     - Summing-node coupling to the stage's own output sits across the bank and
+       costs about 0.2 mV per fF at the input.
+     - minor
+     - The layout shields the summing nodes and keeps the coupling under 0.5 fF.
+     - Not built yet (the layout is pending).
+   * - R11
+     - Stage-2 comparators latching at tick 12 leave only 3.9 time constants for
+       their kickback to settle before the bank freezes.
+     - minor
+     - They latch at tick 11 and stay latched until phi1.
+     - The ramp; the comparison with the stage-2 comparator clock held off is not
+       run yet.
+   * - R12
+     - The first noise budget left out the summing-node attenuation and the
+       autozero switch's kT/C on the bank.
+     - minor
+     - Both terms are in the budget (200 uV rms with 1.5 pF banks).
+     - ``noise`` bench, which prints each term (not built yet, pending).
+   * - S1
+     - A gain-boosting amplifier is a feedback loop of its own. With 20 degrees
+       of margin at ff and -40 C it can ring and still let the outer loop show
+       55 degrees and the ramp pass.
+     - serious
+     - Each booster's own loop is held to the same 55 degrees as the outer loops,
+       in the amplify and in the unity-feedback state.
+     - ``stability`` bench (``boost_pm_deg``), where the OTAs are boosted.

@@ -1,0 +1,1 @@
+"""foyfront measurement code."""

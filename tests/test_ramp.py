@@ -1,0 +1,94 @@
+import numpy as np
+import pytest
+
+from foyfront.ramp import RampError, analyse, digit, output_code, ideal_code
+from foyfront.rawfile import RawFileError, read_raw
+from synthetic import ramp_vectors, write_raw
+
+
+def run(tmp_path, **options):
+    path = tmp_path / "ramp.raw"
+    write_raw(path, ramp_vectors(**options))
+    return analyse(read_raw(path))
+
+
+def test_ideal_front_end_has_no_error(tmp_path):
+    steps, summary = run(tmp_path)
+    assert summary["steps"] == 8
+    assert summary["error_mv"] < 1e-6
+    assert summary["code_errors"] == 0
+    assert summary["coarse_errors"] == 0
+    assert summary["bank_repeats"] == 0
+
+
+def test_known_error_is_input_referred(tmp_path):
+    # 0.4 mV at the input is 1.6 mV at the residue; a missed factor of 4 or 2 shows
+    steps, summary = run(tmp_path, errors_mv={3: 0.4})
+    assert summary["error_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert steps[3].error_mv == pytest.approx(0.4, abs=1e-6)
+
+
+def test_sign_of_error(tmp_path):
+    steps, _ = run(tmp_path, errors_mv={2: -0.7})
+    assert steps[2].error_mv == pytest.approx(-0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [{2: 0.3, 5: -0.5}, {2: -0.5, 5: 0.3}])
+def test_worst_in_both_orders(tmp_path, errors):
+    _, summary = run(tmp_path, errors_mv=errors)
+    assert summary["error_mv"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_large_error_counts_as_code_error(tmp_path):
+    _, summary = run(tmp_path, errors_mv={4: 3.0})
+    assert summary["code_errors"] == 1
+
+
+def test_swapped_sampling_edge_is_caught(tmp_path):
+    with pytest.raises(RampError):
+        run(tmp_path, swap_edge=True)
+
+
+def test_ascii_raw_reads_the_same(tmp_path):
+    vectors = ramp_vectors(steps=4, step_s=1e-9)
+    write_raw(tmp_path / "a.raw", vectors, binary=False)
+    write_raw(tmp_path / "b.raw", vectors, binary=True)
+    ascii_raw, binary_raw = read_raw(tmp_path / "a.raw"), read_raw(tmp_path / "b.raw")
+    assert np.allclose(ascii_raw["v(bep)"], binary_raw["v(bep)"])
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = tmp_path / "ramp.raw"
+    write_raw(path, ramp_vectors())
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) - 1000])
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_garbled_header_fails(tmp_path):
+    path = tmp_path / "ramp.raw"
+    write_raw(path, ramp_vectors())
+    data = path.read_bytes().replace(b"No. Variables:", b"No Variables", 1)
+    path.write_bytes(data)
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_missing_vector_fails(tmp_path):
+    vectors = ramp_vectors()
+    del vectors["v(clk)"]
+    write_raw(tmp_path / "ramp.raw", vectors)
+    with pytest.raises(RawFileError):
+        analyse(read_raw(tmp_path / "ramp.raw"))
+
+
+def test_codes():
+    assert ideal_code(0.0, 0.6) == 512
+    assert ideal_code(0.6, 0.6) == 1023
+    assert ideal_code(-0.6, 0.6) == 0
+    assert output_code(0.0, 0.6, 0, 0) == 512
+    assert output_code(-0.6, 0.6, -1, -1) == 0
+    assert digit(True, True) == 1 and digit(False, True) == 0 and digit(False, False) == -1
+    with pytest.raises(RampError):
+        digit(True, False)
