@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/foyfront.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all rtl typ corners mc test pytest signoff clean
+.PHONY: all rtl sequencer typ corners mc test pytest signoff clean
 
 all: rtl
 
@@ -14,6 +14,11 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# reset test in Icarus
+sequencer: rtl
+	iverilog -g2012 -o build/rtl/reset_tb.vvp rtl/sequencer.sv benches/sequencer_reset_tb.sv
+	vvp -n build/rtl/reset_tb.vvp
 
 # whole front end at tt, one line per ramp step
 typ: rtl

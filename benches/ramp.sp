@@ -47,10 +47,10 @@ Rrst rstsrc rst_n 50
 * staircase input, 25 ohm a side with 0.5 ns edges
 * Step k is held from tick 9 of conversion k+3 to tick 9 of conversion k+4,
 * so conversion k+4 samples it after four discarded conversions.
-Bstep level 0 V = max(0, min(nsteps - 1, floor((time - tfirst)/tconv) - 1
+Bstep level 0 V = max(0, min({nsteps} - 1, floor((time - tfirst)/tconv) - 1
 + + min(1, ((time - tfirst)/tconv - floor((time - tfirst)/tconv))*200)))
-Bvp vinpsrc 0 V = 0.9 + 0.5*(-0.5*fullscale + (v(level) + 0.5)*fullscale/nsteps)
-Bvn vinnsrc 0 V = 0.9 - 0.5*(-0.5*fullscale + (v(level) + 0.5)*fullscale/nsteps)
+Bvp vinpsrc 0 V = 0.9 + 0.5*(-0.5*fullscale + (v(level) + 0.5)*fullscale/{nsteps})
+Bvn vinnsrc 0 V = 0.9 - 0.5*(-0.5*fullscale + (v(level) + 0.5)*fullscale/{nsteps})
 Rvp vinpsrc vinp 25
 Rvn vinnsrc vinn 25
 
