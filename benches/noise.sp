@@ -35,9 +35,10 @@ Xbpp vdd vss fp refp gpp ibias boost_p
 Xbpn vdd vss fn refp gpn ibias boost_p
 Xbnp vdd vss xp refn gnp vbp boost_n
 Xbnn vdd vss xn refn gnn vbp boost_n
-Xcmfb vdd vss outp outn ctrl ibias vcm share shareb hold holdb vss vdd sccmfb
-Ecm level vss vol='V(ibias) + (V(outp) + V(outn))/2 - V(vcm)'
-Rcm level ctrl 1G noisy=0
+Xlevel vdd vss vcm ibias vbp level ota1_level
+Xcmfb vdd vss outp outn ctrl level vcm share shareb hold holdb vss vdd sccmfb
+Ecm held vss vol='V(level) + (V(outp) + V(outn))/2 - V(vcm)'
+Rcm held ctrl 1G noisy=0
 .ends ota1_held
 
 .subckt ota2_held vdd vss inp inn outp outn ibias vcm share shareb hold holdb
@@ -46,9 +47,10 @@ Xbpp vdd vss fp refp gpp ibias boost_p
 Xbpn vdd vss fn refp gpn ibias boost_p
 Xbnp vdd vss xp refn gnp vbp boost_n
 Xbnn vdd vss xn refn gnn vbp boost_n
-Xcmfb vdd vss outp outn ctrl ibias vcm share shareb hold holdb vss vdd sccmfb
-Ecm level vss vol='V(ibias) + (V(outp) + V(outn))/2 - V(vcm)'
-Rcm level ctrl 1G noisy=0
+Xlevel vdd vss vcm ibias vbp level ota2_level
+Xcmfb vdd vss outp outn ctrl level vcm share shareb hold holdb vss vdd sccmfb
+Ecm held vss vol='V(level) + (V(outp) + V(outn))/2 - V(vcm)'
+Rcm held ctrl 1G noisy=0
 .ends ota2_held
 
 * stage-1 side: Cs1 halves a and b, bank halves f and d, gates per phase
@@ -114,7 +116,7 @@ Rin1p in1s in1p 25
 Rin1n in1s in1n 25
 Xs1p vdd 0 in1p s1p o1p vcm on off on on side1
 Xs1n vdd 0 in1n s1n o1n vcm on off on on side1
-Xo1 vdd 0 s1n s1p o1p o1n ib1 vcm on off off on ota1_held
+Xo1 vdd 0 s1n s1p o1p o1n ib1 vcm off on on off ota1_held
 
 * phase 2, stage 1 amplifies onto the bank
 Vin2 in2s 0 dc 0.9 ac 1
@@ -122,7 +124,7 @@ Rin2p in2s in2p 25
 Rin2n in2s in2n 25
 Xs2p vdd 0 in2p s2p o2p vcm off on off on side1
 Xs2n vdd 0 in2n s2n o2n vcm off on off on side1
-Xo2 vdd 0 s2n s2p o2p o2n ib1 vcm off on on off ota1_held
+Xo2 vdd 0 s2n s2p o2p o2n ib1 vcm on off off on ota1_held
 
 * stage 2 idles with its offset stored
 Xs3p vdd 0 g3p s3p o3p vcm off on on off b3p side2

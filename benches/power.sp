@@ -23,15 +23,18 @@ foyfront supply power: the whole front end converting a steady input at 10 MS/s
 .param tstop={tzero + 13*tconv}
 
 * supplies and references, 10 ohm and 1 nF at each reference pin
-Vdd vddsrc 0 {vdd}
+* Every source ramps up from zero in 20 ns and the run starts without an
+* operating point, as the chip powers up; an operating point can land the
+* switched-capacitor loops in states that no power-up reaches.
+Vdd vddsrc 0 pwl(0 0 20n {vdd})
 Rdd vddsrc vdd 0.1
-Vrp refpsrc 0 1.2
+Vrp refpsrc 0 pwl(0 0 20n 1.2)
 Rrp refpsrc refp 10
 Crp refp 0 1n
-Vrn refnsrc 0 0.6
+Vrn refnsrc 0 pwl(0 0 20n 0.6)
 Rrn refnsrc refn 10
 Crn refn 0 1n
-Vcm vcmsrc 0 0.9
+Vcm vcmsrc 0 pwl(0 0 20n 0.9)
 Rcm vcmsrc vcm 10
 Ccm vcm 0 1n
 
@@ -42,8 +45,8 @@ Vrst rstsrc 0 pwl(0 0 200n 0 200.5n {vdd})
 Rrst rstsrc rst_n 50
 
 * input at +0.21 V, so both stages use a reference level
-Vvp vinpsrc 0 1.005
-Vvn vinnsrc 0 0.795
+Vvp vinpsrc 0 pwl(0 0 20n 1.005)
+Vvn vinnsrc 0 pwl(0 0 20n 0.795)
 Rvp vinpsrc vinp 25
 Rvn vinnsrc vinn 25
 
@@ -59,7 +62,8 @@ Xbsn resn ben be_sample beb vdd 0 tg_m
 XCbp bep 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCbn ben 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-.tran 0.5n {tstop}
+.options klu
+.tran 0.5n {tstop} uic
 * ten conversions after three settling ones
 .meas tran iavg avg i(vdd) from={tzero + 3*tconv} to={tzero + 13*tconv}
 .meas tran vavg avg v(vdd) from={tzero + 3*tconv} to={tzero + 13*tconv}

@@ -26,15 +26,18 @@ foyfront ramp: the whole front end converting a full-scale staircase at 10 MS/s
 .param fullscale=1.2
 
 * supplies and references, 10 ohm and 1 nF at each reference pin
-Vdd vddsrc 0 {vdd}
+* Every source ramps up from zero in 20 ns and the run starts without an
+* operating point, as the chip powers up; an operating point can land the
+* switched-capacitor loops in states that no power-up reaches.
+Vdd vddsrc 0 pwl(0 0 20n {vdd})
 Rdd vddsrc vdd 0.1
-Vrp refpsrc 0 1.2
+Vrp refpsrc 0 pwl(0 0 20n 1.2)
 Rrp refpsrc refp 10
 Crp refp 0 1n
-Vrn refnsrc 0 0.6
+Vrn refnsrc 0 pwl(0 0 20n 0.6)
 Rrn refnsrc refn 10
 Crn refn 0 1n
-Vcm vcmsrc 0 0.9
+Vcm vcmsrc 0 pwl(0 0 20n 0.9)
 Rcm vcmsrc vcm 10
 Ccm vcm 0 1n
 
@@ -49,8 +52,8 @@ Rrst rstsrc rst_n 50
 * so conversion k+4 samples it after four discarded conversions.
 Bstep level 0 V = max(0, min({nsteps} - 1, floor((time - tfirst)/tconv) - 1
 + + min(1, ((time - tfirst)/tconv - floor((time - tfirst)/tconv))*200)))
-Bvp vinpsrc 0 V = 0.9 + 0.5*(-0.5*fullscale + (v(level) + 0.5)*fullscale/{nsteps})
-Bvn vinnsrc 0 V = 0.9 - 0.5*(-0.5*fullscale + (v(level) + 0.5)*fullscale/{nsteps})
+Bvp vinpsrc 0 V = min(1, time/20n)*(0.9 + 0.5*(-0.5*fullscale + (v(level) + 0.5)*fullscale/{nsteps}))
+Bvn vinnsrc 0 V = min(1, time/20n)*(0.9 - 0.5*(-0.5*fullscale + (v(level) + 0.5)*fullscale/{nsteps}))
 Rvp vinpsrc vinp 25
 Rvn vinnsrc vinn 25
 
@@ -66,7 +69,8 @@ Xbsn resn ben be_sample beb vdd 0 tg_m
 XCbp bep 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCbn ben 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-.tran 0.5n {tstop}
+.options klu
+.tran 0.5n {tstop} uic
 
 .control
 set num_threads=1

@@ -22,16 +22,18 @@ Vp2b p2b vss 0
 
 * amplifier split at the probe points
 Xamp vdd vss inp inn oap oan ibias cb pbp pbn nbp nbn fp fn xp xn refp refn vbp ota1_amp
+Xlev vdd vss vcm ibias vbp level ota1_level
 Xbpp vdd vss fp refp pap ibias boost_p
 Xbpn vdd vss fn refp pan ibias boost_p
 Xbnp vdd vss xp refn nap vbp boost_n
 Xbnn vdd vss xn refn nan vbp boost_n
-Xcmfb vdd vss oap oan ca ibias vcm p1 p1b p2 p2b off on sccmfb
+Xcmfb vdd vss oap oan ca level vcm p1 p1b p2 p2b off on sccmfb
 
 * DC level of the held CMFB: the charge on its capacitors sets ctrl to
-* ibias + (output common mode - vcm). A 1 Gohm path stands for it and is
-* open above a few kHz.
-Ecm cmdc vss vol='V(ibias) + (V(oap) + V(oan))/2 - V(vcm)'
+* level + (output common mode - vcm). A 1 Gohm path stands for it and is
+* open above a few kHz. Ecm and the 1 Gohm DC paths are bench scaffolding
+* for the AC analysis only and sit in no circuit.
+Ecm cmdc vss vol='V(level) + (V(oap) + V(oan))/2 - V(vcm)'
 Rcm cmdc ca 1G
 
 * stage-1 network, Cs1 in two halves, bank through two tg_m
@@ -93,16 +95,18 @@ Vp2b p2b vss {vdd}
 
 * amplifier split at the probe points
 Xamp vdd vss inp inn oap oan ibias cb pbp pbn nbp nbn fp fn xp xn refp refn vbp ota1_amp
+Xlev vdd vss vcm ibias vbp level ota1_level
 Xbpp vdd vss fp refp pap ibias boost_p
 Xbpn vdd vss fn refp pan ibias boost_p
 Xbnp vdd vss xp refn nap vbp boost_n
 Xbnn vdd vss xn refn nan vbp boost_n
-Xcmfb vdd vss oap oan ca ibias vcm p1 p1b p2 p2b off on sccmfb
+Xcmfb vdd vss oap oan ca level vcm p1 p1b p2 p2b off on sccmfb
 
 * DC level of the held CMFB: the charge on its capacitors sets ctrl to
-* ibias + (output common mode - vcm). A 1 Gohm path stands for it and is
-* open above a few kHz.
-Ecm cmdc vss vol='V(ibias) + (V(oap) + V(oan))/2 - V(vcm)'
+* level + (output common mode - vcm). A 1 Gohm path stands for it and is
+* open above a few kHz. Ecm and the 1 Gohm DC paths are bench scaffolding
+* for the AC analysis only and sit in no circuit.
+Ecm cmdc vss vol='V(level) + (V(oap) + V(oan))/2 - V(vcm)'
 Rcm cmdc ca 1G
 
 * stage-1 network, Cs1 in two halves, bank through two tg_m
@@ -162,25 +166,28 @@ Vp1b p1b vss 0
 
 * amplifier split at the probe points
 Xamp vdd vss inp inn oap oan ibias cb pbp pbn nbp nbn fp fn xp xn refp refn vbp ota2_amp
+Xlev vdd vss vcm ibias vbp level ota2_level
 Xbpp vdd vss fp refp pap ibias boost_p
 Xbpn vdd vss fn refp pan ibias boost_p
 Xbnp vdd vss xp refn nap vbp boost_n
 Xbnn vdd vss xn refn nan vbp boost_n
-Xcmfb vdd vss oap oan ca ibias vcm p2 p2b p1 p1b off on sccmfb
+Xcmfb vdd vss oap oan ca level vcm p2 p2b p1 p1b off on sccmfb
 
 * DC level of the held CMFB: the charge on its capacitors sets ctrl to
-* ibias + (output common mode - vcm). A 1 Gohm path stands for it and is
-* open above a few kHz.
-Ecm cmdc vss vol='V(ibias) + (V(oap) + V(oan))/2 - V(vcm)'
+* level + (output common mode - vcm). A 1 Gohm path stands for it and is
+* open above a few kHz. Ecm and the 1 Gohm DC paths are bench scaffolding
+* for the AC analysis only and sit in no circuit.
+Ecm cmdc vss vol='V(level) + (V(oap) + V(oan))/2 - V(vcm)'
 Rcm cmdc ca 1G
 
 * offset storage, bank halves and the back-end load
+* The bank plates are cfp and cdp, apart from the fold nodes fp and fn above.
 XCO1p gp sp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 XCO2p gp sp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCFp sp fp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCDp sp dp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XFp fp obp on off vdd vss tg_m
-XDp dp vcm on off vdd vss tg_m
+XCFp sp cfp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XCDp sp cdp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XFp cfp obp on off vdd vss tg_m
+XDp cdp vcm on off vdd vss tg_m
 XBEp obp bep on off vdd vss tg_m
 XCBEp bep vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 XAZp gp obp off on vdd vss tg_m
@@ -189,15 +196,15 @@ Rdcp gp obp 1G
 Rdsp sp vcm 1G
 * summing node 0.1 pF, bank bottom plates 38 fF each
 XCSp sp vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-XCPFp fp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCPDp dp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCPFp cfp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCPDp cdp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 XCO1n gn sn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 XCO2n gn sn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCFn sn fn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCDn sn dn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XFn fn obn on off vdd vss tg_m
-XDn dn vcm on off vdd vss tg_m
+XCFn sn cfn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XCDn sn cdn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XFn cfn obn on off vdd vss tg_m
+XDn cdn vcm on off vdd vss tg_m
 XBEn obn ben on off vdd vss tg_m
 XCBEn ben vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 XAZn gn obn off on vdd vss tg_m
@@ -206,8 +213,8 @@ Rdcn gn obn 1G
 Rdsn sn vcm 1G
 * summing node 0.1 pF, bank bottom plates 38 fF each
 XCSn sn vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-XCPFn fn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCPDn dn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCPFn cfn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCPDn cdn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 Vin inp gn 0
 Vip inn gp 0
@@ -225,48 +232,51 @@ Vp1b p1b vss {vdd}
 
 * amplifier split at the probe points
 Xamp vdd vss inp inn oap oan ibias cb pbp pbn nbp nbn fp fn xp xn refp refn vbp ota2_amp
+Xlev vdd vss vcm ibias vbp level ota2_level
 Xbpp vdd vss fp refp pap ibias boost_p
 Xbpn vdd vss fn refp pan ibias boost_p
 Xbnp vdd vss xp refn nap vbp boost_n
 Xbnn vdd vss xn refn nan vbp boost_n
-Xcmfb vdd vss oap oan ca ibias vcm p2 p2b p1 p1b off on sccmfb
+Xcmfb vdd vss oap oan ca level vcm p2 p2b p1 p1b off on sccmfb
 
 * DC level of the held CMFB: the charge on its capacitors sets ctrl to
-* ibias + (output common mode - vcm). A 1 Gohm path stands for it and is
-* open above a few kHz.
-Ecm cmdc vss vol='V(ibias) + (V(oap) + V(oan))/2 - V(vcm)'
+* level + (output common mode - vcm). A 1 Gohm path stands for it and is
+* open above a few kHz. Ecm and the 1 Gohm DC paths are bench scaffolding
+* for the AC analysis only and sit in no circuit.
+Ecm cmdc vss vol='V(level) + (V(oap) + V(oan))/2 - V(vcm)'
 Rcm cmdc ca 1G
 
 * offset storage, bank halves and the back-end load
+* The bank plates are cfp and cdp, apart from the fold nodes fp and fn above.
 XCO1p gp sp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 XCO2p gp sp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCFp sp fp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCDp sp dp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XFp fp obp off on vdd vss tg_m
-XDp dp vcm off on vdd vss tg_m
+XCFp sp cfp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XCDp sp cdp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XFp cfp obp off on vdd vss tg_m
+XDp cdp vcm off on vdd vss tg_m
 XBEp obp bep off on vdd vss tg_m
 XCBEp bep vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 XAZp gp obp on off vdd vss tg_m
 XRSp sp vcm on off vdd vss tg_m
 * summing node 0.1 pF, bank bottom plates 38 fF each
 XCSp sp vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-XCPFp fp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCPDp dp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCPFp cfp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCPDp cdp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 XCO1n gn sn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 XCO2n gn sn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCFn sn fn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCDn sn dn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XFn fn obn off on vdd vss tg_m
-XDn dn vcm off on vdd vss tg_m
+XCFn sn cfn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XCDn sn cdn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+XFn cfn obn off on vdd vss tg_m
+XDn cdn vcm off on vdd vss tg_m
 XBEn obn ben off on vdd vss tg_m
 XCBEn ben vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 XAZn gn obn on off vdd vss tg_m
 XRSn sn vcm on off vdd vss tg_m
 * summing node 0.1 pF, bank bottom plates 38 fF each
 XCSn sn vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-XCPFn fn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCPDn dn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCPFn cfn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCPDn cdn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 Vin inp gn 0
 Vip inn gp 0

@@ -1,4 +1,4 @@
-* ota1: folded cascode with gain boosting
+* ota1: gain-boosted folded cascode for stage 1
 
 .subckt ota1 vdd vss inp inn outp outn ibias vcm p1 p1b p2 p2b pre preb
 Xamp vdd vss inp inn outp outn ibias ctrl gpp gpn gnp gnn fp fn xp xn refp refn vbp ota1_amp
@@ -10,7 +10,8 @@ Xbnp vdd vss xp refn gnp vbp boost_n
 Xbnn vdd vss xn refn gnn vbp boost_n
 
 * common-mode feedback
-Xcmfb vdd vss outp outn ctrl ibias vcm p1 p1b p2 p2b pre preb sccmfb
+Xlevel vdd vss vcm ibias vbp level ota1_level
+Xcmfb vdd vss outp outn ctrl level vcm p2 p2b p1 p1b pre preb sccmfb
 .ends ota1
 
 .subckt ota1_amp vdd vss inp inn outp outn ibias ctrl gpp gpn gnp gnn fp fn xp xn refp refn vbp
@@ -18,48 +19,42 @@ Xcmfb vdd vss outp outn ctrl ibias vcm p1 p1b p2 p2b pre preb sccmfb
 * bias from the 10 uA input
 * 10 uA diode, ibias pin near 0.75 V
 XBN ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* 20 uA into the pmos diode
-XBPN vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* 10 uA into the pmos diode
+XBPN vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * pmos diode at the density of the fold sources
-XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * input pair and tail
-* 240 uA tail, 0.15 V saturation for the ss_cold tail node
-X0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 as=27.84 ad=27.84 ps=192.58 pd=192.58
-* lvt pair near weak inversion, gm for tau at ss_hot
-X1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 as=29 ad=29 ps=200.58 pd=200.58
-* lvt pair near weak inversion, gm for tau at ss_hot
-X2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 as=29 ad=29 ps=200.58 pd=200.58
+* 170 uA tail in 2 um units, shared with the level replica
+X0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=34 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* lvt pair near weak inversion, gm for tau; 2.5 um units as in the replica
+X1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=40 as=0.725 ad=0.725 ps=5.58 pd=5.58
+X2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=40 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
 * fold sources and pmos cascodes
-* long pmos at low gm per amp, keeps the fold noise down
-X3 fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 as=52.2 ad=52.2 ps=360.58 pd=360.58
-* long pmos at low gm per amp, keeps the fold noise down
-X4 fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 as=52.2 ad=52.2 ps=360.58 pd=360.58
-* lvt cascode so its boosted gate stays above the booster tail
-X5 outn gpn fn vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
-* lvt cascode so its boosted gate stays above the booster tail
-X6 outp gpp fp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+* 204 uA, 1.2 times the tail, so a fully steered pair never empties a fold node
+X3 fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=17 as=3.48 ad=3.48 ps=24.58 pd=24.58
+X4 fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=17 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* wide lvt cascode: low saturation voltage for an output at 1.25 V with vdd at 1.71 V
+X5 outn gpn fn vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 as=58 ad=58 ps=400.58 pd=400.58
+X6 outp gpp fp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 as=58 ad=58 ps=400.58 pd=400.58
 
 * nmos cascodes and sinks
-* lvt cascode, low gate for the pmos-input booster
-X7 outn gnn xn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
-* lvt cascode, low gate for the pmos-input booster
-X8 outp gnp xp vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
-* fixed half of the sink
-X9A xn ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
-* fixed half of the sink
-X10A xp ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
-* common-mode half of the sink, its gate level equals ibias
-X9B xn ctrl vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
-* common-mode half of the sink, its gate level equals ibias
-X10B xp ctrl vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* wide lvt cascode, low gate for the pmos-input booster, room for an output at 0.55 V
+X7 outn gnn xn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+X8 outp gnp xp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+* fixed half of the sink, 59.5 uA
+X9A xn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
+X10A xp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
+* common-mode half, balanced when ctrl equals the replica level
+X9B xn ctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
+X10B xp ctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
 
 * booster compensation
-* 200 fF: booster loops cross near 50 MHz, below the fold pole
+* 200 fF: booster loops cross near 20 to 50 MHz, below the fold pole
 XCGPP gpp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCGPN gpn vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 151.38 fF
+* 151 fF
 XCGNP gnp vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 XCGNN gnn vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
@@ -82,3 +77,31 @@ XRD vss rc refp vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=
 * 5 uA
 XRDS refp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 .ends ota1_amp
+
+* CMFB level from a 1/17 replica of one half of ota1_amp
+* Each device copies one unit of its counterpart at the same drain voltage, so
+* the diode-connected sink half settles where the real one balances.
+.subckt ota1_level vdd vss vcm ibias vbp level
+
+* cascode gate biases, copies of the booster reference diodes
+XRA ra ra vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XRAS ra vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XRC rc rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XRCS rc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* one fold unit and one tail unit
+XF fold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XI fold vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+XT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* cascodes at the reference followers' density, so fold sits at refp and sink at refn
+XPC level rc fold vdd sky130_fd_pr__pfet_01v8 w=7 l=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
+XNC level ra sink vss sky130_fd_pr__nfet_01v8 w=14 l=1 as=4.06 ad=4.06 ps=28.58 pd=28.58
+
+* sink units, the common-mode one diode-connected through its cascode
+XSA sink ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38
+XSB sink level vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38
+
+* 200 fF holds level against the CMFB switch charge
+XCL level vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends ota1_level

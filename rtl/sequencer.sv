@@ -65,28 +65,29 @@ module sequencer (
         else if (run && tick == 4'd15) cha <= ~cha;
 
     // rising-edge phases
-    logic p1e_rise, be_rise, a1t_rise, b1t_rise, az2_rise;
+    logic p1e_rise, be_rise, a1t_rise, b1t_rise, rs2_rise;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            phi1 <= 1'b0;  phi2 <= 1'b0;
+            // phi2 holds the Cs1 bottom plates on the DAC levels through reset
+            phi1 <= 1'b0;  phi2 <= 1'b1;
             a1b <= 1'b0;   b1b <= 1'b0;
             a2 <= 1'b0;    b2 <= 1'b0;
             ar <= 1'b1;    br <= 1'b1;
-            rs2 <= 1'b1;
+            rs2_rise <= 1'b1;
             lat1 <= 1'b0;  lat2 <= 1'b0;
             pre <= 1'b1;
             p1e_rise <= 1'b1;
             be_rise <= 1'b0;
             a1t_rise <= 1'b0;
             b1t_rise <= 1'b0;
-            az2_rise <= 1'b1;
-        end else if (!run) begin
-            pre <= 1'b1;
-        end else begin
+        end else if (run) begin
             phi1 <= next < 4'd7;
             phi2 <= next >= 4'd8 && next < 4'd15;
-            p1e_rise <= next < 4'd7;
+
+            // OTA1 goes back into unity feedback as soon as bank X has left
+            // at tick 15, so it never runs open loop into the rails.
+            p1e_rise <= next < 4'd7 || next == 4'd15;
             be_rise <= next < 4'd7;
 
             // bank X takes the sample, bank Y serves stage 2 and is then reset
@@ -99,9 +100,8 @@ module sequencer (
             ar <= !cha && next >= 4'd8 && next < 4'd15;
             br <= cha && next >= 4'd8 && next < 4'd15;
 
-            // stage 2 idle: autozero and summing-node reset
-            az2_rise <= next >= 4'd8 && next < 4'd15;
-            rs2 <= next >= 4'd8 && next < 4'd15;
+            // stage 2 idle: summing-node reset, falling at tick 15
+            rs2_rise <= next >= 4'd7 && next < 4'd15;
 
             // comparators
             lat1 <= next >= 4'd7 && next < 4'd15;
@@ -112,23 +112,29 @@ module sequencer (
     // The counter has just left 14 when cha is read above at the edge into
     // tick 15, and cha swaps at 15.5, so the next conversion sees the new bank.
 
-    // falling-edge cuts at 6.5 and 14.5
-    logic cut_65, cut_145;
+    // falling-edge registers: cuts at 6.5 and 14.5, stage-2 idle from 7.5
+    // OTA2 closes its autozero and its summing-node reset half a tick after
+    // bank Y has left at tick 7, instead of idling open loop until tick 8.
+    logic cut_65, cut_145, rs2_fall;
 
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             cut_65 <= 1'b1;
             cut_145 <= 1'b1;
+            az2 <= 1'b1;
+            rs2_fall <= 1'b1;
         end else begin
             cut_65 <= !(run && tick == 4'd6);
             cut_145 <= !(run && tick == 4'd14);
+            az2 <= !run || (tick >= 4'd7 && tick < 4'd14);
+            rs2_fall <= !run || (tick >= 4'd7 && tick < 4'd15);
         end
 
     assign phi1e = p1e_rise & cut_65;
     assign be_sample = be_rise & cut_65;
     assign a1t = a1t_rise & cut_145;
     assign b1t = b1t_rise & cut_145;
-    assign az2 = az2_rise & cut_145;
+    assign rs2 = rs2_rise & rs2_fall;
 
     // digit capture
     // D1 is read at tick 8, a tick after its comparators fire; D2 at tick 13,
