@@ -22,8 +22,8 @@ sequencer: rtl
 
 # whole front end at tt, one line per ramp step
 typ: rtl
-	signoff sim $(CONFIG) ramp --corner tt --at nsteps=$(RAMP) | tee build/typ.log
-	python3 -m foyfront.ramp --steps "$$(ls -d build/signoff/foyfront.sim.ramp/spec/ramp/tt*/ | head -n 1)ramp.raw"
+	signoff sim $(CONFIG) ramp --corner tt --samples 0 --at nsteps=$(RAMP)
+	python3 -m foyfront.ramp --steps build/signoff/foyfront.sim.ramp/spec/ramp/tt_nsteps_$(RAMP).0/ramp.raw
 
 corners: rtl
 	for corner in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$corner || exit 1; done
