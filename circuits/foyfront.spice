@@ -7,24 +7,25 @@
 + d1_1 d1_0 d2_1 d2_0 coarse_2 coarse_1 coarse_0
 
 * sequencer
+* Logic-side nets carry the seq_ prefix, away from the analog net names.
 Aclk [clk rst_n c1h c1l c2h c2l] [dclk drst c1hd c1ld c2hd c2ld] logic_in
 Aseq [dclk drst c1hd c1ld c2hd c2ld]
 + [qphi1 qphi1e qphi2 qa1t qa1b qa2 qar qb1t qb1b qb2 qbr qaz2 qrs2 qlat1 qlat2 qbe qpre qcha
 +  qd11 qd10 qd21 qd20 qc2 qc1 qc0] seqcosim
 Actl [qphi1 qphi1e qphi2 qa1t qa1b qa2 qar qb1t qb1b qb2 qbr qaz2 qrs2 qlat1 qlat2 qbe qpre qcha]
-+ [iphi1 iphi1e iphi2 ia1t ia1b ia2 iar ib1t ib1b ib2 ibr iaz2 irs2 ilat1 ilat2 ibe ipre cha] logic_out
++ [seq_phi1 seq_phi1e seq_phi2 seq_a1t seq_a1b seq_a2 seq_ar seq_b1t seq_b1b seq_b2 seq_br seq_az2 seq_rs2 seq_lat1 seq_lat2 seq_be seq_pre cha] logic_out
 Adig [qd11 qd10 qd21 qd20 qc2 qc1 qc0] [d1_1 d1_0 d2_1 d2_0 coarse_2 coarse_1 coarse_0] logic_out
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f)
 
 * phase drivers
-Xdrv vdd vss iphi1 iphi1e iphi2 ia1t ia1b ia2 iar ib1t ib1b ib2 ibr iaz2 irs2 ilat1 ilat2 ibe ipre
+Xdrv vdd vss seq_phi1 seq_phi1e seq_phi2 seq_a1t seq_a1b seq_a2 seq_ar seq_b1t seq_b1b seq_b2 seq_br seq_az2 seq_rs2 seq_lat1 seq_lat2 seq_be seq_pre
 + phi1 phi1b phi1e phi1eb phi2 phi2b a1t a1tb a1b a1bb a2 a2b ar arb
 + b1t b1tb b1b b1bb b2 b2b br brb az2 az2b rs2 rs2b lat1 lat1b lat2 lat2b
 + be_sample beb pre preb drivers
 
 * bias and thresholds
-Xbias vdd vss ib1 ib2 bias
+Xbias vdd vss ib1 seq_b2 bias
 Xlad refp refn tp tn vss ladder
 
 * stage 1
@@ -40,7 +41,7 @@ Xmdac1 vdd vss vinp vinn refp refn vcm ib1
 * stage 2
 Xsub2 vdd vss out1p out1n tp tn lat2 phi1 c2h c2l
 + sel2p sel2pb sel20 sel20b sel2n sel2nb subadc
-Xmdac2 vdd vss refp refn vcm ib2 s2p s2n resp resn dac2p dac2n
+Xmdac2 vdd vss refp refn vcm seq_b2 s2p s2n resp resn dac2p dac2n
 + phi1 phi1b phi2 phi2b az2 az2b rs2 rs2b
 + sel2p sel2pb sel20 sel20b sel2n sel2nb pre preb mdac2
 .ends foyfront

@@ -24,6 +24,21 @@ XBPN vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 p
 * pmos diode at the density of the fold sources
 XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
+* vbp start-up
+* The 10 uA diode alone takes hundreds of ns to pull the fold-source gates
+* down at power-up, while the tail empties the fold nodes and rails the
+* boosters. XK pulls vbp down until a half-width copy of XBP outruns its
+* 2.5 uA sink, then sense sits at vdd and XK is off.
+* 5 uA at the level of XBP
+XKS sense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* 2.5 uA
+XKN sense ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* inverter, off with sense at vdd
+XKIP kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XKIN kick sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* a few hundred uA out of the fold-source gates while kick is high
+XK vbp kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
 * input pair and tail
 * 110 uA tail in 2 um units, shared with the level replica
 X0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=22 as=0.58 ad=0.58 ps=4.58 pd=4.58
