@@ -61,23 +61,32 @@ Rvn vinnsrc vinn 25
 Xdut vdd 0 vinp vinn refp refn vcm clk rst_n resp resn be_sample
 + d1_1 d1_0 d2_1 d2_0 coarse_2 coarse_1 coarse_0 foyfront
 
-* back end: 0.25 pF a side behind switches that open at the fall of be_sample
-XMbi beb be_sample vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMbn beb be_sample 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xbsp resp bep be_sample beb vdd 0 tg_m
-Xbsn resn ben be_sample beb vdd 0 tg_m
-XCbp bep 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCbn ben 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* back end: 0.25 pF a side, bottom-plate sampled at the fall of be_sample
+* The bottom plates leave vcm at the fall of be_sample and the top plates
+* leave the residue two gate delays later, so the top switches' charge
+* lands on floating plates and the held voltage is free of it.
+XMb1p bd1 be_sample vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMb1n bd1 be_sample 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMb2p bel bd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMb2n bel bd1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMb3p belb bel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMb3n belb bel 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xbtp resp betp bel belb vdd 0 tg_m
+Xbtn resn betn bel belb vdd 0 tg_m
+XCbp betp bebp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCbn betn bebn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XMbbp bebp be_sample vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMbbn bebn be_sample vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 .options klu
 .tran 0.5n {tstop} uic
 
 .control
 set num_threads=1
-save vinpsrc vinnsrc refpsrc refnsrc refp refn vcm bep ben resp resn be_sample clk
+save vinpsrc vinnsrc refpsrc refnsrc refp refn vcm betp bebp betn bebn resp resn be_sample clk
 + d1_1 d1_0 d2_1 d2_0 coarse_2 coarse_1 coarse_0 xdut.cha
 run
-linearize vinpsrc vinnsrc refpsrc refnsrc refp refn vcm bep ben resp resn be_sample clk d1_1 d1_0 d2_1 d2_0 coarse_2 coarse_1 coarse_0 xdut.cha
+linearize vinpsrc vinnsrc refpsrc refnsrc refp refn vcm betp bebp betn bebn resp resn be_sample clk d1_1 d1_0 d2_1 d2_0 coarse_2 coarse_1 coarse_0 xdut.cha
 set filetype=binary
 write ramp.raw
 .endc

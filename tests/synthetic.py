@@ -77,7 +77,8 @@ def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25
         "v(refpsrc)": np.full_like(time, 0.9 + vref / 2), "v(refnsrc)": np.full_like(time, 0.9 - vref / 2),
         "v(refp)": np.full_like(time, 0.9 + vref / 2), "v(refn)": np.full_like(time, 0.9 - vref / 2),
         "v(vcm)": np.full_like(time, 0.9),
-        "v(bep)": 0.9 + residue / 2, "v(ben)": 0.9 - residue / 2,
+        "v(betp)": 0.9 + residue / 2, "v(betn)": 0.9 - residue / 2,
+        "v(bebp)": np.full_like(time, 0.9), "v(bebn)": np.full_like(time, 0.9),
         "v(resp)": 0.9 + residue / 2, "v(resn)": 0.9 - residue / 2,
         "v(be_sample)": sample, "v(clk)": clock, "v(xdut.cha)": cha,
     }

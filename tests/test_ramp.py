@@ -54,7 +54,7 @@ def test_ascii_raw_reads_the_same(tmp_path):
     write_raw(tmp_path / "a.raw", vectors, binary=False)
     write_raw(tmp_path / "b.raw", vectors, binary=True)
     ascii_raw, binary_raw = read_raw(tmp_path / "a.raw"), read_raw(tmp_path / "b.raw")
-    assert np.allclose(ascii_raw["v(bep)"], binary_raw["v(bep)"])
+    assert np.allclose(ascii_raw["v(betp)"], binary_raw["v(betp)"])
 
 
 def test_truncated_raw_fails(tmp_path):

@@ -113,7 +113,9 @@ def analyse(raw):
         d2 = digit(bit("d2_1", held), bit("d2_0", held))
         coarse = 4 * bit("coarse_2", held) + 2 * bit("coarse_1", held) + bit("coarse_0", held)
         bank = "A" if bit("xdut.cha", taken) else "B"
-        residue = at("bep", held) - at("ben", held)
+        # voltage held across each bottom-plate-sampled capacitor
+        residue = ((at("betp", held) - at("bebp", held))
+                   - (at("betn", held) - at("bebn", held)))
         ideal = 4 * vin - 2 * d1 * vref - d2 * vref
         steps.append(Step(
             index=index, vin=vin, vref=vref, d1=d1, d2=d2, coarse=coarse, bank=bank,
