@@ -86,7 +86,7 @@ set num_threads=1
 save vinpsrc vinnsrc refpsrc refnsrc refp refn vcm betp bebp betn bebn resp resn be_sample clk
 + d1_1 d1_0 d2_1 d2_0 coarse_2 coarse_1 coarse_0 xdut.cha
 run
-linearize vinpsrc vinnsrc refpsrc refnsrc refp refn vcm betp bebp betn bebn resp resn be_sample clk d1_1 d1_0 d2_1 d2_0 coarse_2 coarse_1 coarse_0 xdut.cha
+* every time point is kept: the residue is read 0.3 ns before an edge
 set filetype=binary
 write ramp.raw
 .endc

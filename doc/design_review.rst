@@ -69,7 +69,8 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - About 450 devices for 7.3 us could take 50 minutes a ramp.
      - serious
      - The ramp is budgeted at 15 minutes on one thread at tt; driver stages and
-       forced time points are cut first.
+       forced time points are cut first. Measured at about 30 minutes, so the
+       budget is not met yet (see the note on the ramp's run time).
      - The ramp's run time from its log, and CI's total time.
    * - R8
      - If the back end held at the fall of phi1, bank Y's release at tick 7 would
@@ -77,9 +78,9 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - serious
      - ``be_sample`` falls with phi1e at tick 6.5, half a tick before bank Y
        leaves stage 2.
-     - The ramp bench's back-end switches open at the fall of ``be_sample``, and
-       its script refuses a run whose ``be_sample`` does not fall just after a
-       falling clock edge.
+     - The ramp bench's back end is bottom-plate sampled at the fall of
+       ``be_sample``, and its script refuses a run whose ``be_sample`` does not
+       fall just after a falling clock edge.
    * - R9
      - A configuration of kind models checks no DRC or LVS, so a MIM short in the
        drawn core would pass.

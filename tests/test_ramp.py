@@ -92,3 +92,18 @@ def test_codes():
     assert digit(True, True) == 1 and digit(False, True) == 0 and digit(False, False) == -1
     with pytest.raises(RampError):
         digit(True, False)
+
+
+def test_back_end_kick_after_the_fall_is_not_residue(tmp_path):
+    # the back end's own switch charge lands after be_sample falls
+    vectors = ramp_vectors()
+    time = vectors["time"]
+    sample = vectors["v(be_sample)"]
+    after_fall = np.zeros_like(time, dtype=bool)
+    falls = np.nonzero((sample[:-1] > 0.9) & (sample[1:] <= 0.9))[0]
+    for index in falls:
+        after_fall[index + 1:index + 40] = True
+    vectors["v(betp)"] = vectors["v(betp)"] + np.where(after_fall, 0.05, 0.0)
+    write_raw(tmp_path / "ramp.raw", vectors)
+    _, summary = analyse(read_raw(tmp_path / "ramp.raw"))
+    assert summary["error_mv"] < 1e-6

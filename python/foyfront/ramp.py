@@ -14,9 +14,10 @@ from foyfront.rawfile import RawFileError, read_raw, vector
 CONVERSION_S = 100e-9
 TICK_S = 6.25e-9
 DISCARDED = 4
-# sample instants relative to the fall of be_sample (stage-1 sampling is the same edge)
+# read instants relative to the fall of be_sample (stage-1 sampling is the same edge)
 INPUT_BEFORE_S = 1e-9
-RESIDUE_AFTER_S = 2e-9
+RESIDUE_BEFORE_S = 0.3e-9
+DIGITS_AFTER_S = 2e-9
 
 
 class RampError(ValueError):
@@ -104,7 +105,8 @@ def analyse(raw):
     count = len(falls) - DISCARDED - 1
     for index in range(count):
         taken = falls[DISCARDED + index] - INPUT_BEFORE_S
-        held = falls[DISCARDED + index + 1] + RESIDUE_AFTER_S
+        sampled = falls[DISCARDED + index + 1] - RESIDUE_BEFORE_S
+        held = falls[DISCARDED + index + 1] + DIGITS_AFTER_S
         if held > time[-1]:
             raise RampError("the run ends before the last residue is held")
         vin = at("vinpsrc", taken) - at("vinnsrc", taken)
@@ -113,9 +115,12 @@ def analyse(raw):
         d2 = digit(bit("d2_1", held), bit("d2_0", held))
         coarse = 4 * bit("coarse_2", held) + 2 * bit("coarse_1", held) + bit("coarse_0", held)
         bank = "A" if bit("xdut.cha", taken) else "B"
-        # voltage held across each bottom-plate-sampled capacitor
-        residue = ((at("betp", held) - at("bebp", held))
-                   - (at("betn", held) - at("bebn", held)))
+        # The back end takes its charge when its bottom-plate switches open at
+        # the fall of be_sample, so the residue is the voltage across its
+        # capacitors just before; after the fall the floating plates carry the
+        # top switches' charge, which belongs to the back end.
+        residue = ((at("betp", sampled) - at("bebp", sampled))
+                   - (at("betn", sampled) - at("bebn", sampled)))
         ideal = 4 * vin - 2 * d1 * vref - d2 * vref
         steps.append(Step(
             index=index, vin=vin, vref=vref, d1=d1, d2=d2, coarse=coarse, bank=bank,
@@ -125,7 +130,7 @@ def analyse(raw):
     if not steps:
         raise RampError("no kept steps")
 
-    first = falls[DISCARDED + 1] + RESIDUE_AFTER_S
+    first = falls[DISCARDED + 1] - RESIDUE_BEFORE_S
     summary = {
         "error_mv": max(abs(step.error_mv) for step in steps),
         "code_errors": sum(abs(step.code - step.ideal_code) > 1 for step in steps),
