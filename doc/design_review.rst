@@ -69,8 +69,8 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - About 450 devices for 7.3 us could take 50 minutes a ramp.
      - serious
      - The ramp is budgeted at 15 minutes on one thread at tt; driver stages and
-       forced time points are cut first. Measured at about 30 minutes, so the
-       budget is not met yet (see the note on the ramp's run time).
+       forced time points are cut first. Measured at 23 minutes a ramp in
+       the sign-off run, so the budget is not met yet (see the note on the ramp's run time).
      - The ramp's run time from its log, and CI's total time.
    * - R8
      - If the back end held at the fall of phi1, bank Y's release at tick 7 would

@@ -39,7 +39,27 @@ The stage-1 feedback capacitor is a compound network of two banks, A and B, each
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/foyfront.toml` in a clean clone of commit f39dae4 (the CI job), on the schematic netlists with estimated wire loads; no layout is drawn yet. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| ramp steps more than 1 LSB off (`ramp`, 64 steps) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| worst residue error, referred to input (`ramp`) | 0.9 mV | 0.074 | 0.137 | 0.168 | 0.103 | 0.101 | met on the schematic |
+| the same with mismatch, three fixed seeds at tt | 1.2 mV | 0.82, 1.02, 0.37 | | | | | met |
+| input-referred noise at 125 C (`noise`, estimate) | 230 uV rms | 226.6 | 216.6 | 216.6 | 237.4 | 237.4 | not met at ff, pending |
+| stage-1 amplify phase margin (`stability`) | 55 deg | 83.8 | 85.5 | 85.6 | 83.4 | 83.0 | met on the schematic |
+| stage-2 amplify phase margin | 55 deg | 84.8 | 86.9 | 85.5 | 84.4 | 83.1 | met |
+| common-mode loop margins, stage 1 and 2 | 55 deg | 94.0, 90.0 | 101.2, 91.7 | 101.3, 90.8 | 92.7, 89.7 | 100.6, 90.7 | met |
+| unity-feedback margins, OTA1 and OTA2 | 55 deg | 83.2, 86.6 | 86.7, 94.1 | 84.0, 88.0 | 82.4, 85.0 | 80.2, 82.4 | met |
+| gain-booster loops, worst | 55 deg | 80.4 | 80.8 | 82.8 | 77.5 | 79.8 | met |
+| supply power (`power`, ten conversions) | 3.5 mW | 1.73 | | | | | met |
+| bias start-up (`startup`) | 5 us | 0.020 | 0.137 | 0.027 | 0.014 | 0.000 | met |
+| worst switch on-resistance times load (`switches`) | 1 ns | 0.48 | 0.89 | 0.66 | 0.34 | 0.40 | met |
+| sub-ADC threshold error (`subadc`) | 50 mV | 0.17 | 0.17 | 0.17 | 0.17 | 2.67 | met |
+| banks A and B alternate, coarse sum correct (`ramp`) | 0 steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| sequencer outputs unknown in reset (Icarus) | 0 | 0 | | | | | met |
+
+The SNDR row, the model's agreement with the transistors, the logic bench around the model and the routed sequencer are not built yet and stand in `signoff/pending`, as does the drawn stage-1 core. The 64-step ramp took 23 minutes per corner in that run, against the plan's 15.
 
 ## Running it
 
