@@ -39,7 +39,7 @@ The stage-1 feedback capacitor is a compound network of two banks, A and B, each
 
 ## Results
 
-Every figure below comes from `signoff run signoff/foyfront.toml` in a clean clone of commit f39dae4 (the CI job), on the schematic netlists with estimated wire loads; no layout is drawn yet. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner.
+Every figure below comes from `signoff run signoff/foyfront.toml` in a clean clone of commit f39dae4 (the CI job, repeated at 7a25503 with identical figures), on the schematic netlists with estimated wire loads; no layout is drawn yet. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Every figure below comes from `signoff run signoff/foyfront.toml` in a clean clo
 | banks A and B alternate, coarse sum correct (`ramp`) | 0 steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | sequencer outputs unknown in reset (Icarus) | 0 | 0 | | | | | met |
 
-The SNDR row, the model's agreement with the transistors, the logic bench around the model and the routed sequencer are not built yet and stand in `signoff/pending`, as does the drawn stage-1 core. The 64-step ramp took 23 minutes per corner in that run, against the plan's 15.
+The specification judges the residue error and the stage-1 phase margin on the extracted stage-1 core. The core is not drawn yet, so both are judged on the schematic here. The SNDR row, the model's agreement with the transistors, the logic bench around the model and the routed sequencer are not built yet either, and they stand in `signoff/pending` with the drawn core. The run's verdict is therefore SIGNOFF OPEN, not a sign-off. The 64-step ramp took 23 minutes per corner in that run, against the plan's 15.
 
 ## Running it
 

@@ -3,3 +3,5 @@
 Attempt 1. With the first OTAs (fold sources at 0.75 times the tail) the `noise` bench gave 177 uV rms at tt and 125 C. Those OTAs latched under large steps, and the fix ran the fold sources at 1.2 times the tail, so the fold devices' gm is now 1.28 times the input pair's and the sinks' 0.88 times. The noise factor is then about 3 against the 2 of the budget, and the bench gives 226.6 uV rms at tt, 216.6 at ss and 237.4 at ff (low MIM), all at 125 C, against the specification's 230.
 
 Not fixed yet. The terms are even: sampling on Cs1 133, stage-1 amplify 130, stage-2 storage 99 and stage-2 amplify 110 uV rms at ff_hot. The next attempts are longer fold and sink devices at the same current (lower gm for the same headroom), and a larger input-pair gm/Id.
+
+Figures: the `noise` bench through `signoff sim` at tt before the OTA change, and in the sign-off run of commit f39dae4 after it.
