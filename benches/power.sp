@@ -29,7 +29,7 @@ Vvn vinnsrc 0 pwl(0 0 20n 0.795)
 set num_threads=1
 save vdd vdd#branch
 run
-* ten conversions after three settling ones, tzero as above
+* ten conversions after three settling ones; 221.875 ns is tzero of frontend.inc
 let from = 221.875e-9 + 3*100e-9
 let to = 221.875e-9 + 13*100e-9
 meas tran iavg avg i(vdd) from=$&from to=$&to
