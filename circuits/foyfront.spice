@@ -32,7 +32,7 @@ Xlad refp refn tp tn vss ladder
 Xsub1 vdd vss vinp vinn tp tn lat1 phi2 c1h c1l
 + sel1p sel1pb sel10 sel10b sel1n sel1nb subadc
 Xmdac1 vdd vss vinp vinn refp refn vcm ib1
-+ out1p out1n s2p s2n resp resn dac2p dac2n
++ out1p out1n out1p out1n s2p s2n resp resn dac2p dac2n
 + phi1 phi1b phi1e phi1eb phi2 phi2b
 + a1t a1tb a1b a1bb a2 a2b ar arb
 + b1t b1tb b1b b1bb b2 b2b br brb

@@ -1,7 +1,7 @@
 * foyfront stage-1 MDAC core: OTA1, Cs1, banks A and B, and their switches
 
 .subckt mdac1_core vdd vss vinp vinn refp refn vcm ibias
-+ out1p out1n s2p s2n out2p out2n dac2p dac2n
++ amp1p amp1n out1p out1n s2p s2n out2p out2n dac2p dac2n
 + phi1 phi1b phi1e phi1eb phi2 phi2b
 + a1t a1tb a1b a1bb a2 a2b ar arb
 + b1t b1tb b1b b1bb b2 b2b br brb
@@ -10,11 +10,13 @@
 * amplifier
 * The p-side summing node drives the inverting input, so the bank and the
 * autozero switch close negative feedback on the same side.
-Xota vdd vss s1n s1p out1p out1n ibias vcm phi1 phi1b phi2 phi2b pre preb ota1
+* Its outputs amp1 are ports of their own, joined to the network side out1
+* outside the core, so a bench can open the loop in the extracted netlist.
+Xota vdd vss s1n s1p amp1p amp1n ibias vcm phi1 phi1b phi2 phi2b pre preb ota1
 
 * autozero, OTA1 in unity feedback until tick 6.5
-Xaz1p s1p out1p phi1e phi1eb vdd vss tg_xl
-Xaz1n s1n out1n phi1e phi1eb vdd vss tg_xl
+Xaz1p s1p out1p vcm phi1e phi1eb vdd vss tg_tee
+Xaz1n s1n out1n vcm phi1e phi1eb vdd vss tg_tee
 
 * input gates
 Xinap vinp hap phi1 phi1b vdd vss tg_l
@@ -60,8 +62,10 @@ Cwhap hap vss 40f
 Cwhbp hbp vss 40f
 Cwhan han vss 40f
 Cwhbn hbn vss 40f
-Cwo1p out1p vss 30f
-Cwo1n out1n vss 30f
+Cwo1p amp1p vss 15f
+Cwo1n amp1n vss 15f
+Cwn1p out1p vss 15f
+Cwn1n out1n vss 15f
 .ends mdac1_core
 
 * one compound capacitor network, both sides

@@ -41,15 +41,15 @@ XK vbp kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd
 
 * input pair and tail
 * 170 uA tail in 2 um units, shared with the level replica
-X0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=34 as=0.58 ad=0.58 ps=4.58 pd=4.58
+X0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=34 mult=34 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * lvt pair near weak inversion, gm for tau; 2.5 um units as in the replica
-X1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=40 as=0.725 ad=0.725 ps=5.58 pd=5.58
-X2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=40 as=0.725 ad=0.725 ps=5.58 pd=5.58
+X1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=40 mult=40 as=0.725 ad=0.725 ps=5.58 pd=5.58
+X2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=40 mult=40 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
 * fold sources and pmos cascodes
 * 204 uA, 1.2 times the tail, so a fully steered pair never empties a fold node
-X3 fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=17 as=3.48 ad=3.48 ps=24.58 pd=24.58
-X4 fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=17 as=3.48 ad=3.48 ps=24.58 pd=24.58
+X3 fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=17 mult=17 as=3.48 ad=3.48 ps=24.58 pd=24.58
+X4 fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=17 mult=17 as=3.48 ad=3.48 ps=24.58 pd=24.58
 * wide lvt cascode: low saturation voltage for an output at 1.25 V with vdd at 1.71 V
 X5 outn gpn fn vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 as=58 ad=58 ps=400.58 pd=400.58
 X6 outp gpp fp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 as=58 ad=58 ps=400.58 pd=400.58
@@ -59,11 +59,11 @@ X6 outp gpp fp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 as=58 ad=58 ps=400.58
 X7 outn gnn xn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
 X8 outp gnp xp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
 * fixed half of the sink, 59.5 uA
-X9A xn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
-X10A xp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
+X9A xn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 mult=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
+X10A xp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 mult=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
 * common-mode half, balanced when ctrl equals the replica level
-X9B xn ctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
-X10B xp ctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
+X9B xn ctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 mult=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
+X10B xp ctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=17 mult=17 as=0.406 ad=0.406 ps=3.38 pd=3.38
 
 * booster compensation
 * 200 fF: booster loops cross near 20 to 50 MHz, below the fold pole
@@ -106,7 +106,7 @@ XRCS rc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd
 
 * one fold unit and one tail unit
 XF fold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XI fold vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
+XI fold vcm tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=2 mult=2 as=0.725 ad=0.725 ps=5.58 pd=5.58
 XT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * cascodes at the reference followers' density, so fold sits at refp and sink at refn
