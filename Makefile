@@ -35,8 +35,11 @@ typ: deps rtl
 corners: deps rtl
 	for corner in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$corner || exit 1; done
 
+# ramp at tt over fixed mismatch seeds, statistics into doc/mc.md
+MC_SEEDS ?= 10
 mc: deps rtl
-	signoff sim $(CONFIG) ramp --corner tt --samples 3
+	signoff sim $(CONFIG) ramp --corner tt --samples $(MC_SEEDS) --out build/mc
+	python3 -m foyfront.mc build/mc/spec/ramp --limit 1.2 --out doc/mc.md
 
 pytest: deps
 	python3 -m pytest -q tests

@@ -24,16 +24,16 @@ Xinbp vinp hbp phi1 phi1b vdd vss tg_l
 Xinan vinn han phi1 phi1b vdd vss tg_l
 Xinbn vinn hbn phi1 phi1b vdd vss tg_l
 
-* Cs1, four 0.75 pF units a side, top plates on the summing node
-* 19.2 um square gives 0.749 pF; each unit is its own instance for mismatch
-XCsa1p s1p hap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCsa2p s1p hap sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCsb1p s1p hbp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCsb2p s1p hbp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCsa1n s1n han sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCsa2n s1n han sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCsb1n s1n hbn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCsb2n s1n hbn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+* Cs1, four 0.98 pF units a side, top plates on the summing node
+* 22 um square gives 0.98 pF; each unit is its own instance for mismatch
+XCsa1p s1p hap sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCsa2p s1p hap sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCsb1p s1p hbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCsb2p s1p hbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCsa1n s1n han sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCsa2n s1n han sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCsb1n s1n hbn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCsb2n s1n hbn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * DAC1, half a takes the level and half b returns to vcm
 * The a half moves by Vref/2 differentially for one digit, because Cs1/Cb = 2.
@@ -74,11 +74,11 @@ Cwn1n out1n vss 15f
 .subckt bank vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
 + c1t c1tb c1b c1bb c2 c2b cr crb
 
-* units, 0.75 pF each
-XCfp tp fp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCdp tp dp sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCfn tn fn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCdn tn dn sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+* units, 0.98 pF each
+XCfp tp fp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCdp tp dp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCfn tn fn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCdn tn dn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * stage 1
 Xs1tp tp s1p c1t c1tb vdd vss tg_m

@@ -8,13 +8,13 @@
 * p-side gate node on the inverting input, as in stage 1
 Xota vdd vss g2n g2p out2p out2n ibias vcm phi1 phi1b phi2 phi2b pre preb ota2
 
-* offset storage, 1.5 pF a side as two units
+* offset storage, 1.96 pF a side as two units
 * Top plates on the gate side, so the bottom-plate load falls on s2, which is
 * driven, and not on the floating gate node that holds the offset.
-XCo1p g2p s2p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCo2p g2p s2p sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCo1n g2n s2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-XCo2n g2n s2n sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
+XCo1p g2p s2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCo2p g2p s2p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCo1n g2n s2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCo2n g2n s2n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * autozero while idle, opened at tick 14.5 before the reset at 15
 Xaz2p g2p out2p az2 az2b vdd vss tg_m

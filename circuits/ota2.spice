@@ -40,30 +40,30 @@ XKIN kick sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.5
 XK vbp kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair and tail
-* 110 uA tail in 2 um units, shared with the level replica
-X0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=22 mult=22 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 150 uA tail in 2 um units, shared with the level replica
+X0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=30 mult=30 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * lvt pair near weak inversion, gm for tau; 2.5 um units as in the replica
-X1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=20 mult=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
-X2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=20 mult=20 as=0.725 ad=0.725 ps=5.58 pd=5.58
+X1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=27 mult=27 as=0.725 ad=0.725 ps=5.58 pd=5.58
+X2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=27 mult=27 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
 * fold sources and pmos cascodes
-* 132 uA, 1.2 times the tail, so a fully steered pair never empties a fold node
-X3 fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=11 mult=11 as=3.48 ad=3.48 ps=24.58 pd=24.58
-X4 fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=11 mult=11 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* 180 uA, 1.2 times the tail, so a fully steered pair never empties a fold node
+X3 fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=15 mult=15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+X4 fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=15 mult=15 as=3.48 ad=3.48 ps=24.58 pd=24.58
 * wide lvt cascode: low saturation voltage for an output at 1.25 V with vdd at 1.71 V
-X5 outn gpn fn vdd sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5 as=37.7 ad=37.7 ps=260.58 pd=260.58
-X6 outp gpp fp vdd sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5 as=37.7 ad=37.7 ps=260.58 pd=260.58
+X5 outn gpn fn vdd sky130_fd_pr__pfet_01v8_lvt w=177 l=0.5 as=51.33 ad=51.33 ps=354.58 pd=354.58
+X6 outp gpp fp vdd sky130_fd_pr__pfet_01v8_lvt w=177 l=0.5 as=51.33 ad=51.33 ps=354.58 pd=354.58
 
 * nmos cascodes and sinks
 * wide lvt cascode, low gate for the pmos-input booster, room for an output at 0.55 V
-X7 outn gnn xn vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.5 as=11.02 ad=11.02 ps=76.58 pd=76.58
-X8 outp gnp xp vss sky130_fd_pr__nfet_01v8_lvt w=38 l=0.5 as=11.02 ad=11.02 ps=76.58 pd=76.58
-* fixed half of the sink, 38.5 uA
-X9A xn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=11 mult=11 as=0.406 ad=0.406 ps=3.38 pd=3.38
-X10A xp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=11 mult=11 as=0.406 ad=0.406 ps=3.38 pd=3.38
+X7 outn gnn xn vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.5 as=15.08 ad=15.08 ps=104.58 pd=104.58
+X8 outp gnp xp vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.5 as=15.08 ad=15.08 ps=104.58 pd=104.58
+* fixed half of the sink, 52.5 uA
+X9A xn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=15 mult=15 as=0.406 ad=0.406 ps=3.38 pd=3.38
+X10A xp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=15 mult=15 as=0.406 ad=0.406 ps=3.38 pd=3.38
 * common-mode half, balanced when ctrl equals the replica level
-X9B xn ctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=11 mult=11 as=0.406 ad=0.406 ps=3.38 pd=3.38
-X10B xp ctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=11 mult=11 as=0.406 ad=0.406 ps=3.38 pd=3.38
+X9B xn ctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=15 mult=15 as=0.406 ad=0.406 ps=3.38 pd=3.38
+X10B xp ctrl vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=15 mult=15 as=0.406 ad=0.406 ps=3.38 pd=3.38
 
 * booster compensation
 * 200 fF: booster loops cross near 20 to 50 MHz, below the fold pole
@@ -93,7 +93,7 @@ XRD vss rc refp vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=
 XRDS refp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 .ends ota2_amp
 
-* CMFB level from a 1/11 replica of one half of ota2_amp
+* CMFB level from a 1/15 replica of one half of ota2_amp
 * Each device copies one unit of its counterpart at the same drain voltage, so
 * the diode-connected sink half settles where the real one balances.
 .subckt ota2_level vdd vss vcm ibias vbp level
