@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/foyfront.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl sequencer typ corners mc test pytest signoff clean
+.PHONY: all deps rtl sequencer typ corners mc coupling test pytest signoff clean
 
 all: rtl
 
@@ -40,6 +40,13 @@ MC_SEEDS ?= 10
 mc: deps rtl
 	signoff sim $(CONFIG) ramp --corner tt --samples $(MC_SEEDS) --out build/mc
 	python3 -m foyfront.mc build/mc/spec/ramp --limit 1.2 --out doc/mc.md
+
+# ramp at tt with 5 fF from each summing node to its own output, in a copy
+coupling: deps
+	rm -rf build/coupling && mkdir -p build/coupling
+	git archive HEAD | tar -x -C build/coupling
+	cd build/coupling && patch -p1 < ../../tests/cases/summing_node_coupling.patch && $(MAKE) rtl
+	cd build/coupling && signoff sim $(CONFIG) ramp --corner tt --samples 0 --at nsteps=$(RAMP) --out build/ramp
 
 pytest: deps
 	python3 -m pytest -q tests
