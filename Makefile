@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/foyfront.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl sequencer typ corners mc coupling test pytest signoff clean
+.PHONY: all deps rtl sequencer typ corners mc coupling crossed test pytest signoff clean
 
 all: rtl
 
@@ -47,6 +47,17 @@ coupling: deps
 	git archive HEAD | tar -x -C build/coupling
 	cd build/coupling && patch -p1 < ../../tests/cases/summing_node_coupling.patch && $(MAKE) rtl
 	cd build/coupling && signoff sim $(CONFIG) ramp --corner tt --samples 0 --at nsteps=$(RAMP) --out build/ramp
+
+# each short bench once at every crossing of signoff/crossed.toml (outside CI)
+CROSSINGS := ss_lowrc_cold ss_lowrc_hot ff_lowv_hot ff_highrc_cold sf_lowrc_hot sf_highrc_cold fs_lowrc_hot fs_highrc_cold
+SHORT_BENCHES := startup switches subadc stability noise
+crossed: deps rtl
+	rm -rf build/crossed && mkdir -p build/crossed
+	for bench in $(SHORT_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossed/$$bench-$$corner \
+	    > build/crossed/$$bench-$$corner.log 2>&1; \
+	  echo "$$bench $$corner exit $$?"; grep -E "^($$bench|row) |rror" build/crossed/$$bench-$$corner.log; \
+	done; done | tee build/crossed/summary.txt
 
 pytest: deps
 	python3 -m pytest -q tests
