@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/foyfront.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl sequencer typ corners mc test pytest signoff clean
+.PHONY: all deps rtl sequencer typ corners mc test pytest signoff layout clean
 
 all: rtl
 
@@ -21,6 +21,12 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# stage-1 core drawn with gdstk
+layout: deps build/layout/mdac1_core.gds
+
+build/layout/mdac1_core.gds: layout/mdac1_core.py layout/primitives.py
+	python3 layout/mdac1_core.py $@
 
 # reset test in Icarus
 sequencer: rtl
@@ -41,7 +47,7 @@ mc: deps rtl
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -54,18 +54,6 @@ Xbka vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
 Xbkb vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
 + b1t b1tb b1b b1bb b2 b2b br brb bank
 
-* estimated wire loads
-* MIM bottom plates: 20 fF a unit on met3 to substrate; summing nodes 15 fF
-Cws1p s1p vss 15f
-Cws1n s1n vss 15f
-Cwhap hap vss 40f
-Cwhbp hbp vss 40f
-Cwhan han vss 40f
-Cwhbn hbn vss 40f
-Cwo1p amp1p vss 15f
-Cwo1n amp1n vss 15f
-Cwn1p out1p vss 15f
-Cwn1n out1n vss 15f
 .ends mdac1_core
 
 * one compound capacitor network, both sides
@@ -104,11 +92,4 @@ Xrtn tn vcm cr crb vdd vss tg_m
 Xrfn fn vcm cr crb vdd vss tg_m
 Xrdn dn vcm cr crb vdd vss tg_m
 
-* estimated wire loads, bottom plates 20 fF a unit
-Cwtp tp vss 10f
-Cwtn tn vss 10f
-Cwfp fp vss 20f
-Cwdp dp vss 20f
-Cwfn fn vss 20f
-Cwdn dn vss 20f
 .ends bank

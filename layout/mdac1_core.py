@@ -1,0 +1,580 @@
+#!/usr/bin/env python3
+"""Stage-1 MDAC core of foyfront: OTA1 with its boosters, level replica and
+CMFB, the stage-1 switches, both banks and the MIM array of Cs1 and the banks.
+Devices sit in hand-placed rows. Sources and drains go up and gates down on
+met1 to met2 tracks in the channels between rows, and the tracks run
+sideways to met3 spines in a bus on each side."""
+
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from primitives import (  # noqa: E402
+    LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, TAP,
+    PLATE_MARGIN, SPINE, SPINE_PITCH, STUB, TRACK, TRACK_PITCH,
+    Canvas, Segment, contacts, mim, snap,
+)
+
+TOP = "mdac1_core"
+PORTS = """vdd vss vinp vinn refp refn vcm ibias amp1p amp1n out1p out1n s2p s2n
+out2p out2n dac2p dac2n phi1 phi1b phi1e phi1eb phi2 phi2b a1t a1tb a1b a1bb a2
+a2b ar arb b1t b1tb b1b b1bb b2 b2b br brb selp selpb sel0 sel0b seln selnb pre
+preb""".split()
+
+
+# device helpers
+
+def device(drain, gate, source, width, length, fingers=1, lvt=False, dummies=False):
+    strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    gates = [gate] * fingers
+    if dummies:
+        strips = [strips[0]] + strips + [strips[-1]]
+        gates = [strips[0]] + gates + [strips[-1]]
+    return Segment(strips, gates, length, width / fingers, lvt)
+
+
+def paired(source, units, width, length, lvt=False):
+    """Finger pairs around a common source, each pair (drain, left gate,
+    right gate) sharing its drain, with a dummy finger at both ends."""
+    strips, gates = [source, source], [source]
+    for drain, left, right in units:
+        strips += [drain, source]
+        gates += [left, right]
+    strips.append(source)
+    gates.append(source)
+    return Segment(strips, gates, length, width, lvt)
+
+
+def switch(a, b, gate, gate_bar, n_width, p_width, n_fingers, p_fingers):
+    """n and p halves of a transmission gate."""
+    n = device(b, gate, a, n_width, 0.35, n_fingers, lvt=True)
+    p = device(b, gate_bar, a, p_width, 0.35, p_fingers, lvt=True)
+    return n, p
+
+
+def tg_m(a, b, gate, gate_bar):
+    return switch(a, b, gate, gate_bar, 12, 24, 2, 4)
+
+
+def tg_l(a, b, gate, gate_bar):
+    return switch(a, b, gate, gate_bar, 20, 40, 4, 8)
+
+
+def cmsw(a, b, gate, gate_bar):
+    return switch(a, b, gate, gate_bar, 1, 2, 1, 1)
+
+
+# schematic, row by row
+
+def bank_switches(prefix, c1t, c1tb, c1b, c1bb, c2, c2b, cr, crb):
+    tp, tn, fp, dp, fn, dn = (prefix + name for name in ("tp", "tn", "fp", "dp", "fn", "dn"))
+    summing = [tg_m(tp, "s1p", c1t, c1tb), tg_m(tn, "s1n", c1t, c1tb)]
+    output = [tg_m(fp, "out1p", c1b, c1bb), tg_m(dp, "out1p", c1b, c1bb),
+              tg_m(fn, "out1n", c1b, c1bb), tg_m(dn, "out1n", c1b, c1bb)]
+    stage2 = [tg_m(tp, "s2p", c2, c2b), tg_m(tn, "s2n", c2, c2b),
+              tg_m(fp, "out2p", c2, c2b), tg_m(fn, "out2n", c2, c2b),
+              tg_m(dp, "dac2p", c2, c2b), tg_m(dn, "dac2n", c2, c2b)]
+    reset = [tg_m(net, "vcm", cr, crb) for net in (tp, fp, dp, tn, fn, dn)]
+    return summing, output, stage2 + reset
+
+
+bank_a = bank_switches("a_", "a1t", "a1tb", "a1b", "a1bb", "a2", "a2b", "ar", "arb")
+bank_b = bank_switches("b_", "b1t", "b1tb", "b1b", "b1bb", "b2", "b2b", "br", "brb")
+
+# autozero tee: summing-node half, output half and middle shunt
+tee_summing = [switch(side, middle, "phi1e", "phi1eb", 50, 100, 10, 20)
+               for side, middle in (("s1p", "azp_m"), ("s1n", "azn_m"))]
+tee_output = [switch(middle, out, "phi1e", "phi1eb", 50, 100, 10, 20)
+              for middle, out in (("azp_m", "out1p"), ("azn_m", "out1n"))]
+tee_shunt = [device("vcm", "phi1eb", middle, 2, 0.35, lvt=True) for middle in ("azp_m", "azn_m")]
+
+inputs = [tg_l("vinp", "hap", "phi1", "phi1b"), tg_l("vinp", "hbp", "phi1", "phi1b"),
+          tg_l("vinn", "han", "phi1", "phi1b"), tg_l("vinn", "hbn", "phi1", "phi1b"),
+          tg_l("hap", "refp", "selp", "selpb"), tg_l("hap", "vcm", "sel0", "sel0b"),
+          tg_l("hap", "refn", "seln", "selnb"), tg_l("han", "refn", "selp", "selpb"),
+          tg_l("han", "vcm", "sel0", "sel0b"), tg_l("han", "refp", "seln", "selnb"),
+          tg_l("hbp", "vcm", "phi2", "phi2b"), tg_l("hbn", "vcm", "phi2", "phi2b")]
+
+cmfb = [cmsw("ap", "amp1p", "phi2", "phi2b"), cmsw("bp", "ctrl", "phi2", "phi2b"),
+        cmsw("an", "amp1n", "phi2", "phi2b"), cmsw("bn", "ctrl", "phi2", "phi2b"),
+        cmsw("ap", "vcm", "phi1", "phi1b"), cmsw("bp", "level", "phi1", "phi1b"),
+        cmsw("an", "vcm", "phi1", "phi1b"), cmsw("bn", "level", "phi1", "phi1b"),
+        cmsw("amp1p", "vcm", "pre", "preb"), cmsw("amp1n", "vcm", "pre", "preb"),
+        cmsw("ctrl", "level", "pre", "preb")]
+
+
+def halves(pairs, index):
+    return [pair[index] for pair in pairs]
+
+
+# boost_p: pmos-input nmos pair; boost_n: nmos-input pmos pair
+def boost_p_n(name, inp, ref):
+    return [device(name + "_tail", "ibias", "vss", 4, 1),
+            device(name + "_da", inp, name + "_tail", 1, 0.5),
+            device(name + "_db", "brefp", name + "_tail", 1, 0.5),
+            device(name + "_dn", name + "_dn", "vss", 2, 1)]
+
+
+def boost_p_out(name, out):
+    return device(out, name + "_dn", "vss", 2, 1)
+
+
+def boost_p_p(name, out):
+    return [device(name + "_da", name + "_da", "vdd", 5, 0.5, lvt=True),
+            device(name + "_db", name + "_db", "vdd", 5, 0.5, lvt=True),
+            device(out, name + "_db", "vdd", 5, 0.5, lvt=True),
+            device(name + "_dn", name + "_da", "vdd", 5, 0.5, lvt=True)]
+
+
+def boost_n_p(name, inp, out):
+    return [device(out, inp, name + "_tail", 10, 0.5, 2),
+            device(name + "_mir", "brefn", name + "_tail", 10, 0.5, 2)]
+
+
+def boost_n_n(name, out):
+    return [device(name + "_mir", name + "_mir", "vss", 2, 1),
+            device(out, name + "_mir", "vss", 2, 1)]
+
+
+sinks = []
+for index in range(17):
+    sinks += [("xn", "ibias", "ctrl"), ("xp", "ctrl", "ibias")] if index % 2 == 0 else \
+             [("xp", "ibias", "ctrl"), ("xn", "ctrl", "ibias")]
+pair = []
+for index in range(10):
+    pair += [("fn", "s1n", "s1n"), ("fp", "s1p", "s1p"), ("fp", "s1p", "s1p"), ("fn", "s1n", "s1n")]
+fold = []
+for index in range(17):
+    fold += [("fn", "vbp", "vbp"), ("fp", "vbp", "vbp")] if index % 2 == 0 else \
+            [("fp", "vbp", "vbp"), ("fn", "vbp", "vbp")]
+
+ROWS = [
+    ("n", [
+        paired("vss", sinks, 1.4, 1),
+        device("ibias", "ibias", "vss", 4, 1),
+        device("vbp", "ibias", "vss", 4, 1),
+        device("sense", "ibias", "vss", 1, 1),
+        device("brefn", "ibias", "vss", 2, 1),
+        device("rc", "ibias", "vss", 2, 1),
+        device("lvl_rc", "ibias", "vss", 2, 1),
+        device("lvl_tail", "ibias", "vss", 2, 1),
+        device("lvl_sink", "ibias", "vss", 1.4, 1),
+        device("lvl_sink", "level", "vss", 1.4, 1),
+        *boost_p_n("bpp", "fp", "brefp")[0:1], *boost_p_n("bpn", "fn", "brefp")[0:1],
+        boost_p_n("bpp", "fp", "brefp")[3], boost_p_out("bpp", "gpp"),
+        boost_p_n("bpn", "fn", "brefp")[3], boost_p_out("bpn", "gpn"),
+        *boost_n_n("bnp", "gnp"), *boost_n_n("bnn", "gnn"),
+    ]),
+    ("n", [
+        paired("vss", [("tail", "ibias", "ibias")] * 17, 2, 1),
+        paired("tail", pair, 2.5, 0.5, lvt=True),
+        device("lvl_fold", "vcm", "lvl_tail", 5, 0.5, 2, lvt=True),
+    ]),
+    ("n", [
+        device("amp1n", "gnn", "xn", 60, 0.5, 12, lvt=True, dummies=True),
+        device("amp1p", "gnp", "xp", 60, 0.5, 12, lvt=True, dummies=True),
+        device("ra", "ra", "vss", 0.5, 1.5),
+        device("vdd", "ra", "brefn", 10, 1, 2),
+        device("lvl_ra", "lvl_ra", "vss", 0.5, 1.5),
+        device("level", "lvl_ra", "lvl_sink", 14, 1, 2),
+        device("kick", "sense", "vss", 1, 0.5),
+        device("vbp", "kick", "vss", 2, 0.5),
+        *boost_p_n("bpp", "fp", "brefp")[1:3], *boost_p_n("bpn", "fn", "brefp")[1:3],
+    ]),
+    ("p", [
+        device("amp1n", "gpn", "fn", 200, 0.5, 40, lvt=True, dummies=True),
+        device("amp1p", "gpp", "fp", 200, 0.5, 40, lvt=True, dummies=True),
+        *boost_p_p("bpp", "gpp"), *boost_p_p("bpn", "gpn"),
+        *boost_n_p("bnp", "xp", "gnp"), *boost_n_p("bnn", "xn", "gnn"),
+        device("kick", "sense", "vdd", 1, 0.5),
+        device("rc", "rc", "vdd", 0.5, 1.2),
+        device("vss", "rc", "brefp", 5, 1),
+        device("lvl_rc", "lvl_rc", "vdd", 0.5, 1.2),
+        device("level", "lvl_rc", "lvl_fold", 7, 1),
+    ]),
+    ("p", [
+        paired("vdd", fold, 6, 1),
+        device("vbp", "vbp", "vdd", 10, 1, 2),
+        device("sense", "vbp", "vdd", 5, 1),
+        device("ra", "vbp", "vdd", 5, 1),
+        device("brefp", "vbp", "vdd", 5, 1),
+        device("lvl_ra", "vbp", "vdd", 5, 1),
+        device("lvl_fold", "vbp", "vdd", 12, 1, 2),
+        device("bnp_tail", "vbp", "vdd", 10, 1, 2),
+        device("bnn_tail", "vbp", "vdd", 10, 1, 2),
+    ]),
+    ("p", halves(tee_output + bank_a[1] + bank_b[1] + cmfb, 1)),
+    ("n", halves(tee_output + bank_a[1] + bank_b[1] + cmfb, 0) + tee_shunt),
+    ("n", halves(tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2] + inputs, 0)),
+    ("p", halves(tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2], 1)),
+    ("p", halves(inputs, 1)),
+]
+
+# small MIMs: size, top plate, bottom plate
+SMALL_MIMS = [
+    (10, "gpp", "vdd"), (10, "gpn", "vdd"), (8.7, "gnp", "vss"), (8.7, "gnn", "vss"),
+    (10, "level", "vss"), (7, "ctrl", "amp1p"), (7, "ctrl", "amp1n"), (5, "bp", "ap"), (5, "bn", "an"),
+]
+
+# signal units of the 4 x 4 centre of the MIM array: (top, bottom), row 0 at the bottom
+ARRAY = [
+    [("s1p", "hap"), ("a_tp", "a_fp"), ("b_tn", "b_fn"), ("s1n", "hbn")],
+    [("a_tn", "a_fn"), ("s1p", "hbp"), ("s1n", "han"), ("b_tp", "b_fp")],
+    [("b_tp", "b_dp"), ("s1n", "han"), ("s1p", "hbp"), ("a_tn", "a_dn")],
+    [("s1n", "hbn"), ("b_tn", "b_dn"), ("a_tp", "a_dp"), ("s1p", "hap")],
+]
+UNIT = 19.2
+
+# met3 spines, left to right; the summing nodes sit between ground spines
+# at the inner edge of the left bus, the stage-1 outputs in the right bus
+LEFT_BUS = """vdd ibias vbp kick sense ra rc brefp brefn lvl_ra lvl_rc lvl_fold
+lvl_sink lvl_tail level ctrl ap an bp bn gpp gpn gnp gnn fp fn xp xn
+bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
+bnn_tail bnn_mir tail
+phi1 phi1b phi1e phi1eb phi2 phi2b a1t a1tb a1b a1bb a2 a2b ar arb b1t b1tb b1b
+b1bb b2 b2b br brb selp selpb sel0 sel0b seln selnb pre preb
+vinp vinn refp refn vcm s2p s2n out2p out2n dac2p dac2n azp_m azn_m
+a_fp a_dp a_fn a_dn b_fp b_dp b_fn b_dn a_tp a_tn b_tp b_tn hap hbp han hbn
+vss s1n vss s1p vss""".split()
+RIGHT_BUS = "amp1n out1n amp1p out1p".split()
+SHIELDED = ("s1n", "s1p")
+
+ROW_BASE = 2.0
+TAP_LOW, TAP_HIGH = 0.4, 1.0
+SEGMENT_GAP = 0.6
+CHANNEL_MARGIN = 0.45
+# line centres from the plates: 1.34 from capm to unrelated met3 (Magic capm.11)
+ARRAY_MARGIN = 1.7
+
+
+class Row:
+    def __init__(self, kind, segments):
+        self.kind = kind
+        self.segments = segments
+        self.height = ROW_BASE + max(segment.width for segment in segments) + 0.4
+        self.up, self.down = [], []
+        self.canvas = Canvas("row")
+        x = 0.0
+        for segment in segments:
+            up, down = segment.draw(self.canvas, x, ROW_BASE)
+            self.up += up
+            self.down += down
+            x += segment.span + SEGMENT_GAP
+        self.width = x - SEGMENT_GAP
+        self.draw_well()
+
+    def draw_well(self):
+        canvas = self.canvas
+        tap_net = "vss" if self.kind == "n" else "vdd"
+        left, right = -1.6, self.width + 1.6
+        tap_y = (TAP_LOW + TAP_HIGH) / 2
+        canvas.rect(TAP, left, TAP_LOW, right, TAP_HIGH)
+        for x in contacts(left + 0.1, right - 0.1, 1.0):
+            canvas.square(LICON, x, tap_y, 0.17)
+        canvas.rect(LI, left, tap_y - 0.165, right, tap_y + 0.165)
+        for x in (left + 0.6, right - 0.6):
+            canvas.square(MCON, x, tap_y, 0.17)
+            canvas.rect(MET1, x - STUB / 2, tap_y - 0.145, x + STUB / 2, tap_y + 0.145)
+            self.down.append((x, tap_net, tap_y - 0.145))
+        implant, tap_implant = (NSDM, PSDM) if self.kind == "n" else (PSDM, NSDM)
+        top = ROW_BASE + max(segment.width for segment in self.segments)
+        canvas.rect(tap_implant, left - 0.125, TAP_LOW - 0.125, right + 0.125, TAP_HIGH + 0.125)
+        canvas.rect(implant, -0.125, ROW_BASE - 0.125, self.width + 0.125, top + 0.125)
+        if self.kind == "p":
+            canvas.rect(NWELL, left - 0.4, 0.0, right + 0.4, top + 0.6)
+
+
+def order_tracks(stubs):
+    """Nets of one channel half, nearest the row first."""
+    nets = []
+    for x, net, _ in sorted(stubs):
+        if net not in nets:
+            nets.append(net)
+    return shield(nets)
+
+
+def shield(nets):
+    """The summing nodes get ground tracks on both sides."""
+    shielded = [net for net in SHIELDED if net in nets]
+    if not shielded:
+        return nets
+    rest = [net for net in nets if net not in shielded]
+    front = ["vss"]
+    for net in shielded:
+        front += [net, "vss"]
+    return front + [net for net in rest if net != "vss"]
+
+
+class Layout:
+    def __init__(self):
+        self.canvas = Canvas(TOP)
+        self.left_x = {}
+        self.right_x = {}
+        self.taps = {}
+        self.array_lines = {}
+        for index, net in enumerate(LEFT_BUS):
+            self.left_x.setdefault(net, []).append(0.5 + index * SPINE_PITCH)
+        self.origin = 0.5 + len(LEFT_BUS) * SPINE_PITCH + 2.0
+
+    def spine_points(self, net, x_from):
+        """Spine x positions that a met2 wire of net reaches from x_from."""
+        if net in self.left_x:
+            return "left", self.left_x[net]
+        if net in self.right_x:
+            return "right", self.right_x[net]
+        return None, []
+
+    def track(self, net, y, xs, local):
+        """A met2 track at height y for the stubs at xs; returns nothing."""
+        canvas = self.canvas
+        side, spines = self.spine_points(net, min(xs))
+        if side is None or local:
+            lo, hi = min(xs), max(xs)
+        elif side == "left":
+            lo, hi = min(spines), max(xs)
+        else:
+            lo, hi = min(xs), max(spines)
+        canvas.rect(MET2, lo - 0.2, y - TRACK / 2, hi + 0.2, y + TRACK / 2)
+        if not local:
+            for x in spines:
+                canvas.via2(x, y)
+                self.taps.setdefault(net, []).append(y)
+
+    def build(self):
+        rows = [Row(kind, segments) for kind, segments in ROWS]
+        self.rows = rows
+        width = max(row.width for row in rows) + 3.2
+        right0 = self.origin + width + 2.0
+        for index, net in enumerate(RIGHT_BUS):
+            self.right_x.setdefault(net, []).append(right0 + index * SPINE_PITCH)
+
+        # count where each net is used, to tell local nets from spined ones
+        halves_of = {}
+        for index, row in enumerate(rows):
+            for _, net, _ in row.up:
+                halves_of.setdefault(net, set()).add(("up", index))
+            for _, net, _ in row.down:
+                halves_of.setdefault(net, set()).add(("down", index))
+        for size, top, bottom in SMALL_MIMS:
+            for net in (top, bottom):
+                halves_of.setdefault(net, set()).add(("mim", 0))
+        for line in ARRAY:
+            for top, bottom in line:
+                for net in (top, bottom):
+                    halves_of.setdefault(net, set()).add(("array", 0))
+        spined = set(LEFT_BUS) | set(RIGHT_BUS)
+        needed = {net for net, places in halves_of.items() if len(places) > 1 or net in PORTS}
+        missing = needed - spined
+        if missing:
+            sys.exit("nets without a spine: " + " ".join(sorted(missing)))
+        self.local = {net for net in halves_of if net not in spined}
+
+        # rows and channels, bottom up
+        y = 1.0
+        below = None
+        for row in rows:
+            y = self.channel(below, row, y)
+            self.place(row, y)
+            below = row
+            row.y = y
+            y += row.height
+        mims_y = self.channel(below, None, y, extra=self.small_mims_stubs())
+        self.draw_small_mims(mims_y)
+        array_y = mims_y + 11.0 + 3.0
+        top = self.draw_array(array_y)
+
+        self.draw_spines()
+        self.draw_labels()
+        return top
+
+    def place(self, row, y):
+        x0 = self.origin + 1.6
+        for polygon in row.canvas.cell.polygons:
+            self.canvas.cell.add(polygon.copy().translate(x0, y))
+        row.x0 = x0
+
+    def channel(self, below, above, y, extra=None):
+        """Channel between two rows starting at y; returns the y of the row above."""
+        lower = [(below.x0 + x, net, below.y + top) for x, net, top in below.up] if below else []
+        lower_nets = order_tracks(lower)
+        y_track = y + CHANNEL_MARGIN + TRACK / 2
+        for index, net in enumerate(lower_nets):
+            ty = y_track + index * TRACK_PITCH
+            xs = [x for x, n, _ in lower if n == net]
+            self.track_with_stubs(net, ty, xs, lower, index == lower_nets.index(net), up=True)
+        y_upper = y_track + len(lower_nets) * TRACK_PITCH + (TRACK_PITCH if lower_nets else 0)
+
+        if above is not None:
+            x0 = self.origin + 1.6
+            upper = [(x0 + x, net, bottom) for x, net, bottom in above.down]
+            upper_nets = order_tracks(upper)
+            row_y = y_upper + len(upper_nets) * TRACK_PITCH + CHANNEL_MARGIN
+            row_y = max(row_y, y + 1.2)
+            for index, net in enumerate(upper_nets):
+                ty = row_y - CHANNEL_MARGIN - TRACK / 2 - index * TRACK_PITCH
+                xs = [x for x, n, _ in upper if n == net]
+                first = index == upper_nets.index(net)
+                self.track_with_stubs(net, ty, xs, [(x, n, row_y + b) for x, n, b in upper], first, up=False)
+            return row_y
+
+        # the small MIM row above the last channel
+        upper = extra
+        upper_nets = order_tracks(upper)
+        row_y = y_upper + len(upper_nets) * TRACK_PITCH + CHANNEL_MARGIN + 1.0
+        self.mim_tracks = []
+        for index, net in enumerate(upper_nets):
+            ty = row_y - 1.0 - CHANNEL_MARGIN - TRACK / 2 - index * TRACK_PITCH
+            xs = [x for x, n, _ in upper if n == net]
+            if index == upper_nets.index(net):
+                self.track(net, ty, xs, net in self.local)
+                self.mim_tracks.append((net, ty))
+            else:
+                self.track(net, ty, xs or [self.origin], net in self.local)
+        return row_y
+
+    def track_with_stubs(self, net, ty, xs, stubs, first, up):
+        canvas = self.canvas
+        if not xs or not first:
+            # a shield track, as long as the half
+            span = [x for x, _, _ in stubs]
+            self.track(net, ty, [max(span)], net in self.local)
+            return
+        self.track(net, ty, xs, net in self.local)
+        for x, n, end in stubs:
+            if n != net:
+                continue
+            if up:
+                canvas.rect(MET1, x - STUB / 2, end - 0.01, x + STUB / 2, ty + TRACK / 2)
+            else:
+                canvas.rect(MET1, x - STUB / 2, ty - TRACK / 2, x + STUB / 2, end + 0.01)
+            canvas.via1(x, ty)
+
+    # MIMs
+
+    def small_mims_stubs(self):
+        """Down tabs of the small MIM row: (x, net, layer)."""
+        self.small = []
+        x = self.origin + 1.6
+        stubs = []
+        for size, top, bottom in SMALL_MIMS:
+            plate = size + 2 * PLATE_MARGIN
+            stubs.append((x + 1.0, bottom, "met3"))
+            stubs.append((x + plate / 2, top, "met4"))
+            self.small.append((x, size, top, bottom))
+            x += plate + 2.0
+        return stubs
+
+    def draw_small_mims(self, y):
+        canvas = self.canvas
+        tracks = dict(self.mim_tracks)
+        for x, size, top, bottom in self.small:
+            mim(canvas, x, y, size)
+            plate = size + 2 * PLATE_MARGIN
+            self.tab(x + 1.0, y, tracks[bottom], "met3")
+            self.tab(x + plate / 2, y + PLATE_MARGIN + 0.1 + 0.3, tracks[top], "met4")
+
+    def tab(self, x, y_from, y_track, layer):
+        canvas = self.canvas
+        lo, hi = sorted((y_from, y_track))
+        if layer == "met3":
+            canvas.rect(MET3, x - 0.2, lo - 0.25, x + 0.2, hi + 0.25)
+            canvas.via2(x, y_track)
+        else:
+            canvas.rect(MET4, x - 0.2, lo - 0.25, x + 0.2, hi + 0.25)
+            canvas.stack_m4_to_m2(x, y_track)
+
+    def draw_array(self, y0):
+        """6 x 6 units, the 16 signal units ringed by dummies on vss. Unit
+        rows 0 to 4 tab up into the channel above them, row 5 tabs down."""
+        plate = UNIT + 2 * PLATE_MARGIN
+        pitch_x = plate + 1.5
+        x0 = self.origin + 1.6
+        grid = [[("vss", "vss")] * 6 for _ in range(6)]
+        for r in range(4):
+            for c in range(4):
+                grid[r + 1][c + 1] = ARRAY[r][c]
+
+        # channel nets
+        channels = [[] for _ in range(5)]
+        for r in range(6):
+            channel = min(r, 4)
+            for c in range(6):
+                top, bottom = grid[r][c]
+                for net in (top, bottom):
+                    if net not in channels[channel]:
+                        channels[channel].append(net)
+        channels = [shield(nets) for nets in channels]
+
+        y = y0
+        row_y = []
+        channel_y = []
+        for r in range(6):
+            row_y.append(y)
+            y += plate
+            if r < 5:
+                channel_y.append(y)
+                y += 2 * ARRAY_MARGIN + (len(channels[r]) - 1) * TRACK_PITCH
+        for r in range(6):
+            channel = min(r, 4)
+            base = channel_y[channel] + ARRAY_MARGIN
+            line_y = {net: base + channels[channel].index(net) * TRACK_PITCH for net in channels[channel]}
+            for c in range(6):
+                ux = x0 + c * pitch_x
+                uy = row_y[r]
+                mim(self.canvas, ux, uy, UNIT)
+                top, bottom = grid[r][c]
+                if r < 5:
+                    bx, tx, edge, top_edge = ux + 3.0, ux + 7.0, uy + plate, uy + plate - 0.8
+                else:
+                    bx, tx, edge, top_edge = ux + 12.0, ux + 16.0, uy, uy + 0.8
+                self.tab(bx, edge - (0.3 if r < 5 else -0.3), line_y[bottom], "met3")
+                self.tab(tx, top_edge, line_y[top], "met4")
+                self.array_lines.setdefault((channel, bottom), []).append(bx)
+                self.array_lines.setdefault((channel, top), []).append(tx)
+        for (channel, net), xs in self.array_lines.items():
+            base = channel_y[channel] + ARRAY_MARGIN
+            ty = base + channels[channel].index(net) * TRACK_PITCH
+            self.track(net, ty, xs, False)
+
+        # ground lines beside the summing nodes, across the whole array
+        far = x0 + 5 * pitch_x + plate
+        for channel, nets in enumerate(channels):
+            base = channel_y[channel] + ARRAY_MARGIN
+            for index, net in enumerate(nets):
+                if index != nets.index(net):
+                    self.track(net, base + index * TRACK_PITCH, [far], False)
+        return y
+
+    def draw_spines(self):
+        canvas = self.canvas
+        for net, ys in self.taps.items():
+            for x in self.left_x.get(net, []) + self.right_x.get(net, []):
+                low, high = min(ys) - 0.2, max(ys) + 0.2
+                if high - low < 0.8:
+                    low, high = (low + high) / 2 - 0.4, (low + high) / 2 + 0.4
+                canvas.rect(MET3, x - SPINE / 2, low, x + SPINE / 2, high)
+
+    def draw_labels(self):
+        for net in PORTS:
+            xs = self.left_x.get(net, []) + self.right_x.get(net, [])
+            ys = self.taps[net]
+            self.canvas.label(MET3, net, xs[0], (min(ys) + max(ys)) / 2)
+
+
+def main():
+    layout = Layout()
+    layout.build()
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(layout.canvas.cell)
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/mdac1_core.gds"
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    library.write_gds(out)
+    cell = layout.canvas.cell
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{TOP}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(cell.polygons)} shapes")
+
+
+if __name__ == "__main__":
+    main()
