@@ -53,7 +53,6 @@ Xbka vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
 * bank B
 Xbkb vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
 + b1t b1tb b1b b1bb b2 b2b br brb bank
-
 .ends mdac1_core
 
 * one compound capacitor network, both sides
@@ -91,5 +90,4 @@ Xrdp dp vcm cr crb vdd vss tg_m
 Xrtn tn vcm cr crb vdd vss tg_m
 Xrfn fn vcm cr crb vdd vss tg_m
 Xrdn dn vcm cr crb vdd vss tg_m
-
 .ends bank

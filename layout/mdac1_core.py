@@ -150,66 +150,72 @@ for index in range(17):
     fold += [("fn", "vbp", "vbp"), ("fp", "vbp", "vbp")] if index % 2 == 0 else \
             [("fp", "vbp", "vbp"), ("fn", "vbp", "vbp")]
 
+sink_row = [
+    paired("vss", sinks, 1.4, 1),
+    device("ibias", "ibias", "vss", 4, 1),
+    device("vbp", "ibias", "vss", 4, 1),
+    device("sense", "ibias", "vss", 1, 1),
+    device("brefn", "ibias", "vss", 2, 1),
+    device("rc", "ibias", "vss", 2, 1),
+    device("lvl_rc", "ibias", "vss", 2, 1),
+    device("lvl_tail", "ibias", "vss", 2, 1),
+    device("lvl_sink", "ibias", "vss", 1.4, 1),
+    device("lvl_sink", "level", "vss", 1.4, 1),
+    *boost_p_n("bpp", "fp", "brefp")[0:1], *boost_p_n("bpn", "fn", "brefp")[0:1],
+    boost_p_n("bpp", "fp", "brefp")[3], boost_p_out("bpp", "gpp"),
+    boost_p_n("bpn", "fn", "brefp")[3], boost_p_out("bpn", "gpn"),
+    *boost_n_n("bnp", "gnp"), *boost_n_n("bnn", "gnn"),
+]
+pair_row = [
+    paired("vss", [("tail", "ibias", "ibias")] * 17, 2, 1),
+    paired("tail", pair, 2.5, 0.5, lvt=True),
+    device("lvl_fold", "vcm", "lvl_tail", 5, 0.5, 2, lvt=True),
+]
+ncascode_row = [
+    device("amp1n", "gnn", "xn", 60, 0.5, 12, lvt=True, dummies=True),
+    device("amp1p", "gnp", "xp", 60, 0.5, 12, lvt=True, dummies=True),
+    device("ra", "ra", "vss", 0.5, 1.5),
+    device("vdd", "ra", "brefn", 10, 1, 2),
+    device("lvl_ra", "lvl_ra", "vss", 0.5, 1.5),
+    device("level", "lvl_ra", "lvl_sink", 14, 1, 2),
+    device("kick", "sense", "vss", 1, 0.5),
+    device("vbp", "kick", "vss", 2, 0.5),
+    *boost_p_n("bpp", "fp", "brefp")[1:3], *boost_p_n("bpn", "fn", "brefp")[1:3],
+]
+pcascode_row = [
+    device("amp1n", "gpn", "fn", 200, 0.5, 40, lvt=True, dummies=True),
+    device("amp1p", "gpp", "fp", 200, 0.5, 40, lvt=True, dummies=True),
+    *boost_p_p("bpp", "gpp"), *boost_p_p("bpn", "gpn"),
+    *boost_n_p("bnp", "xp", "gnp"), *boost_n_p("bnn", "xn", "gnn"),
+    device("kick", "sense", "vdd", 1, 0.5),
+    device("rc", "rc", "vdd", 0.5, 1.2),
+    device("vss", "rc", "brefp", 5, 1),
+    device("lvl_rc", "lvl_rc", "vdd", 0.5, 1.2),
+    device("level", "lvl_rc", "lvl_fold", 7, 1),
+]
+fold_row = [
+    paired("vdd", fold, 6, 1),
+    device("vbp", "vbp", "vdd", 10, 1, 2),
+    device("sense", "vbp", "vdd", 5, 1),
+    device("ra", "vbp", "vdd", 5, 1),
+    device("brefp", "vbp", "vdd", 5, 1),
+    device("lvl_ra", "vbp", "vdd", 5, 1),
+    device("lvl_fold", "vbp", "vdd", 12, 1, 2),
+    device("bnp_tail", "vbp", "vdd", 10, 1, 2),
+    device("bnn_tail", "vbp", "vdd", 10, 1, 2),
+]
+output_switches = tee_output + bank_a[1] + bank_b[1] + cmfb
+summing_switches = tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2]
+
+# bottom up; the channel above a row carries its sources and drains, the one
+# below its gates, so no channel holds both a summing node and an output
 ROWS = [
-    ("n", [
-        paired("vss", sinks, 1.4, 1),
-        device("ibias", "ibias", "vss", 4, 1),
-        device("vbp", "ibias", "vss", 4, 1),
-        device("sense", "ibias", "vss", 1, 1),
-        device("brefn", "ibias", "vss", 2, 1),
-        device("rc", "ibias", "vss", 2, 1),
-        device("lvl_rc", "ibias", "vss", 2, 1),
-        device("lvl_tail", "ibias", "vss", 2, 1),
-        device("lvl_sink", "ibias", "vss", 1.4, 1),
-        device("lvl_sink", "level", "vss", 1.4, 1),
-        *boost_p_n("bpp", "fp", "brefp")[0:1], *boost_p_n("bpn", "fn", "brefp")[0:1],
-        boost_p_n("bpp", "fp", "brefp")[3], boost_p_out("bpp", "gpp"),
-        boost_p_n("bpn", "fn", "brefp")[3], boost_p_out("bpn", "gpn"),
-        *boost_n_n("bnp", "gnp"), *boost_n_n("bnn", "gnn"),
-    ]),
-    ("n", [
-        paired("vss", [("tail", "ibias", "ibias")] * 17, 2, 1),
-        paired("tail", pair, 2.5, 0.5, lvt=True),
-        device("lvl_fold", "vcm", "lvl_tail", 5, 0.5, 2, lvt=True),
-    ]),
-    ("n", [
-        device("amp1n", "gnn", "xn", 60, 0.5, 12, lvt=True, dummies=True),
-        device("amp1p", "gnp", "xp", 60, 0.5, 12, lvt=True, dummies=True),
-        device("ra", "ra", "vss", 0.5, 1.5),
-        device("vdd", "ra", "brefn", 10, 1, 2),
-        device("lvl_ra", "lvl_ra", "vss", 0.5, 1.5),
-        device("level", "lvl_ra", "lvl_sink", 14, 1, 2),
-        device("kick", "sense", "vss", 1, 0.5),
-        device("vbp", "kick", "vss", 2, 0.5),
-        *boost_p_n("bpp", "fp", "brefp")[1:3], *boost_p_n("bpn", "fn", "brefp")[1:3],
-    ]),
-    ("p", [
-        device("amp1n", "gpn", "fn", 200, 0.5, 40, lvt=True, dummies=True),
-        device("amp1p", "gpp", "fp", 200, 0.5, 40, lvt=True, dummies=True),
-        *boost_p_p("bpp", "gpp"), *boost_p_p("bpn", "gpn"),
-        *boost_n_p("bnp", "xp", "gnp"), *boost_n_p("bnn", "xn", "gnn"),
-        device("kick", "sense", "vdd", 1, 0.5),
-        device("rc", "rc", "vdd", 0.5, 1.2),
-        device("vss", "rc", "brefp", 5, 1),
-        device("lvl_rc", "lvl_rc", "vdd", 0.5, 1.2),
-        device("level", "lvl_rc", "lvl_fold", 7, 1),
-    ]),
-    ("p", [
-        paired("vdd", fold, 6, 1),
-        device("vbp", "vbp", "vdd", 10, 1, 2),
-        device("sense", "vbp", "vdd", 5, 1),
-        device("ra", "vbp", "vdd", 5, 1),
-        device("brefp", "vbp", "vdd", 5, 1),
-        device("lvl_ra", "vbp", "vdd", 5, 1),
-        device("lvl_fold", "vbp", "vdd", 12, 1, 2),
-        device("bnp_tail", "vbp", "vdd", 10, 1, 2),
-        device("bnn_tail", "vbp", "vdd", 10, 1, 2),
-    ]),
-    ("p", halves(tee_output + bank_a[1] + bank_b[1] + cmfb, 1)),
-    ("n", halves(tee_output + bank_a[1] + bank_b[1] + cmfb, 0) + tee_shunt),
-    ("n", halves(tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2] + inputs, 0)),
-    ("p", halves(tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2], 1)),
-    ("p", halves(inputs, 1)),
+    ("n", pair_row + ncascode_row),
+    ("n", sink_row + halves(output_switches, 0) + tee_shunt),
+    ("n", halves(summing_switches + inputs, 0)),
+    ("p", halves(summing_switches, 1)),
+    ("p", fold_row + halves(inputs, 1)),
+    ("p", pcascode_row + halves(output_switches, 1)),
 ]
 
 # small MIMs: size, top plate, bottom plate
@@ -218,12 +224,13 @@ SMALL_MIMS = [
     (10, "level", "vss"), (7, "ctrl", "amp1p"), (7, "ctrl", "amp1n"), (5, "bp", "ap"), (5, "bn", "an"),
 ]
 
-# signal units of the 4 x 4 centre of the MIM array: (top, bottom), row 0 at the bottom
+# signal units in the two middle rows of the MIM array: (top, bottom); each
+# pair of a group mirrors through the centre
 ARRAY = [
-    [("s1p", "hap"), ("a_tp", "a_fp"), ("b_tn", "b_fn"), ("s1n", "hbn")],
-    [("a_tn", "a_fn"), ("s1p", "hbp"), ("s1n", "han"), ("b_tp", "b_fp")],
-    [("b_tp", "b_dp"), ("s1n", "han"), ("s1p", "hbp"), ("a_tn", "a_dn")],
-    [("s1n", "hbn"), ("b_tn", "b_dn"), ("a_tp", "a_dp"), ("s1p", "hap")],
+    [("s1p", "hap"), ("a_tp", "a_fp"), ("s1n", "han"), ("b_tn", "b_fn"),
+     ("s1p", "hbp"), ("a_tn", "a_fn"), ("s1n", "hbn"), ("b_tp", "b_fp")],
+    [("b_tp", "b_dp"), ("s1n", "hbn"), ("a_tn", "a_dn"), ("s1p", "hbp"),
+     ("b_tn", "b_dn"), ("s1n", "han"), ("a_tp", "a_dp"), ("s1p", "hap")],
 ]
 UNIT = 19.2
 
@@ -233,9 +240,7 @@ LEFT_BUS = """vdd ibias vbp kick sense ra rc brefp brefn lvl_ra lvl_rc lvl_fold
 lvl_sink lvl_tail level ctrl ap an bp bn gpp gpn gnp gnn fp fn xp xn
 bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
 bnn_tail bnn_mir tail
-phi1 phi1b phi1e phi1eb phi2 phi2b a1t a1tb a1b a1bb a2 a2b ar arb b1t b1tb b1b
-b1bb b2 b2b br brb selp selpb sel0 sel0b seln selnb pre preb
-vinp vinn refp refn vcm s2p s2n out2p out2n dac2p dac2n azp_m azn_m
+phi1 phi1b phi1e phi1eb phi2 phi2b vinp vinn refp refn vcm s2p s2n out2p out2n dac2p dac2n azp_m azn_m
 a_fp a_dp a_fn a_dn b_fp b_dp b_fn b_dn a_tp a_tn b_tp b_tn hap hbp han hbn
 vss s1n vss s1p vss""".split()
 RIGHT_BUS = "amp1n out1n amp1p out1p".split()
@@ -313,7 +318,7 @@ class Layout:
         self.left_x = {}
         self.right_x = {}
         self.taps = {}
-        self.array_lines = {}
+        self.pins = {}
         for index, net in enumerate(LEFT_BUS):
             self.left_x.setdefault(net, []).append(0.5 + index * SPINE_PITCH)
         self.origin = 0.5 + len(LEFT_BUS) * SPINE_PITCH + 2.0
@@ -337,6 +342,8 @@ class Layout:
         else:
             lo, hi = min(xs), max(spines)
         canvas.rect(MET2, lo - 0.2, y - TRACK / 2, hi + 0.2, y + TRACK / 2)
+        if local and net in PORTS and net not in self.pins:
+            self.pins[net] = (MET2, (lo + hi) / 2, y)
         if not local:
             for x in spines:
                 canvas.via2(x, y)
@@ -365,11 +372,14 @@ class Layout:
                 for net in (top, bottom):
                     halves_of.setdefault(net, set()).add(("array", 0))
         spined = set(LEFT_BUS) | set(RIGHT_BUS)
-        needed = {net for net, places in halves_of.items() if len(places) > 1 or net in PORTS}
+        needed = {net for net, places in halves_of.items() if len(places) > 1}
         missing = needed - spined
         if missing:
             sys.exit("nets without a spine: " + " ".join(sorted(missing)))
         self.local = {net for net in halves_of if net not in spined}
+        unused = spined - needed
+        if unused:
+            sys.exit("spines that no two places share: " + " ".join(sorted(unused)))
 
         # rows and channels, bottom up
         y = 1.0
@@ -486,64 +496,62 @@ class Layout:
             canvas.stack_m4_to_m2(x, y_track)
 
     def draw_array(self, y0):
-        """6 x 6 units, the 16 signal units ringed by dummies on vss. Unit
-        rows 0 to 4 tab up into the channel above them, row 5 tabs down."""
+        """The signal units in two rows ringed by dummies on vss. The lower
+        two rows tab into the channel between them, and so do the upper two."""
         plate = UNIT + 2 * PLATE_MARGIN
         pitch_x = plate + 1.5
         x0 = self.origin + 1.6
-        grid = [[("vss", "vss")] * 6 for _ in range(6)]
-        for r in range(4):
-            for c in range(4):
-                grid[r + 1][c + 1] = ARRAY[r][c]
+        columns = len(ARRAY[0]) + 2
+        grid = [[("vss", "vss")] * columns for _ in range(4)]
+        for r, line in enumerate(ARRAY):
+            for c, unit in enumerate(line):
+                grid[r + 1][c + 1] = unit
 
-        # channel nets
-        channels = [[] for _ in range(5)]
-        for r in range(6):
-            channel = min(r, 4)
-            for c in range(6):
-                top, bottom = grid[r][c]
+        channels = {0: [], 2: []}
+        for r in range(4):
+            for top, bottom in grid[r]:
                 for net in (top, bottom):
-                    if net not in channels[channel]:
-                        channels[channel].append(net)
-        channels = [shield(nets) for nets in channels]
+                    if net not in channels[r & 2]:
+                        channels[r & 2].append(net)
+        channels = {key: shield(nets) for key, nets in channels.items()}
 
         y = y0
-        row_y = []
-        channel_y = []
-        for r in range(6):
+        row_y, channel_y = [], {}
+        for r in range(4):
             row_y.append(y)
             y += plate
-            if r < 5:
-                channel_y.append(y)
+            if r in channels:
+                channel_y[r] = y
                 y += 2 * ARRAY_MARGIN + (len(channels[r]) - 1) * TRACK_PITCH
-        for r in range(6):
-            channel = min(r, 4)
+            elif r < 3:
+                y += 1.5
+
+        lines = {}
+        for r in range(4):
+            channel = r & 2
+            nets = channels[channel]
             base = channel_y[channel] + ARRAY_MARGIN
-            line_y = {net: base + channels[channel].index(net) * TRACK_PITCH for net in channels[channel]}
-            for c in range(6):
-                ux = x0 + c * pitch_x
-                uy = row_y[r]
+            for c in range(columns):
+                ux, uy = x0 + c * pitch_x, row_y[r]
                 mim(self.canvas, ux, uy, UNIT)
                 top, bottom = grid[r][c]
-                if r < 5:
-                    bx, tx, edge, top_edge = ux + 3.0, ux + 7.0, uy + plate, uy + plate - 0.8
+                if r % 2 == 0:
+                    bx, tx, edge, top_edge = ux + 3.0, ux + 7.0, uy + plate - 0.3, uy + plate - 0.8
                 else:
-                    bx, tx, edge, top_edge = ux + 12.0, ux + 16.0, uy, uy + 0.8
-                self.tab(bx, edge - (0.3 if r < 5 else -0.3), line_y[bottom], "met3")
-                self.tab(tx, top_edge, line_y[top], "met4")
-                self.array_lines.setdefault((channel, bottom), []).append(bx)
-                self.array_lines.setdefault((channel, top), []).append(tx)
-        for (channel, net), xs in self.array_lines.items():
-            base = channel_y[channel] + ARRAY_MARGIN
-            ty = base + channels[channel].index(net) * TRACK_PITCH
-            self.track(net, ty, xs, False)
+                    bx, tx, edge, top_edge = ux + 12.0, ux + 16.0, uy + 0.3, uy + 0.8
+                self.tab(bx, edge, base + nets.index(bottom) * TRACK_PITCH, "met3")
+                self.tab(tx, top_edge, base + nets.index(top) * TRACK_PITCH, "met4")
+                lines.setdefault((channel, bottom), []).append(bx)
+                lines.setdefault((channel, top), []).append(tx)
 
-        # ground lines beside the summing nodes, across the whole array
-        far = x0 + 5 * pitch_x + plate
-        for channel, nets in enumerate(channels):
+        far = x0 + (columns - 1) * pitch_x + plate
+        for channel, nets in channels.items():
             base = channel_y[channel] + ARRAY_MARGIN
             for index, net in enumerate(nets):
-                if index != nets.index(net):
+                if index == nets.index(net):
+                    self.track(net, base + index * TRACK_PITCH, lines[(channel, net)], False)
+                else:
+                    # ground lines beside the summing nodes, across the whole array
                     self.track(net, base + index * TRACK_PITCH, [far], False)
         return y
 
@@ -558,9 +566,12 @@ class Layout:
 
     def draw_labels(self):
         for net in PORTS:
-            xs = self.left_x.get(net, []) + self.right_x.get(net, [])
-            ys = self.taps[net]
-            self.canvas.label(MET3, net, xs[0], (min(ys) + max(ys)) / 2)
+            if net in self.pins:
+                layer, x, y = self.pins[net]
+            else:
+                x = (self.left_x.get(net, []) + self.right_x.get(net, []))[0]
+                layer, y = MET3, (min(self.taps[net]) + max(self.taps[net])) / 2
+            self.canvas.label(layer, net, x, y)
 
 
 def main():
