@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/foyfront.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl sequencer typ corners mc test pytest signoff layout clean
+.PHONY: all deps rtl sequencer typ corners mc test pytest signoff layout plot clean
 
 all: rtl
 
@@ -27,6 +27,11 @@ layout: deps build/layout/mdac1_core.gds
 
 build/layout/mdac1_core.gds: layout/mdac1_core.py layout/primitives.py
 	python3 layout/mdac1_core.py $@
+
+plot: doc/layout.png
+
+doc/layout.png: build/layout/mdac1_core.gds layout/plot.py
+	python3 layout/plot.py $< $@
 
 # reset test in Icarus
 sequencer: rtl
