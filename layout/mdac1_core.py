@@ -245,6 +245,7 @@ a_fp a_dp a_fn a_dn b_fp b_dp b_fn b_dn a_tp a_tn b_tp b_tn hap hbp han hbn
 vss s1n vss s1p vss""".split()
 RIGHT_BUS = "amp1n out1n amp1p out1p".split()
 SHIELDED = ("s1n", "s1p")
+SHIELD_PITCH = 1.2
 
 ROW_BASE = 2.0
 TAP_LOW, TAP_HIGH = 0.4, 1.0
@@ -319,9 +320,13 @@ class Layout:
         self.right_x = {}
         self.taps = {}
         self.pins = {}
+        x = 0.5
         for index, net in enumerate(LEFT_BUS):
-            self.left_x.setdefault(net, []).append(0.5 + index * SPINE_PITCH)
-        self.origin = 0.5 + len(LEFT_BUS) * SPINE_PITCH + 2.0
+            if index:
+                group = set(LEFT_BUS[index - 1:index + 2]) & set(SHIELDED)
+                x += SHIELD_PITCH if group else SPINE_PITCH
+            self.left_x.setdefault(net, []).append(x)
+        self.origin = x + 2.0
 
     def spine_points(self, net, x_from):
         """Spine x positions that a met2 wire of net reaches from x_from."""
@@ -346,7 +351,10 @@ class Layout:
             self.pins[net] = (MET2, (lo + hi) / 2, y)
         if not local:
             for x in spines:
-                canvas.via2(x, y)
+                if net in SHIELDED:
+                    canvas.stack_m4_to_m2(x, y)
+                else:
+                    canvas.via2(x, y)
                 self.taps.setdefault(net, []).append(y)
 
     def build(self):
@@ -496,8 +504,10 @@ class Layout:
             canvas.stack_m4_to_m2(x, y_track)
 
     def draw_array(self, y0):
-        """The signal units in two rows ringed by dummies on vss. The lower
-        two rows tab into the channel between them, and so do the upper two."""
+        """The signal units in the two middle rows, ringed by dummies on vss.
+        Summing-node and dummy plates tab into the outer channels, every other
+        plate into the middle one, so no bank or Cs1 bottom-plate tab crosses
+        a summing-node line."""
         plate = UNIT + 2 * PLATE_MARGIN
         pitch_x = plate + 1.5
         x0 = self.origin + 1.6
@@ -507,12 +517,22 @@ class Layout:
             for c, unit in enumerate(line):
                 grid[r + 1][c + 1] = unit
 
-        channels = {0: [], 2: []}
+        def route(r, net):
+            """Channel (by the row below it) and whether the tab goes up."""
+            outer = net in SHIELDED or net == "vss"
+            if r == 0 or (r == 1 and outer):
+                return 0, r == 0
+            if r == 3 or (r == 2 and outer):
+                return 2, r == 2
+            return 1, r == 1
+
+        channels = {0: [], 1: [], 2: []}
         for r in range(4):
-            for top, bottom in grid[r]:
-                for net in (top, bottom):
-                    if net not in channels[r & 2]:
-                        channels[r & 2].append(net)
+            for unit in grid[r]:
+                for net in unit:
+                    channel = route(r, net)[0]
+                    if net not in channels[channel]:
+                        channels[channel].append(net)
         channels = {key: shield(nets) for key, nets in channels.items()}
 
         y = y0
@@ -520,29 +540,24 @@ class Layout:
         for r in range(4):
             row_y.append(y)
             y += plate
-            if r in channels:
+            if r < 3:
                 channel_y[r] = y
                 y += 2 * ARRAY_MARGIN + (len(channels[r]) - 1) * TRACK_PITCH
-            elif r < 3:
-                y += 1.5
 
         lines = {}
         for r in range(4):
-            channel = r & 2
-            nets = channels[channel]
-            base = channel_y[channel] + ARRAY_MARGIN
             for c in range(columns):
                 ux, uy = x0 + c * pitch_x, row_y[r]
                 mim(self.canvas, ux, uy, UNIT)
-                top, bottom = grid[r][c]
-                if r % 2 == 0:
-                    bx, tx, edge, top_edge = ux + 3.0, ux + 7.0, uy + plate - 0.3, uy + plate - 0.8
-                else:
-                    bx, tx, edge, top_edge = ux + 12.0, ux + 16.0, uy + 0.3, uy + 0.8
-                self.tab(bx, edge, base + nets.index(bottom) * TRACK_PITCH, "met3")
-                self.tab(tx, top_edge, base + nets.index(top) * TRACK_PITCH, "met4")
-                lines.setdefault((channel, bottom), []).append(bx)
-                lines.setdefault((channel, top), []).append(tx)
+                for net, layer in zip(grid[r][c], ("met4", "met3")):
+                    channel, up = route(r, net)
+                    nets = channels[channel]
+                    offset = (3.0 if up else 12.0) + (4.0 if layer == "met4" else 0.0)
+                    inset = (0.8 if layer == "met4" else 0.3)
+                    start = uy + plate - inset if up else uy + inset
+                    x = ux + offset
+                    self.tab(x, start, channel_y[channel] + ARRAY_MARGIN + nets.index(net) * TRACK_PITCH, layer)
+                    lines.setdefault((channel, net), []).append(x)
 
         far = x0 + (columns - 1) * pitch_x + plate
         for channel, nets in channels.items():
@@ -558,11 +573,33 @@ class Layout:
     def draw_spines(self):
         canvas = self.canvas
         for net, ys in self.taps.items():
+            if net in SHIELDED:
+                continue
             for x in self.left_x.get(net, []) + self.right_x.get(net, []):
                 low, high = min(ys) - 0.2, max(ys) + 0.2
                 if high - low < 0.8:
                     low, high = (low + high) / 2 - 0.4, (low + high) / 2 + 0.4
                 canvas.rect(MET3, x - SPINE / 2, low, x + SPINE / 2, high)
+
+        # The summing nodes rise on met4 over a met3 ground plate, so the
+        # tracks that pass under them on met2 see ground, not a summing node.
+        ground = self.left_x["vss"]
+        taps = [(self.left_x[net][0], y) for net in SHIELDED for y in self.taps[net]]
+        low = min(y for _, y in taps) - 1.0
+        high = max(y for _, y in taps) + 1.0
+        plate = gdstk.rectangle((min(ground) - SPINE / 2, low), (max(ground) + SPINE / 2, high))
+        holes = [gdstk.rectangle((x - 0.7, y - 0.7), (x + 0.7, y + 0.7)) for x, y in taps]
+        for polygon in gdstk.boolean(plate, holes, "not", layer=MET3[0], datatype=MET3[1]):
+            canvas.cell.add(polygon)
+        for net in SHIELDED:
+            x, ys = self.left_x[net][0], self.taps[net]
+            canvas.rect(MET4, x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
+
+        # met4 ground lines between and beside the two
+        for x in ground:
+            canvas.rect(MET4, x - 0.2, low + 0.2, x + 0.2, high - 0.2)
+            for y in contacts(low + 0.3, high - 0.3, 10.0):
+                canvas.via3(x, y)
 
     def draw_labels(self):
         for net in PORTS:
