@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Stage-1 MDAC core of foyfront: OTA1 with its boosters, level replica and
-CMFB, the stage-1 switches, both banks and the MIM array of Cs1 and the banks.
-Devices sit in hand-placed rows. Sources and drains go up and gates down on
-met1 to met2 tracks in the channels between rows, and the tracks run
-sideways to met3 spines in a bus on each side."""
+"""Stage-1 MDAC core of foyfront, drawn in hand-placed rows."""
 
 import os
 import sys
@@ -262,13 +258,16 @@ class Row:
         self.height = ROW_BASE + max(segment.width for segment in segments) + 0.4
         self.up, self.down = [], []
         self.canvas = Canvas("row")
+        self.gaps = []
         x = 0.0
         for segment in segments:
             up, down = segment.draw(self.canvas, x, ROW_BASE)
             self.up += up
             self.down += down
             x += segment.span + SEGMENT_GAP
+            self.gaps.append(x - SEGMENT_GAP / 2)
         self.width = x - SEGMENT_GAP
+        self.gaps.pop()
         self.draw_well()
 
     def draw_well(self):
@@ -280,7 +279,8 @@ class Row:
         for x in contacts(left + 0.1, right - 0.1, 1.0):
             canvas.square(LICON, x, tap_y, 0.17)
         canvas.rect(LI, left, tap_y - 0.165, right, tap_y + 0.165)
-        for x in (left + 0.6, right - 0.6):
+        # tap ties at both ends and between segments
+        for x in [left + 0.6, right - 0.6] + self.gaps:
             canvas.square(MCON, x, tap_y, 0.17)
             canvas.rect(MET1, x - STUB / 2, tap_y - 0.145, x + STUB / 2, tap_y + 0.145)
             self.down.append((x, tap_net, tap_y - 0.145))
@@ -328,21 +328,13 @@ class Layout:
             self.left_x.setdefault(net, []).append(x)
         self.origin = x + 2.0
 
-    def spine_points(self, net, x_from):
-        """Spine x positions that a met2 wire of net reaches from x_from."""
-        if net in self.left_x:
-            return "left", self.left_x[net]
-        if net in self.right_x:
-            return "right", self.right_x[net]
-        return None, []
-
     def track(self, net, y, xs, local):
-        """A met2 track at height y for the stubs at xs; returns nothing."""
+        """A met2 track at height y from the stubs at xs to the net's spines."""
         canvas = self.canvas
-        side, spines = self.spine_points(net, min(xs))
-        if side is None or local:
+        spines = self.left_x.get(net) or self.right_x.get(net) or []
+        if local:
             lo, hi = min(xs), max(xs)
-        elif side == "left":
+        elif net in self.left_x:
             lo, hi = min(spines), max(xs)
         else:
             lo, hi = min(xs), max(spines)
@@ -455,7 +447,7 @@ class Layout:
     def track_with_stubs(self, net, ty, xs, stubs, first, up):
         canvas = self.canvas
         if not xs or not first:
-            # a shield track, as long as the half
+            # ground beside a summing node, as long as the half
             span = [x for x, _, _ in stubs]
             self.track(net, ty, [max(span)], net in self.local)
             return

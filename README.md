@@ -71,6 +71,8 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 | `make test` | the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make corners`, `make mc` | the ramp at the five corners, and at tt with three mismatch seeds |
 | `make sequencer` | the sequencer's reset test in Icarus |
+| `make layout` | draws the stage-1 core into `build/layout/mdac1_core.gds` |
+| `make plot` | redraws `doc/layout.png` from that GDS |
 
 `.ci/run` installs the Python packages and runs `make test`.
 
@@ -80,6 +82,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 |---|---|
 | `circuits/` | one SPICE subcircuit file per block; `foyfront.spice` is the top level |
 | `rtl/` | the sequencer in SystemVerilog and its d_cosim container |
+| `layout/` | the gdstk script of the stage-1 core and its device primitives |
 | `benches/` | ngspice decks run by `signoff`, and the sequencer's reset test |
 | `python/foyfront/` | raw-file reader and ramp analysis |
 | `signoff/` | the configuration, the locked limits and the pending list |
