@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from primitives import (  # noqa: E402
     LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, TAP,
     PLATE_MARGIN, SPINE, SPINE_PITCH, STUB, TRACK, TRACK_PITCH,
-    Canvas, Segment, contacts, mim, snap,
+    Canvas, Segment, contacts, mim,
 )
 
 TOP = "mdac1_core"
@@ -105,31 +105,32 @@ def halves(pairs, index):
     return [pair[index] for pair in pairs]
 
 
-# boost_p: pmos-input nmos pair; boost_n: nmos-input pmos pair
-def boost_p_n(name, inp, ref):
+# boosters, split over the rows by device kind and length
+
+def boost_p_sinks(name, out):
     return [device(name + "_tail", "ibias", "vss", 4, 1),
-            device(name + "_da", inp, name + "_tail", 1, 0.5),
-            device(name + "_db", "brefp", name + "_tail", 1, 0.5),
-            device(name + "_dn", name + "_dn", "vss", 2, 1)]
+            device(name + "_dn", name + "_dn", "vss", 2, 1),
+            device(out, name + "_dn", "vss", 2, 1)]
 
 
-def boost_p_out(name, out):
-    return device(out, name + "_dn", "vss", 2, 1)
+def boost_p_pair(name, inp):
+    return [device(name + "_da", inp, name + "_tail", 1, 0.5),
+            device(name + "_db", "brefp", name + "_tail", 1, 0.5)]
 
 
-def boost_p_p(name, out):
+def boost_p_loads(name, out):
     return [device(name + "_da", name + "_da", "vdd", 5, 0.5, lvt=True),
             device(name + "_db", name + "_db", "vdd", 5, 0.5, lvt=True),
             device(out, name + "_db", "vdd", 5, 0.5, lvt=True),
             device(name + "_dn", name + "_da", "vdd", 5, 0.5, lvt=True)]
 
 
-def boost_n_p(name, inp, out):
+def boost_n_pair(name, inp, out):
     return [device(out, inp, name + "_tail", 10, 0.5, 2),
             device(name + "_mir", "brefn", name + "_tail", 10, 0.5, 2)]
 
 
-def boost_n_n(name, out):
+def boost_n_mirror(name, out):
     return [device(name + "_mir", name + "_mir", "vss", 2, 1),
             device(out, name + "_mir", "vss", 2, 1)]
 
@@ -157,10 +158,8 @@ sink_row = [
     device("lvl_tail", "ibias", "vss", 2, 1),
     device("lvl_sink", "ibias", "vss", 1.4, 1),
     device("lvl_sink", "level", "vss", 1.4, 1),
-    *boost_p_n("bpp", "fp", "brefp")[0:1], *boost_p_n("bpn", "fn", "brefp")[0:1],
-    boost_p_n("bpp", "fp", "brefp")[3], boost_p_out("bpp", "gpp"),
-    boost_p_n("bpn", "fn", "brefp")[3], boost_p_out("bpn", "gpn"),
-    *boost_n_n("bnp", "gnp"), *boost_n_n("bnn", "gnn"),
+    *boost_p_sinks("bpp", "gpp"), *boost_p_sinks("bpn", "gpn"),
+    *boost_n_mirror("bnp", "gnp"), *boost_n_mirror("bnn", "gnn"),
 ]
 pair_row = [
     paired("vss", [("tail", "ibias", "ibias")] * 17, 2, 1),
@@ -176,13 +175,13 @@ ncascode_row = [
     device("level", "lvl_ra", "lvl_sink", 14, 1, 2),
     device("kick", "sense", "vss", 1, 0.5),
     device("vbp", "kick", "vss", 2, 0.5),
-    *boost_p_n("bpp", "fp", "brefp")[1:3], *boost_p_n("bpn", "fn", "brefp")[1:3],
+    *boost_p_pair("bpp", "fp"), *boost_p_pair("bpn", "fn"),
 ]
 pcascode_row = [
     device("amp1n", "gpn", "fn", 200, 0.5, 40, lvt=True, dummies=True),
     device("amp1p", "gpp", "fp", 200, 0.5, 40, lvt=True, dummies=True),
-    *boost_p_p("bpp", "gpp"), *boost_p_p("bpn", "gpn"),
-    *boost_n_p("bnp", "xp", "gnp"), *boost_n_p("bnn", "xn", "gnn"),
+    *boost_p_loads("bpp", "gpp"), *boost_p_loads("bpn", "gpn"),
+    *boost_n_pair("bnp", "xp", "gnp"), *boost_n_pair("bnn", "xn", "gnn"),
     device("kick", "sense", "vdd", 1, 0.5),
     device("rc", "rc", "vdd", 0.5, 1.2),
     device("vss", "rc", "brefp", 5, 1),
@@ -230,8 +229,8 @@ ARRAY = [
 ]
 UNIT = 19.2
 
-# met3 spines, left to right; the summing nodes sit between ground spines
-# at the inner edge of the left bus, the stage-1 outputs in the right bus
+# spines, left to right; the summing nodes sit between ground spines at the
+# inner edge of the left bus, the stage-1 outputs in the right bus
 LEFT_BUS = """vdd ibias vbp kick sense ra rc brefp brefn lvl_ra lvl_rc lvl_fold
 lvl_sink lvl_tail level ctrl ap an bp bn gpp gpn gnp gnn fp fn xp xn
 bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
