@@ -86,13 +86,16 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
        drawn core would pass.
      - minor
      - The drawn core gets a configuration of its own, of kind analog.
-     - Not built yet (the layout is pending).
+     - KLayout and Magic DRC and LVS on the drawn core through its own
+       configuration; a planted bottom-plate fault in the layout is caught by LVS.
    * - R10
      - Summing-node coupling to the stage's own output sits across the bank and
        costs about 0.2 mV per fF at the input.
      - minor
      - The layout shields the summing nodes and keeps the coupling under 0.5 fF.
-     - Not built yet (the layout is pending).
+     - The capacitors of the extracted core: none from a summing node to its
+       own output, and at most 0.21 fF to the bottom plates of one bank on the
+       same side (see the note on summing nodes coupled to the bank bottom plates).
    * - R11
      - Stage-2 comparators latching at tick 12 leave only 3.9 time constants for
        their kickback to settle before the bank freezes.

@@ -61,6 +61,27 @@ Every figure below comes from `signoff run signoff/foyfront.toml` in a clean clo
 
 The specification judges the residue error and the stage-1 phase margin on the extracted stage-1 core. The core is not drawn yet, so both are judged on the schematic here. The SNDR row, the model's agreement with the transistors, the logic bench around the model and the routed sequencer are not built yet either, and they stand in `signoff/pending` with the drawn core. The run's verdict is therefore SIGNOFF OPEN, not a sign-off. The 64-step ramp took 23 minutes per corner in that run, against the plan's 15.
 
+## Stage-1 core layout
+
+The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, in six hand-placed rows of transistors under the MIM array. Sources and drains go up and gates go down on met1 to met2 tracks in the channels between the rows, and the tracks run sideways to met3 spines at the two edges. The 16 signal units of Cs1 and the banks sit in two rows in common centroid, ringed by dummy units on vss, and the input pair, the fold sources and the sinks are interdigitated with dummies at the row ends. The summing nodes rise on met4 over a grounded met3 plate and have ground tracks beside them in every channel, while the stage-1 outputs have a bus of their own on the far side. The OTA outputs `amp1p/amp1n` and the network side `out1p/out1n` stay separate nets inside the core.
+
+![stage-1 core layout](doc/layout.png)
+
+The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract` on commit 4c77413.
+
+| item | result |
+|---|---|
+| DRC, KLayout and Magic | no violation |
+| LVS | 221 devices and 48 ports match; the `m=N mult=N` devices compare as N copies |
+| planted fault (a bank unit on the wrong bottom net) | caught by LVS |
+| bounding box | 282.8 x 304.1 um, 86,009 um2 |
+| wiring capacitance | 9.72 pF |
+| summing node to its own output (`s1p` to `out1p` or `amp1p`) | no capacitor extracted |
+| summing node to the bottom plates of one bank on its own side | 0.21 fF at most |
+| stage-1 phase margin on the extracted core (`core_loop`) | the bench is not written yet |
+
+Magic extracts each finger as a transistor, so the extracted core holds 989 transistors against 221 devices in the schematic. It also adds a met4-to-met3 capacitor of about 33 fF across each 19.2 um MIM unit, which moves absolute values such as the feedback factor but not the ratios. The whole circuit still simulates the schematic of the core, which now carries no estimated wire loads.
+
 ## Running it
 
 The project needs these tools on the machine: `signoff` (the sign-off command; only its verdict SIGNOFF PASS is signed off), ngspice 45 with d_cosim, Icarus Verilog 13, GNU make and Python 3 with numpy, scipy, gdstk and pytest. The SKY130 kit is read from `$PDK_ROOT`.
