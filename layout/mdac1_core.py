@@ -142,10 +142,11 @@ for index in range(17):
 pair = []
 for index in range(10):
     pair += [("fn", "s1n", "s1n"), ("fp", "s1p", "s1p"), ("fp", "s1p", "s1p"), ("fn", "s1n", "s1n")]
-fold = []
-for index in range(17):
-    fold += [("fn", "vbp", "vbp"), ("fp", "vbp", "vbp")] if index % 2 == 0 else \
-            [("fp", "vbp", "vbp"), ("fn", "vbp", "vbp")]
+# The fold sources keep the 12 um units of the schematic, one finger each, so
+# they and the vbp diode sit in the same model bins as simulated. An odd
+# finger of each device closes the row at either end.
+fold_strips = ["fn", "fn", "vdd"] + ["fp", "vdd", "fn", "vdd"] * 8 + ["fp", "fp"]
+fold_gates = ["fn"] + ["vbp"] * 34 + ["fp"]
 
 sink_row = [
     paired("vss", sinks, 1.4, 1),
@@ -170,7 +171,7 @@ ncascode_row = [
     device("amp1n", "gnn", "xn", 60, 0.5, 12, lvt=True, dummies=True),
     device("amp1p", "gnp", "xp", 60, 0.5, 12, lvt=True, dummies=True),
     device("ra", "ra", "vss", 0.5, 1.5),
-    device("vdd", "ra", "brefn", 10, 1, 2),
+    device("vdd", "ra", "brefn", 10, 1),
     device("lvl_ra", "lvl_ra", "vss", 0.5, 1.5),
     device("level", "lvl_ra", "lvl_sink", 14, 1, 2),
     device("kick", "sense", "vss", 1, 0.5),
@@ -189,15 +190,15 @@ pcascode_row = [
     device("level", "lvl_rc", "lvl_fold", 7, 1),
 ]
 fold_row = [
-    paired("vdd", fold, 6, 1),
-    device("vbp", "vbp", "vdd", 10, 1, 2),
+    Segment(fold_strips, fold_gates, 1, 12),
+    device("vbp", "vbp", "vdd", 10, 1),
     device("sense", "vbp", "vdd", 5, 1),
     device("ra", "vbp", "vdd", 5, 1),
     device("brefp", "vbp", "vdd", 5, 1),
     device("lvl_ra", "vbp", "vdd", 5, 1),
-    device("lvl_fold", "vbp", "vdd", 12, 1, 2),
-    device("bnp_tail", "vbp", "vdd", 10, 1, 2),
-    device("bnn_tail", "vbp", "vdd", 10, 1, 2),
+    device("lvl_fold", "vbp", "vdd", 12, 1),
+    device("bnp_tail", "vbp", "vdd", 10, 1),
+    device("bnn_tail", "vbp", "vdd", 10, 1),
 ]
 output_switches = tee_output + bank_a[1] + bank_b[1] + cmfb
 summing_switches = tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2]
