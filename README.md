@@ -67,20 +67,20 @@ The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, i
 
 ![stage-1 core layout](doc/layout.png)
 
-The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract` on commit 4c77413.
+The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract` on commit 38912b3.
 
 | item | result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS | 221 devices and 48 ports match; the `m=N mult=N` devices compare as N copies |
 | planted fault (a bank unit on the wrong bottom net) | caught by LVS |
-| bounding box | 282.8 x 304.1 um, 86,009 um2 |
-| wiring capacitance | 9.72 pF |
+| bounding box | 278.0 x 314.0 um, 87,286 um2 |
+| wiring capacitance | 9.77 pF |
 | summing node to its own output (`s1p` to `out1p` or `amp1p`) | no capacitor extracted |
 | summing node to the bottom plates of one bank on its own side | 0.21 fF at most |
 | stage-1 phase margin on the extracted core (`core_loop`) | the bench is not written yet |
 
-Magic extracts each finger as a transistor, so the extracted core holds 989 transistors against 221 devices in the schematic. It also adds a met4-to-met3 capacitor of about 33 fF across each 19.2 um MIM unit, which moves absolute values such as the feedback factor but not the ratios. The whole circuit still simulates the schematic of the core, which now carries no estimated wire loads.
+Magic extracts each finger as a transistor, so the extracted core holds 950 transistors against 221 devices in the schematic. It also adds a met4-to-met3 capacitor of about 33 fF across each 19.2 um MIM unit, which moves absolute values such as the feedback factor but not the ratios. The whole circuit still simulates the schematic of the core, which now carries no estimated wire loads.
 
 ## Running it
 
