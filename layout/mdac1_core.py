@@ -203,15 +203,18 @@ fold_row = [
 output_switches = tee_output + bank_a[1] + bank_b[1] + cmfb
 summing_switches = tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2]
 
-# bottom up; the channel above a row carries its sources and drains, the one
-# below its gates, so no channel holds both a summing node and an output
+# bottom up, the switches next to the MIM array; the channel above a row
+# carries its sources and drains, the one below its gates, so no channel
+# holds both a summing node and an output
 ROWS = [
     ("n", pair_row + ncascode_row),
-    ("n", sink_row + halves(output_switches, 0) + tee_shunt),
+    ("n", sink_row),
+    ("p", fold_row),
+    ("p", pcascode_row),
+    ("n", halves(output_switches, 0) + tee_shunt),
     ("n", halves(summing_switches + inputs, 0)),
     ("p", halves(summing_switches, 1)),
-    ("p", fold_row + halves(inputs, 1)),
-    ("p", pcascode_row + halves(output_switches, 1)),
+    ("p", halves(output_switches, 1) + halves(inputs, 1)),
 ]
 
 # small MIMs: size, top plate, bottom plate
@@ -236,7 +239,7 @@ LEFT_BUS = """vdd ibias vbp kick sense ra rc brefp brefn lvl_ra lvl_rc lvl_fold
 lvl_sink lvl_tail level ctrl ap an bp bn gpp gpn gnp gnn fp fn xp xn
 bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
 bnn_tail bnn_mir tail
-phi1 phi1b phi1e phi1eb phi2 phi2b vinp vinn refp refn vcm s2p s2n out2p out2n dac2p dac2n azp_m azn_m
+phi1 phi1e phi1eb phi2 vinp vinn refp refn vcm s2p s2n out2p out2n dac2p dac2n azp_m azn_m
 a_fp a_dp a_fn a_dn b_fp b_dp b_fn b_dn a_tp a_tn b_tp b_tn hap hbp han hbn
 vss s1n vss s1p vss""".split()
 RIGHT_BUS = "amp1n out1n amp1p out1p".split()
