@@ -63,19 +63,19 @@ The specification judges the residue error and the stage-1 phase margin on the e
 
 ## Stage-1 core layout
 
-The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, in six hand-placed rows of transistors under the MIM array. Sources and drains go up and gates go down on met1 to met2 tracks in the channels between the rows, and the tracks run sideways to met3 spines at the two edges. The 16 signal units of Cs1 and the banks sit in two rows in common centroid, ringed by dummy units on vss, and the input pair, the fold sources and the sinks are interdigitated with dummies at the row ends. The summing nodes rise on met4 over a grounded met3 plate and have ground tracks beside them in every channel, while the stage-1 outputs have a bus of their own on the far side. The OTA outputs `amp1p/amp1n` and the network side `out1p/out1n` stay separate nets inside the core.
+The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, in eight hand-placed rows of transistors under the MIM array, the switch rows next to the array. Sources and drains go up and gates go down on met1 to met2 tracks in the channels between the rows, and the tracks run sideways to met3 spines at the two edges. The 16 signal units of Cs1 and the banks sit in two rows in common centroid, ringed by dummy units on vss, and the input pair, the fold sources and the sinks are interdigitated with dummies at the row ends. The summing nodes rise on met4 over a grounded met3 plate and have ground tracks beside them in every channel, while the stage-1 outputs have a bus of their own on the far side. The OTA outputs `amp1p/amp1n` and the network side `out1p/out1n` stay separate nets inside the core.
 
 ![stage-1 core layout](doc/layout.png)
 
-The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract` on commit 38912b3.
+The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract` on commit 13acad3.
 
 | item | result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS | 221 devices and 48 ports match; the `m=N mult=N` devices compare as N copies |
 | planted fault (a bank unit on the wrong bottom net) | caught by LVS |
-| bounding box | 278.0 x 314.0 um, 87,286 um2 |
-| wiring capacitance | 9.77 pF |
+| bounding box | 276.6 x 332.6 um, 92,008 um2 |
+| wiring capacitance | 8.64 pF |
 | summing node to its own output (`s1p` to `out1p` or `amp1p`) | no capacitor extracted |
 | summing node to the bottom plates of one bank on its own side | 0.21 fF at most |
 | stage-1 phase margin on the extracted core (`core_loop`) | the bench is not written yet |
