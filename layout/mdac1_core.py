@@ -240,10 +240,13 @@ lvl_sink lvl_tail level ctrl ap an bp bn gpp gpn gnp gnn fp fn xp xn
 bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
 bnn_tail bnn_mir tail
 phi1 phi1e phi1eb phi2 vinp vinn refp refn vcm s2p s2n out2p out2n dac2p dac2n azp_m azn_m
-a_fp a_dp a_fn a_dn b_fp b_dp b_fn b_dn a_tp a_tn b_tp b_tn hap hbp han hbn
+a_fp a_dp b_fp b_dp vss a_fn a_dn b_fn b_dn a_tp a_tn b_tp b_tn hap hbp han hbn
 vss s1n vss s1p vss""".split()
 RIGHT_BUS = "amp1n out1n amp1p out1p".split()
 SHIELDED = ("s1n", "s1p")
+# stage-1 output nets by side
+LOADED = ({"amp1p", "out1p", "a_fp", "a_dp", "b_fp", "b_dp"},
+          {"amp1n", "out1n", "a_fn", "a_dn", "b_fn", "b_dn"})
 SHIELD_PITCH = 1.2
 
 ROW_BASE = 2.0
@@ -305,11 +308,17 @@ def order_tracks(stubs):
 
 
 def shield(nets):
-    """The summing nodes get ground tracks on both sides."""
+    """The summing nodes get ground tracks on both sides. The nets on the
+    stage-1 outputs come next, nearest the row, with ground between the
+    two sides, because a capacitance across them counts twice."""
     shielded = [net for net in SHIELDED if net in nets]
-    if not shielded:
-        return nets
     rest = [net for net in nets if net not in shielded]
+    positive = [net for net in rest if net in LOADED[0]]
+    negative = [net for net in rest if net in LOADED[1]]
+    parting = ["vss"] if positive and negative else []
+    rest = positive + parting + negative + [net for net in rest if net not in LOADED[0] | LOADED[1]]
+    if not shielded:
+        return rest
     front = ["vss"]
     for net in shielded:
         front += [net, "vss"]
@@ -358,7 +367,8 @@ class Layout:
         width = max(row.width for row in rows) + 3.2
         right0 = self.origin + width + 2.0
         for index, net in enumerate(RIGHT_BUS):
-            self.right_x.setdefault(net, []).append(right0 + index * SPINE_PITCH)
+            parting = 2.0 if index >= len(RIGHT_BUS) // 2 else 0.0
+            self.right_x.setdefault(net, []).append(right0 + index * SPINE_PITCH + parting)
 
         # count where each net is used, to tell local nets from spined ones
         halves_of = {}
@@ -558,10 +568,10 @@ class Layout:
         for channel, nets in channels.items():
             base = channel_y[channel] + ARRAY_MARGIN
             for index, net in enumerate(nets):
-                if index == nets.index(net):
+                if index == nets.index(net) and (channel, net) in lines:
                     self.track(net, base + index * TRACK_PITCH, lines[(channel, net)], False)
                 else:
-                    # ground lines beside the summing nodes, across the whole array
+                    # ground lines across the whole array
                     self.track(net, base + index * TRACK_PITCH, [far], False)
         return y
 
@@ -578,7 +588,8 @@ class Layout:
 
         # The summing nodes rise on met4 over a met3 ground plate, so the
         # tracks that pass under them on met2 see ground, not a summing node.
-        ground = self.left_x["vss"]
+        first = min(self.left_x[net][0] for net in SHIELDED)
+        ground = [x for x in self.left_x["vss"] if x > first - SHIELD_PITCH - 0.01]
         taps = [(self.left_x[net][0], y) for net in SHIELDED for y in self.taps[net]]
         low = min(y for _, y in taps) - 1.0
         high = max(y for _, y in taps) + 1.0
