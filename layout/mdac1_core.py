@@ -234,7 +234,8 @@ ARRAY = [
 UNIT = 19.2
 
 # spines, left to right; the summing nodes sit between ground spines at the
-# inner edge of the left bus, the stage-1 outputs in the right bus
+# inner edge of the left bus, a ground spine parts the two sides of the bank
+# bottom plates, and the stage-1 outputs have the right bus
 LEFT_BUS = """vdd ibias vbp kick sense ra rc brefp brefn lvl_ra lvl_rc lvl_fold
 lvl_sink lvl_tail level ctrl ap an bp bn gpp gpn gnp gnn fp fn xp xn
 bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
