@@ -67,20 +67,20 @@ The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, i
 
 ![stage-1 core layout](doc/layout.png)
 
-The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract` on commit 13acad3.
+The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract` on commit 95bf371.
 
 | item | result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS | 221 devices and 48 ports match; the `m=N mult=N` devices compare as N copies |
 | planted fault (a bank unit on the wrong bottom net) | caught by LVS |
-| bounding box | 276.6 x 332.6 um, 92,008 um2 |
-| wiring capacitance | 8.64 pF |
+| bounding box | 277.3 x 335.3 um, 92,973 um2 |
+| wiring capacitance | 8.90 pF |
 | summing node to its own output (`s1p` to `out1p` or `amp1p`) | no capacitor extracted |
-| summing node to the bottom plates of one bank on its own side | 0.21 fF at most |
+| summing node to the bottom plates of one bank on its own side | 0.29 fF at most |
 | stage-1 phase margin on the extracted core (`core_loop`) | the bench is not written yet |
 
-Magic extracts each finger as a transistor, so the extracted core holds 950 transistors against 221 devices in the schematic. It also adds a met4-to-met3 capacitor of about 33 fF across each 19.2 um MIM unit, which moves absolute values such as the feedback factor but not the ratios. The whole circuit still simulates the schematic of the core, which now carries no estimated wire loads.
+Magic extracts each finger as a transistor, so the extracted core holds 950 transistors against 221 devices in the schematic. It also adds a met4-to-met3 capacitor of about 33 fF across each 19.2 um MIM unit, which moves absolute values such as the feedback factor but not the ratios. The wiring of one side of the stage-1 output (`amp1`, `out1` and the two bottom plates of the bank in stage 1) carries about 0.41 pF to other nets, plus 36 fF to the other side, where the estimated wire loads of the schematic gave 70 fF. The whole circuit still simulates the schematic of the core, which now carries no estimated wire loads.
 
 ## Running it
 
