@@ -81,13 +81,11 @@ def merge(text):
     def flush():
         for key in order:
             device = groups[key]
-            total = {k: 0.0 for k in JUNCTION}
-            for k in JUNCTION:
-                total[k] = device.junction.get(k, 0.0) / device.count
+            mean = {k: device.junction[k] / device.count for k in JUNCTION}
             params = {k: v for k, v in device.params.items() if k not in JUNCTION and k not in ("m", "mult")}
             words = [device.name, device.drain, device.gate, device.source, device.body, device.model]
             words += [f"{k}={v:.6g}" for k, v in params.items()]
-            words += [f"{k}={total[k]:.6g}" for k in JUNCTION]
+            words += [f"{k}={mean[k]:.6g}" for k in JUNCTION]
             if device.count > 1:
                 words += [f"m={device.count}", f"mult={device.count}"]
             out.append(" ".join(words))
