@@ -136,17 +136,17 @@ def boost_n_mirror(name, out):
 
 
 sinks = []
-for index in range(17):
+for index in range(22):
     sinks += [("xn", "ibias", "ctrl"), ("xp", "ctrl", "ibias")] if index % 2 == 0 else \
              [("xp", "ibias", "ctrl"), ("xn", "ctrl", "ibias")]
 pair = []
-for index in range(10):
+for index in range(13):
     pair += [("fn", "s1n", "s1n"), ("fp", "s1p", "s1p"), ("fp", "s1p", "s1p"), ("fn", "s1n", "s1n")]
 # The fold sources keep the 12 um units of the schematic, one finger each, so
-# they and the vbp diode sit in the same model bins as simulated. An odd
-# finger of each device closes the row at either end.
-fold_strips = ["fn", "fn", "vdd"] + ["fp", "vdd", "fn", "vdd"] * 8 + ["fp", "fp"]
-fold_gates = ["fn"] + ["vbp"] * 34 + ["fp"]
+# they and the vbp diode sit in the same model bins as simulated. A single
+# fn finger at either end makes the order read the same both ways.
+fold_strips = ["fn", "fn", "vdd"] + ["fp", "vdd", "fn", "vdd"] * 10 + ["fp", "vdd", "fn", "fn"]
+fold_gates = ["fn"] + ["vbp"] * 44 + ["fn"]
 
 sink_row = [
     paired("vss", sinks, 1.4, 1),
@@ -163,13 +163,13 @@ sink_row = [
     *boost_n_mirror("bnp", "gnp"), *boost_n_mirror("bnn", "gnn"),
 ]
 pair_row = [
-    paired("vss", [("tail", "ibias", "ibias")] * 17, 2, 1),
+    paired("vss", [("tail", "ibias", "ibias")] * 22, 2, 1),
     paired("tail", pair, 2.5, 0.5, lvt=True),
     device("lvl_fold", "vcm", "lvl_tail", 5, 0.5, 2, lvt=True),
 ]
 ncascode_row = [
-    device("amp1n", "gnn", "xn", 60, 0.5, 12, lvt=True, dummies=True),
-    device("amp1p", "gnp", "xp", 60, 0.5, 12, lvt=True, dummies=True),
+    device("amp1n", "gnn", "xn", 78, 0.5, 13, lvt=True, dummies=True),
+    device("amp1p", "gnp", "xp", 78, 0.5, 13, lvt=True, dummies=True),
     device("ra", "ra", "vss", 0.5, 1.5),
     device("vdd", "ra", "brefn", 10, 1),
     device("lvl_ra", "lvl_ra", "vss", 0.5, 1.5),
@@ -179,8 +179,8 @@ ncascode_row = [
     *boost_p_pair("bpp", "fp"), *boost_p_pair("bpn", "fn"),
 ]
 pcascode_row = [
-    device("amp1n", "gpn", "fn", 200, 0.5, 40, lvt=True, dummies=True),
-    device("amp1p", "gpp", "fp", 200, 0.5, 40, lvt=True, dummies=True),
+    device("amp1n", "gpn", "fn", 260, 0.5, 40, lvt=True, dummies=True),
+    device("amp1p", "gpp", "fp", 260, 0.5, 40, lvt=True, dummies=True),
     *boost_p_loads("bpp", "gpp"), *boost_p_loads("bpn", "gpn"),
     *boost_n_pair("bnp", "xp", "gnp"), *boost_n_pair("bnn", "xn", "gnn"),
     device("kick", "sense", "vdd", 1, 0.5),
@@ -231,7 +231,7 @@ ARRAY = [
     [("b_tp", "b_dp"), ("s1n", "hbn"), ("a_tn", "a_dn"), ("s1p", "hbp"),
      ("b_tn", "b_dn"), ("s1n", "han"), ("a_tp", "a_dp"), ("s1p", "hap")],
 ]
-UNIT = 19.2
+UNIT = 22
 
 # spines, left to right; the summing nodes sit between ground spines at the
 # inner edge of the left bus, a ground spine parts the two sides of the bank
