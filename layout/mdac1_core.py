@@ -69,11 +69,12 @@ def bank_switches(prefix, c1t, c1tb, c1b, c1bb, c2, c2b, cr, crb):
     summing = [tg_m(tp, "s1p", c1t, c1tb), tg_m(tn, "s1n", c1t, c1tb)]
     output = [tg_m(fp, "out1p", c1b, c1bb), tg_m(dp, "out1p", c1b, c1bb),
               tg_m(fn, "out1n", c1b, c1bb), tg_m(dn, "out1n", c1b, c1bb)]
-    stage2 = [tg_m(tp, "s2p", c2, c2b), tg_m(tn, "s2n", c2, c2b),
-              tg_m(fp, "out2p", c2, c2b), tg_m(fn, "out2n", c2, c2b),
-              tg_m(dp, "dac2p", c2, c2b), tg_m(dn, "dac2n", c2, c2b)]
-    reset = [tg_m(net, "vcm", cr, crb) for net in (tp, fp, dp, tn, fn, dn)]
-    return summing, output, stage2 + reset
+    bottoms = [tg_m(fp, "out2p", c2, c2b), tg_m(fn, "out2n", c2, c2b),
+               tg_m(dp, "dac2p", c2, c2b), tg_m(dn, "dac2n", c2, c2b)]
+    bottoms += [tg_m(net, "vcm", cr, crb) for net in (fp, dp, fn, dn)]
+    tops = [tg_m(tp, "s2p", c2, c2b), tg_m(tn, "s2n", c2, c2b),
+            tg_m(tp, "vcm", cr, crb), tg_m(tn, "vcm", cr, crb)]
+    return summing, output, bottoms, tops
 
 
 bank_a = bank_switches("a_", "a1t", "a1tb", "a1b", "a1bb", "a2", "a2b", "ar", "arb")
@@ -93,12 +94,12 @@ inputs = [tg_l("vinp", "hap", "phi1", "phi1b"), tg_l("vinp", "hbp", "phi1", "phi
           tg_l("han", "vcm", "sel0", "sel0b"), tg_l("han", "refp", "seln", "selnb"),
           tg_l("hbp", "vcm", "phi2", "phi2b"), tg_l("hbn", "vcm", "phi2", "phi2b")]
 
-cmfb = [cmsw("ap", "amp1p", "phi2", "phi2b"), cmsw("bp", "ctrl", "phi2", "phi2b"),
-        cmsw("an", "amp1n", "phi2", "phi2b"), cmsw("bn", "ctrl", "phi2", "phi2b"),
-        cmsw("ap", "vcm", "phi1", "phi1b"), cmsw("bp", "level", "phi1", "phi1b"),
-        cmsw("an", "vcm", "phi1", "phi1b"), cmsw("bn", "level", "phi1", "phi1b"),
-        cmsw("amp1p", "vcm", "pre", "preb"), cmsw("amp1n", "vcm", "pre", "preb"),
-        cmsw("ctrl", "level", "pre", "preb")]
+cmfb = [cmsw("ctrl", "level", "pre", "preb"),
+        cmsw("bp", "ctrl", "phi2", "phi2b"), cmsw("bn", "ctrl", "phi2", "phi2b"),
+        cmsw("bp", "level", "phi1", "phi1b"), cmsw("bn", "level", "phi1", "phi1b"),
+        cmsw("ap", "vcm", "phi1", "phi1b"), cmsw("an", "vcm", "phi1", "phi1b"),
+        cmsw("ap", "amp1p", "phi2", "phi2b"), cmsw("an", "amp1n", "phi2", "phi2b"),
+        cmsw("amp1p", "vcm", "pre", "preb"), cmsw("amp1n", "vcm", "pre", "preb")]
 
 
 def halves(pairs, index):
@@ -167,9 +168,11 @@ pair_row = [
     paired("tail", pair, 2.5, 0.5, lvt=True),
     device("lvl_fold", "vcm", "lvl_tail", 5, 0.5, 2, lvt=True),
 ]
+ncascodes = [
+    device("amp1n", "gnn", "xn", 78, 0.5, 12, lvt=True, dummies=True),
+    device("amp1p", "gnp", "xp", 78, 0.5, 12, lvt=True, dummies=True),
+]
 ncascode_row = [
-    device("amp1n", "gnn", "xn", 78, 0.5, 13, lvt=True, dummies=True),
-    device("amp1p", "gnp", "xp", 78, 0.5, 13, lvt=True, dummies=True),
     device("ra", "ra", "vss", 0.5, 1.5),
     device("vdd", "ra", "brefn", 10, 1),
     device("lvl_ra", "lvl_ra", "vss", 0.5, 1.5),
@@ -179,8 +182,6 @@ ncascode_row = [
     *boost_p_pair("bpp", "fp"), *boost_p_pair("bpn", "fn"),
 ]
 pcascode_row = [
-    device("amp1n", "gpn", "fn", 260, 0.5, 40, lvt=True, dummies=True),
-    device("amp1p", "gpp", "fp", 260, 0.5, 40, lvt=True, dummies=True),
     *boost_p_loads("bpp", "gpp"), *boost_p_loads("bpn", "gpn"),
     *boost_n_pair("bnp", "xp", "gnp"), *boost_n_pair("bnn", "xn", "gnn"),
     device("kick", "sense", "vdd", 1, 0.5),
@@ -188,6 +189,8 @@ pcascode_row = [
     device("vss", "rc", "brefp", 5, 1),
     device("lvl_rc", "lvl_rc", "vdd", 0.5, 1.2),
     device("level", "lvl_rc", "lvl_fold", 7, 1),
+    device("amp1n", "gpn", "fn", 260, 0.5, 40, lvt=True, dummies=True),
+    device("amp1p", "gpp", "fp", 260, 0.5, 40, lvt=True, dummies=True),
 ]
 fold_row = [
     Segment(fold_strips, fold_gates, 1, 12),
@@ -200,28 +203,34 @@ fold_row = [
     device("bnp_tail", "vbp", "vdd", 10, 1),
     device("bnn_tail", "vbp", "vdd", 10, 1),
 ]
-output_switches = tee_output + bank_a[1] + bank_b[1] + cmfb
-summing_switches = tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2]
+output_switches = bank_a[1] + bank_b[1] + tee_output
+summing_switches = tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2] + bank_a[3] + bank_b[3]
 
 # bottom up, the switches next to the MIM array; the channel above a row
 # carries its sources and drains, the one below its gates, so no channel
-# holds both a summing node and an output
+# holds both a summing node and an output. The bank switches sit near the
+# left ends of the rows, next to the spines of out1 and the bottom plates,
+# and everything on amp1 at the right ends, next to its own spines. Where a
+# row also holds summing-node switches, those come first, so no bottom-plate
+# stub crosses under a summing-node track.
 ROWS = [
     ("n", pair_row + ncascode_row),
     ("n", sink_row),
     ("p", fold_row),
     ("p", pcascode_row),
-    ("n", halves(output_switches, 0) + tee_shunt),
+    ("n", halves(output_switches, 0) + tee_shunt + halves(cmfb, 0) + ncascodes),
     ("n", halves(summing_switches + inputs, 0)),
     ("p", halves(summing_switches, 1)),
-    ("p", halves(output_switches, 1) + halves(inputs, 1)),
+    ("p", halves(output_switches + inputs + cmfb, 1)),
 ]
 
-# small MIMs: size, top plate, bottom plate
+# small MIMs: size, top plate, bottom plate; those of the CMFB at the right
+# end, under the amp1 spines
 SMALL_MIMS = [
     (10, "gpp", "vdd"), (10, "gpn", "vdd"), (8.7, "gnp", "vss"), (8.7, "gnn", "vss"),
-    (10, "level", "vss"), (7, "ctrl", "amp1p"), (7, "ctrl", "amp1n"), (5, "bp", "ap"), (5, "bn", "an"),
+    (10, "level", "vss"),
 ]
+CMFB_MIMS = [(5, "bp", "ap"), (5, "bn", "an"), (7, "ctrl", "amp1n"), (7, "ctrl", "amp1p")]
 
 # signal units in the two middle rows of the MIM array: (top, bottom); each
 # pair of a group mirrors through the centre
@@ -234,21 +243,22 @@ ARRAY = [
 UNIT = 22
 
 # spines, left to right; the summing nodes sit between ground spines at the
-# inner edge of the left bus, a ground spine parts the two sides of the bank
-# bottom plates, and the stage-1 outputs have the right bus
+# inner edge of the left bus, and out1 and the bank bottom plates next to
+# them at a wider pitch; amp1 and the CMFB's own nets have the right bus
 LEFT_BUS = """vdd ibias vbp kick sense ra rc brefp brefn lvl_ra lvl_rc lvl_fold
-lvl_sink lvl_tail level ctrl ap an bp bn gpp gpn gnp gnn fp fn xp xn
+lvl_sink lvl_tail level ctrl gpp gpn gnp gnn fp fn xp xn
 bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
 bnn_tail bnn_mir tail
 phi1 phi1e phi1eb phi2 vinp vinn refp refn vcm s2p s2n out2p out2n dac2p dac2n azp_m azn_m
-a_fp a_dp b_fp b_dp vss a_fn a_dn b_fn b_dn a_tp a_tn b_tp b_tn hap hbp han hbn
+a_fp a_dp b_fp b_dp out1p out1n a_fn a_dn b_fn b_dn a_tp a_tn b_tp b_tn hap hbp han hbn
 vss s1n vss s1p vss""".split()
-RIGHT_BUS = "amp1n out1n amp1p out1p".split()
+RIGHT_BUS = "amp1p amp1n ap an bp bn".split()
 SHIELDED = ("s1n", "s1p")
 # stage-1 output nets by side
 LOADED = ({"amp1p", "out1p", "a_fp", "a_dp", "b_fp", "b_dp"},
           {"amp1n", "out1n", "a_fn", "a_dn", "b_fn", "b_dn"})
 SHIELD_PITCH = 1.2
+LOADED_PITCH = 1.5
 
 ROW_BASE = 2.0
 TAP_LOW, TAP_HIGH = 0.4, 1.0
@@ -310,14 +320,15 @@ def order_tracks(stubs):
 
 def shield(nets):
     """The summing nodes get ground tracks on both sides. The nets on the
-    stage-1 outputs come next, nearest the row, with ground between the
-    two sides, because a capacitance across them counts twice."""
+    stage-1 outputs come next, nearest the row, each followed by an empty
+    track (None), because every fF on them loads the stage-1 loop."""
     shielded = [net for net in SHIELDED if net in nets]
     rest = [net for net in nets if net not in shielded]
     positive = [net for net in rest if net in LOADED[0]]
     negative = [net for net in rest if net in LOADED[1]]
-    parting = ["vss"] if positive and negative else []
-    rest = positive + parting + negative + [net for net in rest if net not in LOADED[0] | LOADED[1]]
+    others = [net for net in rest if net not in LOADED[0] | LOADED[1]]
+    rest = [slot for net in positive + negative for slot in (net, None)]
+    rest = (rest if others else rest[:-1]) + others
     if not shielded:
         return rest
     front = ["vss"]
@@ -337,7 +348,8 @@ class Layout:
         for index, net in enumerate(LEFT_BUS):
             if index:
                 group = set(LEFT_BUS[index - 1:index + 2]) & set(SHIELDED)
-                x += SHIELD_PITCH if group else SPINE_PITCH
+                loaded = set(LEFT_BUS[index - 1:index + 1]) & (LOADED[0] | LOADED[1])
+                x += SHIELD_PITCH if group else LOADED_PITCH if loaded else SPINE_PITCH
             self.left_x.setdefault(net, []).append(x)
         self.origin = x + 2.0
 
@@ -365,11 +377,17 @@ class Layout:
     def build(self):
         rows = [Row(kind, segments) for kind, segments in ROWS]
         self.rows = rows
-        width = max(row.width for row in rows) + 3.2
+        # the right bus starts above the lowest row that it serves, so it
+        # clears only the rows from there up
+        served = [index for index, row in enumerate(rows)
+                  if {net for _, net, _ in row.up + row.down} & set(RIGHT_BUS)]
+        width = max(row.width for row in rows[min(served):]) + 3.2
         right0 = self.origin + width + 2.0
+        x = right0
         for index, net in enumerate(RIGHT_BUS):
-            parting = 2.0 if index >= len(RIGHT_BUS) // 2 else 0.0
-            self.right_x.setdefault(net, []).append(right0 + index * SPINE_PITCH + parting)
+            if index:
+                x += LOADED_PITCH * 2 if RIGHT_BUS[index - 1] in LOADED[0] | LOADED[1] else SPINE_PITCH
+            self.right_x.setdefault(net, []).append(x)
 
         # count where each net is used, to tell local nets from spined ones
         halves_of = {}
@@ -378,7 +396,7 @@ class Layout:
                 halves_of.setdefault(net, set()).add(("up", index))
             for _, net, _ in row.down:
                 halves_of.setdefault(net, set()).add(("down", index))
-        for size, top, bottom in SMALL_MIMS:
+        for size, top, bottom in SMALL_MIMS + CMFB_MIMS:
             for net in (top, bottom):
                 halves_of.setdefault(net, set()).add(("mim", 0))
         for line in ARRAY:
@@ -425,6 +443,8 @@ class Layout:
         lower_nets = order_tracks(lower)
         y_track = y + CHANNEL_MARGIN + TRACK / 2
         for index, net in enumerate(lower_nets):
+            if net is None:
+                continue
             ty = y_track + index * TRACK_PITCH
             xs = [x for x, n, _ in lower if n == net]
             self.track_with_stubs(net, ty, xs, lower, index == lower_nets.index(net), up=True)
@@ -437,6 +457,8 @@ class Layout:
             row_y = y_upper + len(upper_nets) * TRACK_PITCH + CHANNEL_MARGIN
             row_y = max(row_y, y + 1.2)
             for index, net in enumerate(upper_nets):
+                if net is None:
+                    continue
                 ty = row_y - CHANNEL_MARGIN - TRACK / 2 - index * TRACK_PITCH
                 xs = [x for x, n, _ in upper if n == net]
                 first = index == upper_nets.index(net)
@@ -449,6 +471,8 @@ class Layout:
         row_y = y_upper + len(upper_nets) * TRACK_PITCH + CHANNEL_MARGIN + 1.0
         self.mim_tracks = []
         for index, net in enumerate(upper_nets):
+            if net is None:
+                continue
             ty = row_y - 1.0 - CHANNEL_MARGIN - TRACK / 2 - index * TRACK_PITCH
             xs = [x for x, n, _ in upper if n == net]
             if index == upper_nets.index(net):
@@ -480,14 +504,17 @@ class Layout:
     def small_mims_stubs(self):
         """Down tabs of the small MIM row: (x, net, layer)."""
         self.small = []
-        x = self.origin + 1.6
         stubs = []
-        for size, top, bottom in SMALL_MIMS:
-            plate = size + 2 * PLATE_MARGIN
-            stubs.append((x + 1.0, bottom, "met3"))
-            stubs.append((x + plate / 2, top, "met4"))
-            self.small.append((x, size, top, bottom))
-            x += plate + 2.0
+        cmfb_span = sum(size + 2 * PLATE_MARGIN + 2.0 for size, _, _ in CMFB_MIMS)
+        starts = [self.origin + 1.6, min(self.right_x["amp1p"]) - 1.0 - cmfb_span]
+        for start, mims in zip(starts, (SMALL_MIMS, CMFB_MIMS)):
+            x = start
+            for size, top, bottom in mims:
+                plate = size + 2 * PLATE_MARGIN
+                stubs.append((x + 1.0, bottom, "met3"))
+                stubs.append((x + plate / 2, top, "met4"))
+                self.small.append((x, size, top, bottom))
+                x += plate + 2.0
         return stubs
 
     def draw_small_mims(self, y):
@@ -569,6 +596,8 @@ class Layout:
         for channel, nets in channels.items():
             base = channel_y[channel] + ARRAY_MARGIN
             for index, net in enumerate(nets):
+                if net is None:
+                    continue
                 if index == nets.index(net) and (channel, net) in lines:
                     self.track(net, base + index * TRACK_PITCH, lines[(channel, net)], False)
                 else:
