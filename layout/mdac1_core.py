@@ -250,13 +250,14 @@ lvl_sink lvl_tail level ctrl gpp gpn gnp gnn fp fn xp xn
 bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
 bnn_tail bnn_mir tail
 phi1 phi1e phi1eb phi2 vinp vinn refp refn vcm s2p s2n out2p out2n dac2p dac2n azp_m azn_m
-a_fp a_dp b_fp b_dp out1p out1n a_fn a_dn b_fn b_dn a_tp a_tn b_tp b_tn hap hbp han hbn
+a_fp a_dp out1p b_dp b_fp a_fn a_dn out1n b_dn b_fn a_tp a_tn b_tp b_tn hap hbp han hbn
 vss s1n vss s1p vss""".split()
 RIGHT_BUS = "amp1p amp1n ap an bp bn".split()
 SHIELDED = ("s1n", "s1p")
-# stage-1 output nets by side
-LOADED = ({"amp1p", "out1p", "a_fp", "a_dp", "b_fp", "b_dp"},
-          {"amp1n", "out1n", "a_fn", "a_dn", "b_fn", "b_dn"})
+# stage-1 output nets by side, in track order; out1 and amp1 part the two
+# banks, which take turns on them
+LOADED_ORDER = ("a_fp a_dp out1p amp1p b_dp b_fp".split(), "a_fn a_dn out1n amp1n b_dn b_fn".split())
+LOADED = tuple(set(nets) for nets in LOADED_ORDER)
 SHIELD_PITCH = 1.2
 LOADED_PITCH = 1.5
 
@@ -321,13 +322,16 @@ def order_tracks(stubs):
 def shield(nets):
     """The summing nodes get ground tracks on both sides. The nets on the
     stage-1 outputs come next, nearest the row, each followed by an empty
-    track (None), because every fF on them loads the stage-1 loop."""
+    track (None) and with a second one between the two sides, because
+    every fF on them loads the stage-1 loop."""
     shielded = [net for net in SHIELDED if net in nets]
     rest = [net for net in nets if net not in shielded]
-    positive = [net for net in rest if net in LOADED[0]]
-    negative = [net for net in rest if net in LOADED[1]]
+    positive = [net for net in LOADED_ORDER[0] if net in rest]
+    negative = [net for net in LOADED_ORDER[1] if net in rest]
     others = [net for net in rest if net not in LOADED[0] | LOADED[1]]
-    rest = [slot for net in positive + negative for slot in (net, None)]
+    rest = [slot for net in positive for slot in (net, None)]
+    rest += [None] if positive and negative else []
+    rest += [slot for net in negative for slot in (net, None)]
     rest = (rest if others else rest[:-1]) + others
     if not shielded:
         return rest
