@@ -94,7 +94,7 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - minor
      - The layout shields the summing nodes and keeps the coupling under 0.5 fF.
      - The capacitors of the extracted core: none from a summing node to its
-       own output, and at most 0.29 fF to the bottom plates of one bank on the
+       own output, and at most 0.32 fF to the bottom plates of one bank on the
        same side (see the note on summing nodes coupled to the bank bottom plates).
    * - R11
      - Stage-2 comparators latching at tick 12 leave only 3.9 time constants for

@@ -63,24 +63,29 @@ The specification judges the residue error and the stage-1 phase margin on the e
 
 ## Stage-1 core layout
 
-The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, in eight hand-placed rows of transistors under the MIM array, the switch rows next to the array. Sources and drains go up and gates go down on met1 to met2 tracks in the channels between the rows, and the tracks run sideways to met3 spines at the two edges. The 16 signal units of Cs1 and the banks sit in two rows in common centroid, ringed by dummy units on vss, and the input pair, the fold sources and the sinks are interdigitated with dummies at the row ends. The summing nodes rise on met4 over a grounded met3 plate and have ground tracks beside them in every channel, while the stage-1 outputs have a bus of their own on the far side. The OTA outputs `amp1p/amp1n` and the network side `out1p/out1n` stay separate nets inside the core.
+The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, in eight hand-placed rows of transistors under the MIM array, the switch rows next to the array. Sources and drains go up and gates go down on met1 to met2 tracks in the channels between the rows, and the tracks run sideways to met3 spines at the two edges. The 16 signal units of Cs1 and the banks (22 um, as in the schematic) sit in two rows in common centroid, ringed by dummy units of the same size on vss, and the input pair, the fold sources and the sinks are interdigitated with dummies at the row ends. The summing nodes rise on met4 over a grounded met3 plate and have ground tracks beside them in every channel. The OTA outputs `amp1p/amp1n` and the network side `out1p/out1n` stay separate nets inside the core.
+
+The stage-1 output is kept short because its wiring loads the stage-1 loop. The bank switches sit at the left ends of the switch rows, next to the spines of `out1` and the bank bottom plates, which run beside the summing-node spines at a wider pitch. Everything on `amp1` (both cascodes, the CMFB switches and capacitors) sits at the right ends of its rows, next to a short right bus of its own, so the n cascodes share the row of the output switches. In every channel the output tracks come in a fixed order with an empty track after each, and `out1` and `amp1` lie between the tracks of the two banks.
 
 ![stage-1 core layout](doc/layout.png)
 
-The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract` on commit 95bf371.
+The figures come from `signoff run signoff/mdac1_core.toml --only drc,lvs,pex,faults` and `signoff extract signoff/mdac1_core.toml mdac1_core` on commit 3e20b26. The capacitances are sums over the wiring capacitors of the extracted netlist.
 
 | item | result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS | 221 devices and 48 ports match; the `m=N mult=N` devices compare as N copies |
 | planted fault (a bank unit on the wrong bottom net) | caught by LVS |
-| bounding box | 277.3 x 335.3 um, 92,973 um2 |
-| wiring capacitance | 8.90 pF |
+| bounding box | 312.0 x 369.0 um, 115,122 um2 |
+| wiring capacitance | 8.97 pF |
+| one side of the stage-1 output to other nets, bank A in stage 1 | 303 fF (p), 346 fF (n) |
+| the same, bank B in stage 1 | 314 fF (p), 356 fF (n) |
+| one side of the stage-1 output to the other side | 24 fF (bank A), 26 fF (bank B) |
 | summing node to its own output (`s1p` to `out1p` or `amp1p`) | no capacitor extracted |
-| summing node to the bottom plates of one bank on its own side | 0.29 fF at most |
+| summing node to the bottom plates of one bank on its own side | 0.07 to 0.32 fF |
 | stage-1 phase margin on the extracted core (`core_loop`) | the bench is not written yet |
 
-Magic extracts each finger as a transistor, so the extracted core holds 950 transistors against 221 devices in the schematic. It also adds a met4-to-met3 capacitor of about 33 fF across each 19.2 um MIM unit, which moves absolute values such as the feedback factor but not the ratios. The wiring of one side of the stage-1 output (`amp1`, `out1` and the two bottom plates of the bank in stage 1) carries about 0.41 pF to other nets, plus 36 fF to the other side, where the estimated wire loads of the schematic gave 70 fF. The whole circuit still simulates the schematic of the core, which now carries no estimated wire loads.
+One side of the stage-1 output is `amp1`, `out1` and the two bottom plates of the bank in stage 1 on that side. Its figure leaves out the capacitor that Magic adds between met4 and met3 across each MIM unit (about 43 fF on a 22 um unit), which sits in parallel with the bank's own units and moves absolute values such as the feedback factor but not the ratios. On the p side of bank A, 111 fF goes to ground (78 fF of it on the two bottom-plate nets), 27 fF from `amp1p` to the cascodes' source `fp`, 25 fF to the middle of the autozero switch and 38 fF to the bottom plates of bank B. The note on the stage-1 output wiring gives the steps. The first layout of the core, at commit b4b0f86 with 19.2 um units, gave 408 to 481 fF per side and 36 to 40 fF across the sides, and the same layout scaled to the current schematic (commit 45faf02) gave 441 to 516 fF and 49 to 52 fF, where the estimated wire loads of the schematic gave 70 fF. Magic extracts each finger as a transistor, so the extracted core holds 965 transistors against 221 devices in the schematic. The whole circuit still simulates the schematic of the core, which now carries no estimated wire loads.
 
 ## Running it
 
