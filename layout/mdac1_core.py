@@ -225,7 +225,7 @@ ROWS = [
 ]
 
 # small MIMs: size, top plate, bottom plate; those of the CMFB at the right
-# end, under the amp1 spines
+# end, next to the amp1 spines
 SMALL_MIMS = [
     (10, "gpp", "vdd"), (10, "gpn", "vdd"), (8.7, "gnp", "vss"), (8.7, "gnn", "vss"),
     (10, "level", "vss"),
