@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/foyfront.toml
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl sequencer typ corners mc coupling crossed test pytest signoff layout plot clean
+.PHONY: all deps rtl sequencer typ corners mc coupling crossed test pytest signoff layout extract plot clean
 
 all: rtl
 
@@ -28,6 +28,13 @@ layout: deps build/layout/mdac1_core.gds
 build/layout/mdac1_core.gds: layout/mdac1_core.py layout/primitives.py
 	python3 layout/mdac1_core.py $@
 
+# Magic's extraction of the core, with parallel fingers joined for the whole-circuit runs
+extract: build/extracted/mdac1_core.joined.spice
+
+build/extracted/mdac1_core.joined.spice: build/layout/mdac1_core.gds python/foyfront/fingers.py
+	signoff extract signoff/mdac1_core.toml mdac1_core
+	python3 -m foyfront.fingers build/extracted/mdac1_core.spice $@
+
 plot: doc/layout.png
 
 doc/layout.png: build/layout/mdac1_core.gds layout/plot.py
@@ -39,16 +46,16 @@ sequencer: rtl
 	vvp -n build/rtl/reset_tb.vvp
 
 # whole front end at tt, one line per ramp step
-typ: deps rtl
+typ: deps rtl extract
 	signoff sim $(CONFIG) ramp --corner tt --samples 0 --at nsteps=$(RAMP)
 	python3 -m foyfront.ramp --steps build/signoff/foyfront.sim.ramp/spec/ramp/tt_nsteps_$(RAMP).0/ramp.raw
 
-corners: deps rtl
+corners: deps rtl extract
 	for corner in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$corner || exit 1; done
 
 # ramp at tt over fixed mismatch seeds, statistics into doc/mc.md
 MC_SEEDS ?= 10
-mc: deps rtl
+mc: deps rtl extract
 	signoff sim $(CONFIG) ramp --corner tt --samples $(MC_SEEDS) --out build/mc
 	python3 -m foyfront.mc build/mc/spec/ramp --limit 1.2 --out doc/mc.md
 
@@ -57,12 +64,12 @@ coupling: deps
 	rm -rf build/coupling && mkdir -p build/coupling
 	git archive HEAD | tar -x -C build/coupling
 	cd build/coupling && patch -p1 < ../../tests/cases/summing_node_coupling.patch && $(MAKE) rtl
-	cd build/coupling && signoff sim $(CONFIG) ramp --corner tt --samples 0 --at nsteps=$(RAMP) --out build/ramp
+	cd build/coupling && signoff sim $(CONFIG) ramp --schematic --corner tt --samples 0 --at nsteps=$(RAMP) --out build/ramp
 
 # each short bench once at every crossing of signoff/crossed.toml (outside CI)
 CROSSINGS := ss_lowrc_cold ss_lowrc_hot ff_lowv_hot ff_highrc_cold sf_lowrc_hot sf_highrc_cold fs_lowrc_hot fs_highrc_cold
 SHORT_BENCHES := startup switches subadc stability noise
-crossed: deps rtl
+crossed: deps rtl extract
 	rm -rf build/crossed && mkdir -p build/crossed
 	for bench in $(SHORT_BENCHES); do for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossed/$$bench-$$corner \
@@ -73,7 +80,7 @@ crossed: deps rtl
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps rtl layout
+signoff: deps rtl extract
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 test: pytest signoff
