@@ -21,8 +21,9 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
        40 ns phase.
      - fatal
      - Every switch that sees 0.6 to 1.2 V is an lvt transmission gate with
-       L = 0.35 um (``tg_s``, ``tg_m``, ``tg_l``), sized so that on-resistance
-       times the driven capacitance stays under 1 ns.
+       L = 0.35 um (``tg_m``, ``tg_l``, the ``tg_tee`` autozero and the CMFB's
+       ``cmsw``), sized so that on-resistance times the driven capacitance stays
+       under 1 ns.
      - ``switches`` bench at every corner (row ``switch_settling``); the ramp at
        ss_cold.
    * - R2
@@ -63,8 +64,9 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - serious
      - Reset holds both banks and both summing nodes in reset and precharges the
        CMFB capacitors; reset lasts 200 ns and four conversions are discarded.
-     - The ramp from reset at every corner, which prints the output common mode
-       of the first kept conversion.
+     - The ramp from reset at every corner, whose first kept conversion's
+       output common mode must lie within 50 mV of ``vcm`` (row
+       ``first_common_mode``).
    * - R7
      - About 450 devices for 7.3 us could take 50 minutes a ramp.
      - serious
@@ -113,4 +115,5 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - serious
      - Each booster's own loop is held to the same 55 degrees as the outer loops,
        in the amplify and in the unity-feedback state.
-     - ``stability`` bench (``boost_pm_deg``), where the OTAs are boosted.
+     - ``stability`` bench (``boost_pm_deg``). Since the bench is built from the
+       cells, no port opens a booster loop and the row is open (pending).

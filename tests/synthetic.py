@@ -31,8 +31,13 @@ def digit(value):
     return {1: (1, 1), 0: (0, 1), -1: (0, 0)}[value]
 
 
-def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25e-9):
-    """A ramp run of an ideal front end, with errors_mv (input referred) added to the residues."""
+def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25e-9,
+                 repeats=(), quiet_banks=(), first_cm_v=0.9):
+    """A ramp run of an ideal front end, with errors_mv (input referred) added to the residues.
+
+    Steps in repeats are unfolded from the same bank as the step before, steps in
+    quiet_banks leave both banks' plates together, and first_cm_v is the residue's
+    common mode in the first kept conversion."""
     errors_mv = errors_mv or {}
     conversions = steps + 5
     stop = START + conversions * CONVERSION + 10e-9
@@ -51,6 +56,9 @@ def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25
     levels = -0.6 + (np.arange(steps) + 0.5) * 1.2 / steps
     vin = np.full_like(time, levels[0])
     residue = np.zeros_like(time)
+    common = np.full_like(time, 0.9)
+    plates = {f"{bank}{plate}": np.full_like(time, 0.9) for bank in "ab" for plate in ("fp", "fn", "dp", "dn")}
+    bank = "b"
     bits = {name: np.zeros_like(time) for name in
             ("d1_1", "d1_0", "d2_1", "d2_0", "coarse_2", "coarse_1", "coarse_0")}
     for k, level in enumerate(levels):
@@ -62,6 +70,14 @@ def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25
         value = 4 * level - 2 * d1 * vref - d2 * vref + 4e-3 * errors_mv.get(k, 0.0)
         window = (time >= START + (DISCARD + k + 1) * CONVERSION) & (time < START + (DISCARD + k + 2) * CONVERSION)
         residue[window] = value
+        if k == 0:
+            common[window] = first_cm_v
+        bank = bank if k in repeats else ("a" if bank == "b" else "b")
+        if k not in quiet_banks:
+            plates[f"{bank}fp"][window] = 0.9 + value / 2
+            plates[f"{bank}fn"][window] = 0.9 - value / 2
+            plates[f"{bank}dp"][window] = 0.9 + d2 * vref / 2
+            plates[f"{bank}dn"][window] = 0.9 - d2 * vref / 2
         for name, bit in zip(("d1_1", "d1_0"), digit(d1)):
             bits[name][window] = VDD * bit
         for name, bit in zip(("d2_1", "d2_0"), digit(d2)):
@@ -70,7 +86,6 @@ def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25
         for shift, name in zip((2, 1, 0), ("coarse_2", "coarse_1", "coarse_0")):
             bits[name][window] = VDD * ((code >> shift) & 1)
 
-    cha = np.where(np.mod(conversion, 2) == 0, VDD, 0.0)
     vectors = {
         "time": time,
         "v(vinpsrc)": 0.9 + vin / 2, "v(vinnsrc)": 0.9 - vin / 2,
@@ -79,10 +94,11 @@ def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25
         "v(vcm)": np.full_like(time, 0.9),
         "v(betp)": 0.9 + residue / 2, "v(betn)": 0.9 - residue / 2,
         "v(bebp)": np.full_like(time, 0.9), "v(bebn)": np.full_like(time, 0.9),
-        "v(resp)": 0.9 + residue / 2, "v(resn)": 0.9 - residue / 2,
-        "v(be_sample)": sample, "v(clk)": clock, "v(xdut.cha)": cha,
+        "v(resp)": common + residue / 2, "v(resn)": common - residue / 2,
+        "v(be_sample)": sample, "v(clk)": clock,
     }
     vectors.update({f"v({name})": wave for name, wave in bits.items()})
+    vectors.update({f"v(xdut.xmdac1.xbk{name[0]}.{name[1:]})": wave for name, wave in plates.items()})
     return vectors
 
 

@@ -1,7 +1,10 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from foyfront.ramp import RampError, analyse, digit, output_code, ideal_code
+from foyfront.ramp import RampError, analyse, digit, output_code, ideal_code, unfolded_bank
 from foyfront.rawfile import RawFileError, read_raw
 from synthetic import ramp_vectors, write_raw
 
@@ -107,3 +110,65 @@ def test_back_end_kick_after_the_fall_is_not_residue(tmp_path):
     write_raw(tmp_path / "ramp.raw", vectors)
     _, summary = analyse(read_raw(tmp_path / "ramp.raw"))
     assert summary["error_mv"] < 1e-6
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def case(name):
+    return json.loads((CASES / name).read_text())
+
+
+def test_banks_alternate_on_the_plates(tmp_path):
+    steps, summary = run(tmp_path)
+    assert [step.bank for step in steps] == ["A", "B"] * 4
+    assert summary["bank_repeats"] == 0
+
+
+def test_bank_repeat_is_counted(tmp_path):
+    steps, summary = run(tmp_path, **case("bank_repeat.json"))
+    assert [step.bank for step in steps] == ["A", "B", "A", "A", "B", "A", "B", "A"]
+    assert summary["bank_repeats"] == 1
+
+
+@pytest.mark.parametrize("entry", case("bank_signals.json"))
+def test_unfolded_bank_in_both_orders(entry):
+    if entry["bank"] is None:
+        with pytest.raises(RampError):
+            unfolded_bank(entry["signal"])
+    else:
+        assert unfolded_bank(entry["signal"]) == entry["bank"]
+
+
+def test_quiet_bank_plates_fail(tmp_path):
+    with pytest.raises(RampError):
+        run(tmp_path, **case("bank_quiet.json"))
+
+
+def test_missing_plate_fails(tmp_path):
+    vectors = ramp_vectors()
+    del vectors["v(xdut.xmdac1.xbkb.dn)"]
+    write_raw(tmp_path / "ramp.raw", vectors)
+    with pytest.raises(RawFileError):
+        analyse(read_raw(tmp_path / "ramp.raw"))
+
+
+def test_plate_list_cut_short_fails():
+    with pytest.raises(RawFileError):
+        read_raw(CASES / "plates_cut_short.raw")
+
+
+def test_first_common_mode(tmp_path):
+    # the first kept residue alone carries the offset; a later window or a halved sum would show
+    _, summary = run(tmp_path, **case("first_cm.json"))
+    assert summary["first_cm_v"] == pytest.approx(0.937, abs=1e-9)
+    _, summary = run(tmp_path)
+    assert summary["first_cm_v"] == pytest.approx(0.9, abs=1e-9)
+
+
+def test_missing_residue_side_fails(tmp_path):
+    vectors = ramp_vectors()
+    del vectors["v(resn)"]
+    write_raw(tmp_path / "ramp.raw", vectors)
+    with pytest.raises(RawFileError):
+        analyse(read_raw(tmp_path / "ramp.raw"))

@@ -18,6 +18,10 @@ DISCARDED = 4
 INPUT_BEFORE_S = 1e-9
 RESIDUE_BEFORE_S = 0.3e-9
 DIGITS_AFTER_S = 2e-9
+# bank plates in the stage-1 core, f halves on out2 and d halves on dac2 while unfolded
+BANKS = {"A": "xdut.xmdac1.xbka", "B": "xdut.xmdac1.xbkb"}
+# the unfolded bank must carry this much more than the other, differential
+BANK_MARGIN_V = 10e-3
 
 
 class RampError(ValueError):
@@ -85,6 +89,16 @@ def check_edges(time, clock, falls, logic_high):
             raise RampError(f"be_sample falls at {fall * 1e9:.2f} ns, not just after a falling clock edge")
 
 
+def unfolded_bank(signal):
+    """Bank whose f and d plates carry the most differential voltage.
+
+    The other bank sits across OTA1 in unity feedback, with its plates together."""
+    ranked = sorted(signal, key=signal.get, reverse=True)
+    if signal[ranked[0]] - signal[ranked[1]] < BANK_MARGIN_V:
+        raise RampError("the bank plates do not show which bank is in stage 2")
+    return ranked[0]
+
+
 def analyse(raw):
     time = vector(raw, "time")
     sample = vector(raw, "be_sample")
@@ -114,7 +128,11 @@ def analyse(raw):
         d1 = digit(bit("d1_1", held), bit("d1_0", held))
         d2 = digit(bit("d2_1", held), bit("d2_0", held))
         coarse = 4 * bit("coarse_2", held) + 2 * bit("coarse_1", held) + bit("coarse_0", held)
-        bank = "A" if bit("xdut.cha", taken) else "B"
+        # The bank that took this step is unfolded into stage 2 when the back end samples.
+        bank = unfolded_bank({
+            name: abs(at(f"{path}.fp", sampled) - at(f"{path}.fn", sampled))
+            + abs(at(f"{path}.dp", sampled) - at(f"{path}.dn", sampled))
+            for name, path in BANKS.items()})
         # The back end takes its charge when its bottom-plate switches open at
         # the fall of be_sample, so the residue is the voltage across its
         # capacitors just before; after the fall the floating plates carry the
