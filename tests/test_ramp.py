@@ -155,7 +155,7 @@ def test_missing_plate_fails(tmp_path):
 
 def test_plate_list_cut_short_fails():
     with pytest.raises(RawFileError):
-        read_raw(CASES / "plates_cut_short.raw")
+        read_raw(CASES / "plates_cut_short.txt")
 
 
 def test_first_common_mode(tmp_path):
