@@ -16,7 +16,7 @@ foyfront supply power: the whole front end converting a steady input at 10 MS/s
 
 .include benches/frontend.inc
 
-.param tstop={tzero + 13*tconv}
+.param tstop={tzero + 4*tconv}
 
 * input at +0.21 V, so both stages use a reference level
 Vvp vinpsrc 0 pwl(0 0 20n 1.005)
@@ -29,9 +29,20 @@ Vvn vinnsrc 0 pwl(0 0 20n 0.795)
 set num_threads=1
 save vdd vdd#branch
 run
-* ten conversions after three settling ones; 221.875 ns is tzero of frontend.inc
-let from = 221.875e-9 + 3*100e-9
-let to = 221.875e-9 + 13*100e-9
+
+* conversions 2 and 3 after reset, two so that both banks take their turn
+* Conversions 0 and 1 are printed as comments, to show that the current has
+* settled; 221.875 ns is tzero of frontend.inc.
+foreach index 0 1 2 3
+  let from = 221.875e-9 + $index*100e-9
+  let to = from + 100e-9
+  meas tran current avg i(vdd) from=$&from to=$&to
+  meas tran voltage avg v(vdd) from=$&from to=$&to
+  let conversion_mw = -1e3*current*voltage
+  echo "* conversion $index draws $&conversion_mw mW"
+end
+let from = 221.875e-9 + 2*100e-9
+let to = 221.875e-9 + 4*100e-9
 meas tran iavg avg i(vdd) from=$&from to=$&to
 meas tran vavg avg v(vdd) from=$&from to=$&to
 let supply_mw = -1e3*iavg*vavg

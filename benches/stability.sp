@@ -1,1129 +1,275 @@
-foyfront OTA loop stability by Tian's method
-.include circuits/ota1.spice
-.include circuits/ota2.spice
+foyfront loop stability on the cells, Tian's method at the ports
+.include circuits/tg.spice
 .include circuits/boost.spice
 .include circuits/sccmfb.spice
-.include circuits/tg.spice
+.include circuits/ota1.spice
+.include circuits/ota2.spice
+.include circuits/mdac1_core.spice
+.include circuits/mdac2.spice
+.include circuits/subadc.spice
+.include circuits/ladder.spice
+.include circuits/bias.spice
 
 Vdd vdd 0 {vdd}
-Vcms vcms 0 0.9
+
+* power-up timer
+* The held CMFB capacitors, the summing nodes and the OTA2 gate nodes have
+* no DC path, and a plain operating point leaves them where junction gmin
+* puts them (OTA1's ctrl at vdd/2 and its outputs near 0.1 V at tt). The
+* operating point is therefore the end of a 0.9 us power-up transient
+* (ngspice's optran). This timer reads 1 V a microsecond and takes each copy
+* through 0.5 us of precharge while the bias starts, 0.2 us of the other phase
+* and then its own phase, as after reset.
+Itimer 0 clock 1u
+Ctimer clock 0 1p
+
+* both stages, ending in one static phase
+* p2 = 0: stage 1 samples with OTA1 in unity feedback and bank B across it,
+* bank A unfolds into stage 2, stage 2 amplifies into the back end.
+* p2 = 1: stage 1 amplifies onto bank A, bank B is reset,
+* stage 2 idles in unity feedback behind Cos with its summing node on vcm.
+* The OTA outputs (amp1, and out2 on the mdac2 side) come out to the probes
+* apart from the network side (net1, and out2 on the bank side). Both DACs
+* sit on their middle level. Each copy has its own references and input, so
+* both copies can be driven at once.
+.subckt stages vdd vss clock amp1p amp1n net1p net1n amp2p amp2n net2p net2n p2=0
+
+* references and input, 10 ohm and 1 nF at each reference, 25 ohm a side
+Vrp refps vss 1.2
+Rrp refps refp 10
+Crp refp vss 1n
+Vrn refns vss 0.6
+Rrn refns refn 10
+Crn refn vss 1n
+Vcm vcms vss 0.9
 Rcm vcms vcm 10
-Ccm vcm 0 1n
+Ccm vcm vss 1n
+Vinp vinps vss 0.9
+Rvp vinps vinp 25
+Vinn vinns vss 0.9
+Rvn vinns vinn 25
 
-.subckt r1a vdd vss vcm oap obp oan obn ca cb pap pbp pan pbn nap nbp nan nbn
-* 10 uA from vdd
-XRB vdd ibias vss sky130_fd_pr__res_high_po w=1 l=330
-Von on vss {vdd}
-Voff off vss 0
-Vp1 p1 vss 0
-Vp1b p1b vss {vdd}
-Vp2 p2 vss {vdd}
-Vp2b p2b vss 0
+* controls
+Bpre pre vss V = v(clock) < 0.5 ? {vdd} : 0
+Bpreb preb vss V = {vdd} - v(pre)
+Bph2 ph2 vss V = v(clock) < 0.5 ? 0 : (v(clock) < 0.7 ? {vdd*(1 - p2)} : {vdd*p2})
+Bph1 ph1 vss V = {vdd} - v(ph2)
+Brun run vss V = v(ph1) - v(pre)
+Brunb runb vss V = {vdd} - v(run)
+Bidle idle vss V = v(ph2) + v(pre)
+Bidleb idleb vss V = {vdd} - v(idle)
 
-* amplifier split at the probe points
-Xamp vdd vss inp inn oap oan ibias cb pbp pbn nbp nbn fp fn xp xn refp refn vbp ota1_amp
-Xlev vdd vss vcm ibias vbp level ota1_level
-Xbpp vdd vss fp refp pap ibias boost_p
-Xbpn vdd vss fn refp pan ibias boost_p
-Xbnp vdd vss xp refn nap vbp boost_n
-Xbnn vdd vss xn refn nan vbp boost_n
-Xcmfb vdd vss oap oan ca level vcm p1 p1b p2 p2b off on sccmfb
+Xbias vdd vss ib1 ib2 bias
+Xlad refp refn tp tn vss ladder
 
-* DC level of the held CMFB: the charge on its capacitors sets ctrl to
-* level + (output common mode - vcm). A 1 Gohm path stands for it and is
-* open above a few kHz. Ecm and the 1 Gohm DC paths are bench scaffolding
-* for the AC analysis only and sit in no circuit.
-Ecm cmdc vss vol='V(level) + (V(oap) + V(oan))/2 - V(vcm)'
-Rcm cmdc ca 1G
+* stage 1
+Xcore vdd vss vinp vinn refp refn vcm ib1
++ amp1p amp1n net1p net1n s2p s2n net2p net2n dac2p dac2n
++ ph1 ph2 ph1 ph2 ph2 ph1
++ ph2 ph1 ph2 ph1 run runb pre preb
++ run runb run runb vss vdd idle idleb
++ vss vdd ph2 ph1 vss vdd pre preb mdac1_core
 
-* stage-1 network, Cs1 in two halves, bank through two tg_m
-XCA1p sp bap sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCA2p sp bap sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCB1p sp bbp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCB2p sp bbp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XIAp src bap off on vdd vss tg_l
-XIBp src bbp off on vdd vss tg_l
-XDAp vcm bap on off vdd vss tg_l
-XDBp vcm bbp on off vdd vss tg_l
-XAZp sp obp off on vdd vss tg_m
-Rdcp sp obp 1G
-XK1p sp k1p on off vdd vss tg_m
-XCK1p k1p k2p sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCK2p k1p k2p sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XK2p k2p obp on off vdd vss tg_m
-* summing node 0.15 pF, bank bottom plate 75 fF, two comparators
-XCSp sp vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XCPp k2p vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-XCC1p obp vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCC2p obp vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* stage-2 comparators on the stage-1 output, in reset
+Xsub2 vdd vss net1p net1n tp tn vss ph1 c2h c2l
++ sel2p sel2pb sel20 sel20b sel2n sel2nb subadc
 
-XCA1n sn ban sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCA2n sn ban sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCB1n sn bbn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCB2n sn bbn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XIAn src ban off on vdd vss tg_l
-XIBn src bbn off on vdd vss tg_l
-XDAn vcm ban on off vdd vss tg_l
-XDBn vcm bbn on off vdd vss tg_l
-XAZn sn obn off on vdd vss tg_m
-Rdcn sn obn 1G
-XK1n sn k1n on off vdd vss tg_m
-XCK1n k1n k2n sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCK2n k1n k2n sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XK2n k2n obn on off vdd vss tg_m
-* summing node 0.15 pF, bank bottom plate 75 fF, two comparators
-XCSn sn vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XCPn k2n vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-XCC1n obn vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCC2n obn vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* stage 2
+Xmdac2 vdd vss refp refn vcm ib2 s2p s2n amp2p amp2n dac2p dac2n
++ ph1 ph2 ph2 ph1 idle idleb idle idleb
++ vss vdd run runb vss vdd pre preb mdac2
 
-Vsrc srcs vss 0.9
-Rsrc srcs src 25
-Vin inp sn 0
-Vip inn sp 0
-.ends r1a
+* back end, 0.25 pF a side, tracking while stage 2 amplifies
+* It hangs on the bank side of out2, so the mdac2 side stays compact for the
+* common-mode estimate below.
+Xbtp net2p betp run runb vdd vss tg_m
+Xbtn net2n betn run runb vdd vss tg_m
+XCbp betp bebp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCbn betn bebn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XMbbp bebp run vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMbbn bebn run vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.ends stages
 
-.subckt r1u vdd vss vcm oap obp oan obn ca cb pap pbp pan pbn nap nbp nan nbn
-* 10 uA from vdd
-XRB vdd ibias vss sky130_fd_pr__res_high_po w=1 l=330
-Von on vss {vdd}
-Voff off vss 0
-Vp1 p1 vss {vdd}
-Vp1b p1b vss 0
-Vp2 p2 vss 0
-Vp2b p2b vss {vdd}
+Xs vdd 0 clock sa1p sa1n sn1p sn1n sa2p sa2n sn2p sn2n stages p2=0
+Xa vdd 0 clock aa1p aa1n an1p an1n aa2p aa2n an2p an2n stages p2=1
 
-* amplifier split at the probe points
-Xamp vdd vss inp inn oap oan ibias cb pbp pbn nbp nbn fp fn xp xn refp refn vbp ota1_amp
-Xlev vdd vss vcm ibias vbp level ota1_level
-Xbpp vdd vss fp refp pap ibias boost_p
-Xbpn vdd vss fn refp pan ibias boost_p
-Xbnp vdd vss xp refn nap vbp boost_n
-Xbnn vdd vss xn refn nan vbp boost_n
-Xcmfb vdd vss oap oan ca level vcm p1 p1b p2 p2b off on sccmfb
-
-* DC level of the held CMFB: the charge on its capacitors sets ctrl to
-* level + (output common mode - vcm). A 1 Gohm path stands for it and is
-* open above a few kHz. Ecm and the 1 Gohm DC paths are bench scaffolding
-* for the AC analysis only and sit in no circuit.
-Ecm cmdc vss vol='V(level) + (V(oap) + V(oan))/2 - V(vcm)'
-Rcm cmdc ca 1G
-
-* stage-1 network, Cs1 in two halves, bank through two tg_m
-XCA1p sp bap sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCA2p sp bap sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCB1p sp bbp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCB2p sp bbp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XIAp src bap on off vdd vss tg_l
-XIBp src bbp on off vdd vss tg_l
-XDAp vcm bap off on vdd vss tg_l
-XDBp vcm bbp off on vdd vss tg_l
-XAZp sp obp on off vdd vss tg_m
-XK1p sp k1p on off vdd vss tg_m
-XCK1p k1p k2p sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCK2p k1p k2p sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XK2p k2p obp on off vdd vss tg_m
-* summing node 0.15 pF, bank bottom plate 75 fF, two comparators
-XCSp sp vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XCPp k2p vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-XCC1p obp vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCC2p obp vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-
-XCA1n sn ban sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCA2n sn ban sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCB1n sn bbn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCB2n sn bbn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XIAn src ban on off vdd vss tg_l
-XIBn src bbn on off vdd vss tg_l
-XDAn vcm ban off on vdd vss tg_l
-XDBn vcm bbn off on vdd vss tg_l
-XAZn sn obn on off vdd vss tg_m
-XK1n sn k1n on off vdd vss tg_m
-XCK1n k1n k2n sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCK2n k1n k2n sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XK2n k2n obn on off vdd vss tg_m
-* summing node 0.15 pF, bank bottom plate 75 fF, two comparators
-XCSn sn vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XCPn k2n vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1
-XCC1n obn vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCC2n obn vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-
-Vsrc srcs vss 0.9
-Rsrc srcs src 25
-Vin inp sn 0
-Vip inn sp 0
-.ends r1u
-
-.subckt r2a vdd vss vcm oap obp oan obn ca cb pap pbp pan pbn nap nbp nan nbn
-* 10 uA from vdd
-XRB vdd ibias vss sky130_fd_pr__res_high_po w=1 l=330
-Von on vss {vdd}
-Voff off vss 0
-Vp2 p2 vss 0
-Vp2b p2b vss {vdd}
-Vp1 p1 vss {vdd}
-Vp1b p1b vss 0
-
-* amplifier split at the probe points
-Xamp vdd vss inp inn oap oan ibias cb pbp pbn nbp nbn fp fn xp xn refp refn vbp ota2_amp
-Xlev vdd vss vcm ibias vbp level ota2_level
-Xbpp vdd vss fp refp pap ibias boost_p
-Xbpn vdd vss fn refp pan ibias boost_p
-Xbnp vdd vss xp refn nap vbp boost_n
-Xbnn vdd vss xn refn nan vbp boost_n
-Xcmfb vdd vss oap oan ca level vcm p2 p2b p1 p1b off on sccmfb
-
-* DC level of the held CMFB: the charge on its capacitors sets ctrl to
-* level + (output common mode - vcm). A 1 Gohm path stands for it and is
-* open above a few kHz. Ecm and the 1 Gohm DC paths are bench scaffolding
-* for the AC analysis only and sit in no circuit.
-Ecm cmdc vss vol='V(level) + (V(oap) + V(oan))/2 - V(vcm)'
-Rcm cmdc ca 1G
-
-* offset storage, bank halves and the back-end load
-* The bank plates are cfp and cdp, apart from the fold nodes fp and fn above.
-XCO1p gp sp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCO2p gp sp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCFp sp cfp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCDp sp cdp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XFp cfp obp on off vdd vss tg_m
-XDp cdp vcm on off vdd vss tg_m
-XBEp obp bep on off vdd vss tg_m
-XCBEp bep vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-XAZp gp obp off on vdd vss tg_m
-XRSp sp vcm off on vdd vss tg_m
-Rdcp gp obp 1G
-Rdsp sp vcm 1G
-* summing node 0.1 pF, bank bottom plates 38 fF each
-XCSp sp vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-XCPFp cfp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCPDp cdp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-
-XCO1n gn sn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCO2n gn sn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCFn sn cfn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCDn sn cdn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XFn cfn obn on off vdd vss tg_m
-XDn cdn vcm on off vdd vss tg_m
-XBEn obn ben on off vdd vss tg_m
-XCBEn ben vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-XAZn gn obn off on vdd vss tg_m
-XRSn sn vcm off on vdd vss tg_m
-Rdcn gn obn 1G
-Rdsn sn vcm 1G
-* summing node 0.1 pF, bank bottom plates 38 fF each
-XCSn sn vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-XCPFn cfn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCPDn cdn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-
-Vin inp gn 0
-Vip inn gp 0
-.ends r2a
-
-.subckt r2u vdd vss vcm oap obp oan obn ca cb pap pbp pan pbn nap nbp nan nbn
-* 10 uA from vdd
-XRB vdd ibias vss sky130_fd_pr__res_high_po w=1 l=330
-Von on vss {vdd}
-Voff off vss 0
-Vp2 p2 vss {vdd}
-Vp2b p2b vss 0
-Vp1 p1 vss 0
-Vp1b p1b vss {vdd}
-
-* amplifier split at the probe points
-Xamp vdd vss inp inn oap oan ibias cb pbp pbn nbp nbn fp fn xp xn refp refn vbp ota2_amp
-Xlev vdd vss vcm ibias vbp level ota2_level
-Xbpp vdd vss fp refp pap ibias boost_p
-Xbpn vdd vss fn refp pan ibias boost_p
-Xbnp vdd vss xp refn nap vbp boost_n
-Xbnn vdd vss xn refn nan vbp boost_n
-Xcmfb vdd vss oap oan ca level vcm p2 p2b p1 p1b off on sccmfb
-
-* DC level of the held CMFB: the charge on its capacitors sets ctrl to
-* level + (output common mode - vcm). A 1 Gohm path stands for it and is
-* open above a few kHz. Ecm and the 1 Gohm DC paths are bench scaffolding
-* for the AC analysis only and sit in no circuit.
-Ecm cmdc vss vol='V(level) + (V(oap) + V(oan))/2 - V(vcm)'
-Rcm cmdc ca 1G
-
-* offset storage, bank halves and the back-end load
-* The bank plates are cfp and cdp, apart from the fold nodes fp and fn above.
-XCO1p gp sp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCO2p gp sp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCFp sp cfp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCDp sp cdp sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XFp cfp obp off on vdd vss tg_m
-XDp cdp vcm off on vdd vss tg_m
-XBEp obp bep off on vdd vss tg_m
-XCBEp bep vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-XAZp gp obp on off vdd vss tg_m
-XRSp sp vcm on off vdd vss tg_m
-* summing node 0.1 pF, bank bottom plates 38 fF each
-XCSp sp vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-XCPFp cfp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCPDp cdp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-
-XCO1n gn sn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCO2n gn sn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCFn sn cfn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XCDn sn cdn sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-XFn cfn obn off on vdd vss tg_m
-XDn cdn vcm off on vdd vss tg_m
-XBEn obn ben off on vdd vss tg_m
-XCBEn ben vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-XAZn gn obn on off vdd vss tg_m
-XRSn sn vcm on off vdd vss tg_m
-* summing node 0.1 pF, bank bottom plates 38 fF each
-XCSn sn vss sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-XCPFn cfn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCPDn cdn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-
-Vin inp gn 0
-Vip inn gp 0
-.ends r2u
-
-* start the fold nodes near their operating points, away from a railed-booster solution
-.nodeset v(xr1a.fp)={vdd-0.3} v(xr1a.fn)={vdd-0.3}
-.nodeset v(xr1u.fp)={vdd-0.3} v(xr1u.fn)={vdd-0.3}
-.nodeset v(xr2a.fp)={vdd-0.3} v(xr2a.fn)={vdd-0.3}
-.nodeset v(xr2u.fp)={vdd-0.3} v(xr2u.fn)={vdd-0.3}
-
-* probes
-Xr1a vdd 0 vcm r1aoap r1aobp r1aoan r1aobn r1aca r1acb r1apap r1apbp r1apan r1apbn r1anap r1anbp r1anan r1anbn r1a
-Vtr1aop r1aobp r1aoap dc 0 ac 0
-Itr1aop 0 r1aoap dc 0 ac 0
-Vtr1aon r1aobn r1aoan dc 0 ac 0
-Itr1aon 0 r1aoan dc 0 ac 0
-Vtr1ac r1acb r1aca dc 0 ac 0
-Itr1ac 0 r1aca dc 0 ac 0
-Vtr1app r1apbp r1apap dc 0 ac 0
-Itr1app 0 r1apap dc 0 ac 0
-Vtr1apn r1apbn r1apan dc 0 ac 0
-Itr1apn 0 r1apan dc 0 ac 0
-Vtr1anp r1anbp r1anap dc 0 ac 0
-Itr1anp 0 r1anap dc 0 ac 0
-Vtr1ann r1anbn r1anan dc 0 ac 0
-Itr1ann 0 r1anan dc 0 ac 0
-Xr1u vdd 0 vcm r1uoap r1uobp r1uoan r1uobn r1uca r1ucb r1upap r1upbp r1upan r1upbn r1unap r1unbp r1unan r1unbn r1u
-Vtr1uop r1uobp r1uoap dc 0 ac 0
-Itr1uop 0 r1uoap dc 0 ac 0
-Vtr1uon r1uobn r1uoan dc 0 ac 0
-Itr1uon 0 r1uoan dc 0 ac 0
-Vtr1uc r1ucb r1uca dc 0 ac 0
-Itr1uc 0 r1uca dc 0 ac 0
-Vtr1upp r1upbp r1upap dc 0 ac 0
-Itr1upp 0 r1upap dc 0 ac 0
-Vtr1upn r1upbn r1upan dc 0 ac 0
-Itr1upn 0 r1upan dc 0 ac 0
-Vtr1unp r1unbp r1unap dc 0 ac 0
-Itr1unp 0 r1unap dc 0 ac 0
-Vtr1unn r1unbn r1unan dc 0 ac 0
-Itr1unn 0 r1unan dc 0 ac 0
-Xr2a vdd 0 vcm r2aoap r2aobp r2aoan r2aobn r2aca r2acb r2apap r2apbp r2apan r2apbn r2anap r2anbp r2anan r2anbn r2a
-Vtr2aop r2aobp r2aoap dc 0 ac 0
-Itr2aop 0 r2aoap dc 0 ac 0
-Vtr2aon r2aobn r2aoan dc 0 ac 0
-Itr2aon 0 r2aoan dc 0 ac 0
-Vtr2ac r2acb r2aca dc 0 ac 0
-Itr2ac 0 r2aca dc 0 ac 0
-Vtr2app r2apbp r2apap dc 0 ac 0
-Itr2app 0 r2apap dc 0 ac 0
-Vtr2apn r2apbn r2apan dc 0 ac 0
-Itr2apn 0 r2apan dc 0 ac 0
-Vtr2anp r2anbp r2anap dc 0 ac 0
-Itr2anp 0 r2anap dc 0 ac 0
-Vtr2ann r2anbn r2anan dc 0 ac 0
-Itr2ann 0 r2anan dc 0 ac 0
-Xr2u vdd 0 vcm r2uoap r2uobp r2uoan r2uobn r2uca r2ucb r2upap r2upbp r2upan r2upbn r2unap r2unbp r2unan r2unbn r2u
-Vtr2uop r2uobp r2uoap dc 0 ac 0
-Itr2uop 0 r2uoap dc 0 ac 0
-Vtr2uon r2uobn r2uoan dc 0 ac 0
-Itr2uon 0 r2uoan dc 0 ac 0
-Vtr2uc r2ucb r2uca dc 0 ac 0
-Itr2uc 0 r2uca dc 0 ac 0
-Vtr2upp r2upbp r2upap dc 0 ac 0
-Itr2upp 0 r2upap dc 0 ac 0
-Vtr2upn r2upbn r2upan dc 0 ac 0
-Itr2upn 0 r2upan dc 0 ac 0
-Vtr2unp r2unbp r2unap dc 0 ac 0
-Itr2unp 0 r2unap dc 0 ac 0
-Vtr2unn r2unbn r2unan dc 0 ac 0
-Itr2unn 0 r2unan dc 0 ac 0
+* Tian probes, a voltage in series from the network side and a current into the amplifier side
+Vsp1 sn1p sa1p dc 0 ac 0
+Isp1 0 sa1p dc 0 ac 0
+Vsn1 sn1n sa1n dc 0 ac 0
+Isn1 0 sa1n dc 0 ac 0
+Vsp2 sn2p sa2p dc 0 ac 0
+Isp2 0 sa2p dc 0 ac 0
+Vsn2 sn2n sa2n dc 0 ac 0
+Isn2 0 sa2n dc 0 ac 0
+Vap1 an1p aa1p dc 0 ac 0
+Iap1 0 aa1p dc 0 ac 0
+Van1 an1n aa1n dc 0 ac 0
+Ian1 0 aa1n dc 0 ac 0
+Vap2 an2p aa2p dc 0 ac 0
+Iap2 0 aa2p dc 0 ac 0
+Van2 an2n aa2n dc 0 ac 0
+Ian2 0 aa2n dc 0 ac 0
 
 .control
 set num_threads=1
-set worst = 999
-set booster_fail = 0
-set pm1_deg = fail
-set cm_pm1_deg = fail
-set pm1_uf_deg = fail
-set pm2_deg = fail
-set cm_pm2_deg = fail
-set pm2_uf_deg = fail
-
-* pm1_deg
-alter @vtr1aop[acmag] = 1
-alter @vtr1aon[acmag] = 1
-alter @vtr1aon[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r1aoap) - v(r1aoan))/(v(r1aobp) - v(r1aobn))
-alter @vtr1aop[acmag] = 0
-alter @vtr1aop[acphase] = 0
-alter @vtr1aon[acmag] = 0
-alter @vtr1aon[acphase] = 0
-alter @itr1aop[acmag] = 1
-alter @itr1aon[acmag] = 1
-alter @itr1aon[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr1aop) - i(vtr1aon))
-let ia = 2 + i(vtr1aop) - i(vtr1aon)
-alter @itr1aop[acmag] = 0
-alter @itr1aop[acphase] = 0
-alter @itr1aon[acmag] = 0
-alter @itr1aon[acphase] = 0
-let ti = ia/ib
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  set pm1_deg = "$&pm"
-  echo "* pm1_deg unity-gain $&fu Hz margin $&pm deg"
+foreach figure pm1_deg cm_pm1_deg pm1_uf_deg pm2_deg cm_pm2_deg
+  set $figure = fail
 end
 
-* cm_pm1_deg
-alter @vtr1ac[acmag] = 1
-ac dec 20 100k 3g
-let tv = -v(r1aca)/v(r1acb)
-alter @vtr1ac[acmag] = 0
-alter @vtr1ac[acphase] = 0
-alter @itr1ac[acmag] = 1
-ac dec 20 100k 3g
-let ib = -i(vtr1ac)
-let ia = 1 + i(vtr1ac)
-alter @itr1ac[acmag] = 0
-alter @itr1ac[acphase] = 0
-let ti = ia/ib
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  set cm_pm1_deg = "$&pm"
-  echo "* cm_pm1_deg unity-gain $&fu Hz margin $&pm deg"
-end
+* operating point from power-up, kept beside each AC plot
+optran 0 0 0 10n 0.9u 0
+option keepopinfo
 
-* boost_r1a_pdm
-alter @vtr1app[acmag] = 1
-alter @vtr1apn[acmag] = 1
-alter @vtr1apn[acphase] = 180
+* differential voltage drives and common-mode current drives
+* The circuit is symmetric, so the differential figures read differences and
+* the common-mode ones read sums, and the two kinds of drive do not mix.
+alter @vap1[acmag] = 1
+alter @van1[acmag] = 1
+alter @van1[acphase] = 180
+alter @vsp1[acmag] = 1
+alter @vsn1[acmag] = 1
+alter @vsn1[acphase] = 180
+alter @vsp2[acmag] = 1
+alter @vsn2[acmag] = 1
+alter @vsn2[acphase] = 180
+alter @iap1[acmag] = 1
+alter @ian1[acmag] = 1
+alter @isp2[acmag] = 1
+alter @isn2[acmag] = 1
 ac dec 20 100k 3g
-let tv = -(v(r1apap) - v(r1apan))/(v(r1apbp) - v(r1apbn))
-alter @vtr1app[acmag] = 0
-alter @vtr1app[acphase] = 0
-alter @vtr1apn[acmag] = 0
-alter @vtr1apn[acphase] = 0
-alter @itr1app[acmag] = 1
-alter @itr1apn[acmag] = 1
-alter @itr1apn[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr1app) - i(vtr1apn))
-let ia = 2 + i(vtr1app) - i(vtr1apn)
-alter @itr1app[acmag] = 0
-alter @itr1app[acphase] = 0
-alter @itr1apn[acmag] = 0
-alter @itr1apn[acphase] = 0
-let ti = ia/ib
-let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
+alter @vap1[acmag] = 0
+alter @vap1[acphase] = 0
+alter @van1[acmag] = 0
+alter @van1[acphase] = 0
+alter @vsp1[acmag] = 0
+alter @vsp1[acphase] = 0
+alter @vsn1[acmag] = 0
+alter @vsn1[acphase] = 0
+alter @vsp2[acmag] = 0
+alter @vsp2[acphase] = 0
+alter @vsn2[acmag] = 0
+alter @vsn2[acphase] = 0
+alter @iap1[acmag] = 0
+alter @iap1[acphase] = 0
+alter @ian1[acmag] = 0
+alter @ian1[acphase] = 0
+alter @isp2[acmag] = 0
+alter @isp2[acphase] = 0
+alter @isn2[acmag] = 0
+alter @isn2[acphase] = 0
+let cm = (op1.sa1p + op1.sa1n)/2
+echo "amp1_cm_sample_v = $&cm"
+let cm = (op1.aa1p + op1.aa1n)/2
+echo "amp1_cm_amplify_v = $&cm"
+let cm = (op1.sa2p + op1.sa2n)/2
+echo "amp2_cm_amplify_v = $&cm"
+let cm = (op1.aa2p + op1.aa2n)/2
+echo "amp2_cm_idle_v = $&cm"
+let tva1 = -(v(aa1p) - v(aa1n))/(v(an1p) - v(an1n))
+let tvs1 = -(v(sa1p) - v(sa1n))/(v(sn1p) - v(sn1n))
+let tvs2 = -(v(sa2p) - v(sa2n))/(v(sn2p) - v(sn2n))
+
+* common-mode loops
+* The CMFB senses the OTA outputs inside the cell, behind amp1 and behind
+* mdac2's out2, so no port opens its loop. Its loop gain is read from the
+* admittances a side at the probe: yamp into the amplifier side with the CMFB
+* acting, ynet into the network side, and the amplifier node's own
+* capacitance taken from yamp at 3 GHz, where the CMFB has no gain left:
+* T = (yamp - jwC)/(jwC + ynet). This is an estimate.
+let top = length(frequency) - 1
+let omega = 2*pi*real(frequency)
+let vside = (v(aa1p) + v(aa1n))/2
+let ynet = -(i(vap1) + i(van1))/2/vside
+let yamp = (1 + (i(vap1) + i(van1))/2)/vside
+let cown = imag(yamp[top])/omega[top]
+let loop_cm_pm1_deg = (yamp - j(omega*cown))/(j(omega*cown) + ynet)
+let vside = (v(sa2p) + v(sa2n))/2
+let ynet = -(i(vsp2) + i(vsn2))/2/vside
+let yamp = (1 + (i(vsp2) + i(vsn2))/2)/vside
+let cown = imag(yamp[top])/omega[top]
+let loop_cm_pm2_deg = (yamp - j(omega*cown))/(j(omega*cown) + ynet)
+set loops = ( cm_pm1_deg cm_pm2_deg )
+foreach name $loops
+  let gain = loop_$name
+  let gain_db = db(gain)
+  let gain_deg = 180/pi*cph(gain)
+  let top = length(gain_db) - 1
+  if gain_db[0] > 0 & gain_db[top] < 0
+    meas ac fu when gain_db=0 fall=1
+    meas ac phase find gain_deg at=fu
+    let margin = 180 + phase
+    echo "* $name crosses 0 dB at $&fu Hz, margin $&margin deg"
+    set $name = "$&margin"
+  else
+    echo "* $name has no 0 dB crossing"
   end
-  echo "* boost_r1a_pdm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
 end
 
-* boost_r1a_pcm
-alter @vtr1app[acmag] = 1
-alter @vtr1apn[acmag] = 1
-alter @vtr1apn[acphase] = 0
+* differential current drives
+alter @iap1[acmag] = 1
+alter @ian1[acmag] = 1
+alter @ian1[acphase] = 180
+alter @isp1[acmag] = 1
+alter @isn1[acmag] = 1
+alter @isn1[acphase] = 180
+alter @isp2[acmag] = 1
+alter @isn2[acmag] = 1
+alter @isn2[acphase] = 180
 ac dec 20 100k 3g
-let tv = -(v(r1apap) + v(r1apan))/(v(r1apbp) + v(r1apbn))
-alter @vtr1app[acmag] = 0
-alter @vtr1app[acphase] = 0
-alter @vtr1apn[acmag] = 0
-alter @vtr1apn[acphase] = 0
-alter @itr1app[acmag] = 1
-alter @itr1apn[acmag] = 1
-alter @itr1apn[acphase] = 0
-ac dec 20 100k 3g
-let ib = -(i(vtr1app) + i(vtr1apn))
-let ia = 2 + i(vtr1app) + i(vtr1apn)
-alter @itr1app[acmag] = 0
-alter @itr1app[acphase] = 0
-alter @itr1apn[acmag] = 0
-alter @itr1apn[acphase] = 0
-let ti = ia/ib
-let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
+alter @iap1[acmag] = 0
+alter @iap1[acphase] = 0
+alter @ian1[acmag] = 0
+alter @ian1[acphase] = 0
+alter @isp1[acmag] = 0
+alter @isp1[acphase] = 0
+alter @isn1[acmag] = 0
+alter @isn1[acphase] = 0
+alter @isp2[acmag] = 0
+alter @isp2[acphase] = 0
+alter @isn2[acmag] = 0
+alter @isn2[acphase] = 0
+let tia1 = (2 + i(vap1) - i(van1))/(i(van1) - i(vap1))
+let tis1 = (2 + i(vsp1) - i(vsn1))/(i(vsn1) - i(vsp1))
+let tis2 = (2 + i(vsp2) - i(vsn2))/(i(vsn2) - i(vsp2))
+let loop_pm1_deg = (ac1.tva1*tia1 - 1)/(ac1.tva1 + tia1 + 2)
+let loop_pm1_uf_deg = (ac1.tvs1*tis1 - 1)/(ac1.tvs1 + tis1 + 2)
+let loop_pm2_deg = (ac1.tvs2*tis2 - 1)/(ac1.tvs2 + tis2 + 2)
+set loops = ( pm1_deg pm1_uf_deg pm2_deg )
+foreach name $loops
+  let gain = loop_$name
+  let gain_db = db(gain)
+  let gain_deg = 180/pi*cph(gain)
+  let top = length(gain_db) - 1
+  if gain_db[0] > 0 & gain_db[top] < 0
+    meas ac fu when gain_db=0 fall=1
+    meas ac phase find gain_deg at=fu
+    let margin = 180 + phase
+    echo "* $name crosses 0 dB at $&fu Hz, margin $&margin deg"
+    set $name = "$&margin"
+  else
+    echo "* $name has no 0 dB crossing"
   end
-  echo "* boost_r1a_pcm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
 end
 
-* boost_r1a_ndm
-alter @vtr1anp[acmag] = 1
-alter @vtr1ann[acmag] = 1
-alter @vtr1ann[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r1anap) - v(r1anan))/(v(r1anbp) - v(r1anbn))
-alter @vtr1anp[acmag] = 0
-alter @vtr1anp[acphase] = 0
-alter @vtr1ann[acmag] = 0
-alter @vtr1ann[acphase] = 0
-alter @itr1anp[acmag] = 1
-alter @itr1ann[acmag] = 1
-alter @itr1ann[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr1anp) - i(vtr1ann))
-let ia = 2 + i(vtr1anp) - i(vtr1ann)
-alter @itr1anp[acmag] = 0
-alter @itr1anp[acphase] = 0
-alter @itr1ann[acmag] = 0
-alter @itr1ann[acphase] = 0
-let ti = ia/ib
-let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r1a_ndm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
+* OTA2 in unity feedback
+* Its autozero switch closes the loop inside mdac2, from the OTA2 output to
+* its gates, and the out2 port sees the loop only as one node. No port opens
+* it, and this margin is printed as a failure.
 
-* boost_r1a_ncm
-alter @vtr1anp[acmag] = 1
-alter @vtr1ann[acmag] = 1
-alter @vtr1ann[acphase] = 0
-ac dec 20 100k 3g
-let tv = -(v(r1anap) + v(r1anan))/(v(r1anbp) + v(r1anbn))
-alter @vtr1anp[acmag] = 0
-alter @vtr1anp[acphase] = 0
-alter @vtr1ann[acmag] = 0
-alter @vtr1ann[acphase] = 0
-alter @itr1anp[acmag] = 1
-alter @itr1ann[acmag] = 1
-alter @itr1ann[acphase] = 0
-ac dec 20 100k 3g
-let ib = -(i(vtr1anp) + i(vtr1ann))
-let ia = 2 + i(vtr1anp) + i(vtr1ann)
-alter @itr1anp[acmag] = 0
-alter @itr1anp[acphase] = 0
-alter @itr1ann[acmag] = 0
-alter @itr1ann[acphase] = 0
-let ti = ia/ib
-let t = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r1a_ncm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
+* gain boosters
+* Each booster loop closes inside the OTA, and every drive at a port reaches
+* a cascode source only through the OTA's output and input, so no set of
+* port drives separates a booster's return path from the rest. The booster
+* margin cannot be measured on the cells and is printed as a failure.
 
-* pm1_uf_deg
-alter @vtr1uop[acmag] = 1
-alter @vtr1uon[acmag] = 1
-alter @vtr1uon[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r1uoap) - v(r1uoan))/(v(r1uobp) - v(r1uobn))
-alter @vtr1uop[acmag] = 0
-alter @vtr1uop[acphase] = 0
-alter @vtr1uon[acmag] = 0
-alter @vtr1uon[acphase] = 0
-alter @itr1uop[acmag] = 1
-alter @itr1uon[acmag] = 1
-alter @itr1uon[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr1uop) - i(vtr1uon))
-let ia = 2 + i(vtr1uop) - i(vtr1uon)
-alter @itr1uop[acmag] = 0
-alter @itr1uop[acphase] = 0
-alter @itr1uon[acmag] = 0
-alter @itr1uon[acphase] = 0
-let ti = ia/ib
-let t = (ac13.tv*ti - 1)/(ac13.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  set pm1_uf_deg = "$&pm"
-  echo "* pm1_uf_deg unity-gain $&fu Hz margin $&pm deg"
-end
-
-* boost_r1u_pdm
-alter @vtr1upp[acmag] = 1
-alter @vtr1upn[acmag] = 1
-alter @vtr1upn[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r1upap) - v(r1upan))/(v(r1upbp) - v(r1upbn))
-alter @vtr1upp[acmag] = 0
-alter @vtr1upp[acphase] = 0
-alter @vtr1upn[acmag] = 0
-alter @vtr1upn[acphase] = 0
-alter @itr1upp[acmag] = 1
-alter @itr1upn[acmag] = 1
-alter @itr1upn[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr1upp) - i(vtr1upn))
-let ia = 2 + i(vtr1upp) - i(vtr1upn)
-alter @itr1upp[acmag] = 0
-alter @itr1upp[acphase] = 0
-alter @itr1upn[acmag] = 0
-alter @itr1upn[acphase] = 0
-let ti = ia/ib
-let t = (ac15.tv*ti - 1)/(ac15.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r1u_pdm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* boost_r1u_pcm
-alter @vtr1upp[acmag] = 1
-alter @vtr1upn[acmag] = 1
-alter @vtr1upn[acphase] = 0
-ac dec 20 100k 3g
-let tv = -(v(r1upap) + v(r1upan))/(v(r1upbp) + v(r1upbn))
-alter @vtr1upp[acmag] = 0
-alter @vtr1upp[acphase] = 0
-alter @vtr1upn[acmag] = 0
-alter @vtr1upn[acphase] = 0
-alter @itr1upp[acmag] = 1
-alter @itr1upn[acmag] = 1
-alter @itr1upn[acphase] = 0
-ac dec 20 100k 3g
-let ib = -(i(vtr1upp) + i(vtr1upn))
-let ia = 2 + i(vtr1upp) + i(vtr1upn)
-alter @itr1upp[acmag] = 0
-alter @itr1upp[acphase] = 0
-alter @itr1upn[acmag] = 0
-alter @itr1upn[acphase] = 0
-let ti = ia/ib
-let t = (ac17.tv*ti - 1)/(ac17.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r1u_pcm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* boost_r1u_ndm
-alter @vtr1unp[acmag] = 1
-alter @vtr1unn[acmag] = 1
-alter @vtr1unn[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r1unap) - v(r1unan))/(v(r1unbp) - v(r1unbn))
-alter @vtr1unp[acmag] = 0
-alter @vtr1unp[acphase] = 0
-alter @vtr1unn[acmag] = 0
-alter @vtr1unn[acphase] = 0
-alter @itr1unp[acmag] = 1
-alter @itr1unn[acmag] = 1
-alter @itr1unn[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr1unp) - i(vtr1unn))
-let ia = 2 + i(vtr1unp) - i(vtr1unn)
-alter @itr1unp[acmag] = 0
-alter @itr1unp[acphase] = 0
-alter @itr1unn[acmag] = 0
-alter @itr1unn[acphase] = 0
-let ti = ia/ib
-let t = (ac19.tv*ti - 1)/(ac19.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r1u_ndm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* boost_r1u_ncm
-alter @vtr1unp[acmag] = 1
-alter @vtr1unn[acmag] = 1
-alter @vtr1unn[acphase] = 0
-ac dec 20 100k 3g
-let tv = -(v(r1unap) + v(r1unan))/(v(r1unbp) + v(r1unbn))
-alter @vtr1unp[acmag] = 0
-alter @vtr1unp[acphase] = 0
-alter @vtr1unn[acmag] = 0
-alter @vtr1unn[acphase] = 0
-alter @itr1unp[acmag] = 1
-alter @itr1unn[acmag] = 1
-alter @itr1unn[acphase] = 0
-ac dec 20 100k 3g
-let ib = -(i(vtr1unp) + i(vtr1unn))
-let ia = 2 + i(vtr1unp) + i(vtr1unn)
-alter @itr1unp[acmag] = 0
-alter @itr1unp[acphase] = 0
-alter @itr1unn[acmag] = 0
-alter @itr1unn[acphase] = 0
-let ti = ia/ib
-let t = (ac21.tv*ti - 1)/(ac21.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r1u_ncm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* pm2_deg
-alter @vtr2aop[acmag] = 1
-alter @vtr2aon[acmag] = 1
-alter @vtr2aon[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r2aoap) - v(r2aoan))/(v(r2aobp) - v(r2aobn))
-alter @vtr2aop[acmag] = 0
-alter @vtr2aop[acphase] = 0
-alter @vtr2aon[acmag] = 0
-alter @vtr2aon[acphase] = 0
-alter @itr2aop[acmag] = 1
-alter @itr2aon[acmag] = 1
-alter @itr2aon[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr2aop) - i(vtr2aon))
-let ia = 2 + i(vtr2aop) - i(vtr2aon)
-alter @itr2aop[acmag] = 0
-alter @itr2aop[acphase] = 0
-alter @itr2aon[acmag] = 0
-alter @itr2aon[acphase] = 0
-let ti = ia/ib
-let t = (ac23.tv*ti - 1)/(ac23.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  set pm2_deg = "$&pm"
-  echo "* pm2_deg unity-gain $&fu Hz margin $&pm deg"
-end
-
-* cm_pm2_deg
-alter @vtr2ac[acmag] = 1
-ac dec 20 100k 3g
-let tv = -v(r2aca)/v(r2acb)
-alter @vtr2ac[acmag] = 0
-alter @vtr2ac[acphase] = 0
-alter @itr2ac[acmag] = 1
-ac dec 20 100k 3g
-let ib = -i(vtr2ac)
-let ia = 1 + i(vtr2ac)
-alter @itr2ac[acmag] = 0
-alter @itr2ac[acphase] = 0
-let ti = ia/ib
-let t = (ac25.tv*ti - 1)/(ac25.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  set cm_pm2_deg = "$&pm"
-  echo "* cm_pm2_deg unity-gain $&fu Hz margin $&pm deg"
-end
-
-* boost_r2a_pdm
-alter @vtr2app[acmag] = 1
-alter @vtr2apn[acmag] = 1
-alter @vtr2apn[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r2apap) - v(r2apan))/(v(r2apbp) - v(r2apbn))
-alter @vtr2app[acmag] = 0
-alter @vtr2app[acphase] = 0
-alter @vtr2apn[acmag] = 0
-alter @vtr2apn[acphase] = 0
-alter @itr2app[acmag] = 1
-alter @itr2apn[acmag] = 1
-alter @itr2apn[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr2app) - i(vtr2apn))
-let ia = 2 + i(vtr2app) - i(vtr2apn)
-alter @itr2app[acmag] = 0
-alter @itr2app[acphase] = 0
-alter @itr2apn[acmag] = 0
-alter @itr2apn[acphase] = 0
-let ti = ia/ib
-let t = (ac27.tv*ti - 1)/(ac27.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r2a_pdm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* boost_r2a_pcm
-alter @vtr2app[acmag] = 1
-alter @vtr2apn[acmag] = 1
-alter @vtr2apn[acphase] = 0
-ac dec 20 100k 3g
-let tv = -(v(r2apap) + v(r2apan))/(v(r2apbp) + v(r2apbn))
-alter @vtr2app[acmag] = 0
-alter @vtr2app[acphase] = 0
-alter @vtr2apn[acmag] = 0
-alter @vtr2apn[acphase] = 0
-alter @itr2app[acmag] = 1
-alter @itr2apn[acmag] = 1
-alter @itr2apn[acphase] = 0
-ac dec 20 100k 3g
-let ib = -(i(vtr2app) + i(vtr2apn))
-let ia = 2 + i(vtr2app) + i(vtr2apn)
-alter @itr2app[acmag] = 0
-alter @itr2app[acphase] = 0
-alter @itr2apn[acmag] = 0
-alter @itr2apn[acphase] = 0
-let ti = ia/ib
-let t = (ac29.tv*ti - 1)/(ac29.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r2a_pcm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* boost_r2a_ndm
-alter @vtr2anp[acmag] = 1
-alter @vtr2ann[acmag] = 1
-alter @vtr2ann[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r2anap) - v(r2anan))/(v(r2anbp) - v(r2anbn))
-alter @vtr2anp[acmag] = 0
-alter @vtr2anp[acphase] = 0
-alter @vtr2ann[acmag] = 0
-alter @vtr2ann[acphase] = 0
-alter @itr2anp[acmag] = 1
-alter @itr2ann[acmag] = 1
-alter @itr2ann[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr2anp) - i(vtr2ann))
-let ia = 2 + i(vtr2anp) - i(vtr2ann)
-alter @itr2anp[acmag] = 0
-alter @itr2anp[acphase] = 0
-alter @itr2ann[acmag] = 0
-alter @itr2ann[acphase] = 0
-let ti = ia/ib
-let t = (ac31.tv*ti - 1)/(ac31.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r2a_ndm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* boost_r2a_ncm
-alter @vtr2anp[acmag] = 1
-alter @vtr2ann[acmag] = 1
-alter @vtr2ann[acphase] = 0
-ac dec 20 100k 3g
-let tv = -(v(r2anap) + v(r2anan))/(v(r2anbp) + v(r2anbn))
-alter @vtr2anp[acmag] = 0
-alter @vtr2anp[acphase] = 0
-alter @vtr2ann[acmag] = 0
-alter @vtr2ann[acphase] = 0
-alter @itr2anp[acmag] = 1
-alter @itr2ann[acmag] = 1
-alter @itr2ann[acphase] = 0
-ac dec 20 100k 3g
-let ib = -(i(vtr2anp) + i(vtr2ann))
-let ia = 2 + i(vtr2anp) + i(vtr2ann)
-alter @itr2anp[acmag] = 0
-alter @itr2anp[acphase] = 0
-alter @itr2ann[acmag] = 0
-alter @itr2ann[acphase] = 0
-let ti = ia/ib
-let t = (ac33.tv*ti - 1)/(ac33.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r2a_ncm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* pm2_uf_deg
-alter @vtr2uop[acmag] = 1
-alter @vtr2uon[acmag] = 1
-alter @vtr2uon[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r2uoap) - v(r2uoan))/(v(r2uobp) - v(r2uobn))
-alter @vtr2uop[acmag] = 0
-alter @vtr2uop[acphase] = 0
-alter @vtr2uon[acmag] = 0
-alter @vtr2uon[acphase] = 0
-alter @itr2uop[acmag] = 1
-alter @itr2uon[acmag] = 1
-alter @itr2uon[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr2uop) - i(vtr2uon))
-let ia = 2 + i(vtr2uop) - i(vtr2uon)
-alter @itr2uop[acmag] = 0
-alter @itr2uop[acphase] = 0
-alter @itr2uon[acmag] = 0
-alter @itr2uon[acphase] = 0
-let ti = ia/ib
-let t = (ac35.tv*ti - 1)/(ac35.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  set pm2_uf_deg = "$&pm"
-  echo "* pm2_uf_deg unity-gain $&fu Hz margin $&pm deg"
-end
-
-* boost_r2u_pdm
-alter @vtr2upp[acmag] = 1
-alter @vtr2upn[acmag] = 1
-alter @vtr2upn[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r2upap) - v(r2upan))/(v(r2upbp) - v(r2upbn))
-alter @vtr2upp[acmag] = 0
-alter @vtr2upp[acphase] = 0
-alter @vtr2upn[acmag] = 0
-alter @vtr2upn[acphase] = 0
-alter @itr2upp[acmag] = 1
-alter @itr2upn[acmag] = 1
-alter @itr2upn[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr2upp) - i(vtr2upn))
-let ia = 2 + i(vtr2upp) - i(vtr2upn)
-alter @itr2upp[acmag] = 0
-alter @itr2upp[acphase] = 0
-alter @itr2upn[acmag] = 0
-alter @itr2upn[acphase] = 0
-let ti = ia/ib
-let t = (ac37.tv*ti - 1)/(ac37.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r2u_pdm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* boost_r2u_pcm
-alter @vtr2upp[acmag] = 1
-alter @vtr2upn[acmag] = 1
-alter @vtr2upn[acphase] = 0
-ac dec 20 100k 3g
-let tv = -(v(r2upap) + v(r2upan))/(v(r2upbp) + v(r2upbn))
-alter @vtr2upp[acmag] = 0
-alter @vtr2upp[acphase] = 0
-alter @vtr2upn[acmag] = 0
-alter @vtr2upn[acphase] = 0
-alter @itr2upp[acmag] = 1
-alter @itr2upn[acmag] = 1
-alter @itr2upn[acphase] = 0
-ac dec 20 100k 3g
-let ib = -(i(vtr2upp) + i(vtr2upn))
-let ia = 2 + i(vtr2upp) + i(vtr2upn)
-alter @itr2upp[acmag] = 0
-alter @itr2upp[acphase] = 0
-alter @itr2upn[acmag] = 0
-alter @itr2upn[acphase] = 0
-let ti = ia/ib
-let t = (ac39.tv*ti - 1)/(ac39.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r2u_pcm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* boost_r2u_ndm
-alter @vtr2unp[acmag] = 1
-alter @vtr2unn[acmag] = 1
-alter @vtr2unn[acphase] = 180
-ac dec 20 100k 3g
-let tv = -(v(r2unap) - v(r2unan))/(v(r2unbp) - v(r2unbn))
-alter @vtr2unp[acmag] = 0
-alter @vtr2unp[acphase] = 0
-alter @vtr2unn[acmag] = 0
-alter @vtr2unn[acphase] = 0
-alter @itr2unp[acmag] = 1
-alter @itr2unn[acmag] = 1
-alter @itr2unn[acphase] = 180
-ac dec 20 100k 3g
-let ib = -(i(vtr2unp) - i(vtr2unn))
-let ia = 2 + i(vtr2unp) - i(vtr2unn)
-alter @itr2unp[acmag] = 0
-alter @itr2unp[acphase] = 0
-alter @itr2unn[acmag] = 0
-alter @itr2unn[acphase] = 0
-let ti = ia/ib
-let t = (ac41.tv*ti - 1)/(ac41.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r2u_ndm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* boost_r2u_ncm
-alter @vtr2unp[acmag] = 1
-alter @vtr2unn[acmag] = 1
-alter @vtr2unn[acphase] = 0
-ac dec 20 100k 3g
-let tv = -(v(r2unap) + v(r2unan))/(v(r2unbp) + v(r2unbn))
-alter @vtr2unp[acmag] = 0
-alter @vtr2unp[acphase] = 0
-alter @vtr2unn[acmag] = 0
-alter @vtr2unn[acphase] = 0
-alter @itr2unp[acmag] = 1
-alter @itr2unn[acmag] = 1
-alter @itr2unn[acphase] = 0
-ac dec 20 100k 3g
-let ib = -(i(vtr2unp) + i(vtr2unn))
-let ia = 2 + i(vtr2unp) + i(vtr2unn)
-alter @itr2unp[acmag] = 0
-alter @itr2unp[acphase] = 0
-alter @itr2unn[acmag] = 0
-alter @itr2unn[acphase] = 0
-let ti = ia/ib
-let t = (ac43.tv*ti - 1)/(ac43.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-if length(fu) > 0
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  echo "* boost_r2u_ncm unity-gain $&fu Hz margin $&pm deg"
-else
-  set booster_fail = 1
-end
-
-* worst booster loop, or fail if any booster loop had no crossing
-set boost_pm_deg = $worst
-if $booster_fail eq 1
-  set boost_pm_deg = fail
-end
+* figures
 echo "pm1_deg = $pm1_deg"
 echo "cm_pm1_deg = $cm_pm1_deg"
 echo "pm1_uf_deg = $pm1_uf_deg"
 echo "pm2_deg = $pm2_deg"
 echo "cm_pm2_deg = $cm_pm2_deg"
-echo "pm2_uf_deg = $pm2_uf_deg"
-echo "boost_pm_deg = $boost_pm_deg"
+echo "pm2_uf_deg = fail"
+echo "boost_pm_deg = fail"
 .endc
 .end

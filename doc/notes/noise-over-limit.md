@@ -5,3 +5,7 @@ Attempt 1. With the first OTAs (fold sources at 0.75 times the tail) the `noise`
 Not fixed yet. The terms are even: sampling on Cs1 133, stage-1 amplify 130, stage-2 storage 99 and stage-2 amplify 110 uV rms at ff_hot. The next attempts are longer fold and sink devices at the same current (lower gm for the same headroom), and a larger input-pair gm/Id.
 
 Figures: the `noise` bench through `signoff sim` at tt before the OTA change, and in the sign-off run of commit f39dae4 after it.
+
+Attempt 2, on the bench. The bench had been built from copies of stage 1 and stage 2 (a `tg_xl` autozero, a lumped 70 fF output load, CMFB levels set by a controlled source). It now holds `mdac1_core` and `mdac2` themselves in each phase, with the stage-2 comparators and the back end as loads, and its operating point comes from a power-up transient. With the circuit unchanged it gives 213.6 uV rms at tt and 224.5 at ff_hot, both at 125 C, so the row is met. The terms at ff_hot are sampling on Cs1 118.2, stage-1 amplify 125.6, stage-2 storage 94.6 and stage-2 amplify 108.2 uV rms. The sampling term moved most (from 133), and we did not split the difference between copy and cell further. The margin is 2.4%, so the longer fold and sink devices are still worth a try.
+
+Figures: the `noise` bench through `signoff sim` at tt and ff_hot, at 125 C, before (commit bd3e7db, as the bench then stood) and after the rebuild.
