@@ -56,7 +56,8 @@ Xcore vdd 0 vinp vinn refp refn vcm ib1
 + 0 vdd ph2 ph1 0 vdd pre preb mdac1_core
 
 * stage-2 comparators on out1, in reset until tick 11
-Xsub2 vdd 0 out1p out1n tp tn 0 ph1 c2h c2l
+* Their decode is held off, because its selects go nowhere here.
+Xsub2 vdd 0 out1p out1n tp tn 0 0 c2h c2l
 + sel2p sel2pb sel20 sel20b sel2n sel2nb subadc
 
 * Tian probe between amp1 and out1

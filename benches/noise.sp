@@ -66,7 +66,10 @@ Xcore vdd vss vinp vinn refp refn vcm ib1
 + vss vdd ph2 ph1 vss vdd pre preb mdac1_core
 
 * stage-2 comparators on the stage-1 output, in reset
-Xsub2 vdd vss out1p out1n tp tn vss ph1 c2h c2l
+* Their decode is held off, because its selects go nowhere here and its
+* edges at each phase change cost the power-up transient thousands of
+* iterations at ff_cold.
+Xsub2 vdd vss out1p out1n tp tn vss vss c2h c2l
 + sel2p sel2pb sel20 sel20b sel2n sel2nb subadc
 
 * stage 2

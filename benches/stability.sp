@@ -71,7 +71,10 @@ Xcore vdd vss vinp vinn refp refn vcm ib1
 + vss vdd ph2 ph1 vss vdd pre preb mdac1_core
 
 * stage-2 comparators on the stage-1 output, in reset
-Xsub2 vdd vss net1p net1n tp tn vss ph1 c2h c2l
+* Their decode is held off, because its selects go nowhere here and its
+* edges at each phase change cost the power-up transient thousands of
+* iterations at ff_cold.
+Xsub2 vdd vss net1p net1n tp tn vss vss c2h c2l
 + sel2p sel2pb sel20 sel20b sel2n sel2nb subadc
 
 * stage 2
@@ -176,7 +179,8 @@ let tvs2 = -(v(sa2p) - v(sa2n))/(v(sn2p) - v(sn2n))
 * admittances a side at the probe: yamp into the amplifier side with the CMFB
 * acting, ynet into the network side, and the amplifier node's own
 * capacitance taken from yamp at 3 GHz, where the CMFB has no gain left:
-* T = (yamp - jwC)/(jwC + ynet). This is an estimate.
+* T = (yamp - jwC)/(jwC + ynet). This is an estimate, about 2 degrees high
+* against a break at ctrl in a scratch copy of the cells at tt.
 let top = length(frequency) - 1
 let omega = 2*pi*real(frequency)
 let vside = (v(aa1p) + v(aa1n))/2

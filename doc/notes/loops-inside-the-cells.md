@@ -8,8 +8,8 @@ The stability bench breaks the stage-1 loop between `amp1` and `out1`, and the s
 | OTA2 in unity feedback | autozero switch from the OTA2 output to its gates, inside `mdac2` | `pm2_uf_deg`, printed as a failure |
 | gain boosters | cascode source to gate, inside each OTA | `boost_pm_deg`, printed as a failure |
 
-For the CMFB we read the loop gain from admittances a side at the probe: the amplifier side's admittance with the CMFB acting, the network side's, and the amplifier node's own capacitance taken from the first at 3 GHz, where the CMFB has no gain left. At tt this gives 93.4 and 92.7 degrees, where the old bench, which broke the loop at `ctrl` in a copy of the OTA, gave 94.0 and 90.0.
+For the CMFB we read the loop gain from admittances a side at the probe: the amplifier side's admittance with the CMFB acting, the network side's, and the amplifier node's own capacitance taken from the first at 3 GHz, where the CMFB has no gain left. At tt this gives 93.4 and 92.7 degrees. A scratch copy of the bench in which the loops were broken at `ctrl` inside renamed copies of the cells gave 91.3 and 90.9, so the estimate reads about 2 degrees high. The same scratch deck gave 84.1 to 87.5 degrees for the boosters in the amplify phase.
 
 For the boosters we tried solving each cascode source node's equation from several port drives. Every drive reaches a cascode source only through the OTA's output and input, so the booster's return path cannot be told apart from the rest, and the solutions were meaningless. The same holds for OTA2's autozero loop, where the autozero switch lands on the gate node that a break would need to drive. Rebuilding the OTAs from their parts would measure the schematic after the core is drawn, so both rows stay open in `signoff/pending`.
 
-Figures: the `stability` bench through `signoff sim` at tt, and the old bench at commit 3334101 at tt.
+Figures: the `stability` bench through `signoff sim` at tt, and the scratch deck with inner breaks at tt (not committed).
