@@ -83,5 +83,5 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 | `benches/` | ngspice decks run by `signoff`, and the sequencer's reset test |
 | `python/foyfront/` | raw-file reader and ramp analysis |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests and the planted faults |
+| `tests/` | pytest tests, the inputs that they read (`cases/`) and the planted faults |
 | `doc/` | design review and notes on design failures |
