@@ -3,6 +3,7 @@
 RAMP ?= 64
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/foyfront.toml
+CORE_SCHEMATIC := circuits/tg.spice circuits/boost.spice circuits/sccmfb.spice circuits/ota1.spice circuits/mdac1_core.spice
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: all deps rtl sequencer typ corners mc coupling crossed test pytest signoff layout extract plot clean
@@ -31,7 +32,7 @@ build/layout/mdac1_core.gds: layout/mdac1_core.py layout/primitives.py
 # Magic's extraction of the core, with parallel fingers joined for the whole-circuit runs
 extract: build/extracted/mdac1_core.joined.spice
 
-build/extracted/mdac1_core.joined.spice: build/layout/mdac1_core.gds python/foyfront/fingers.py
+build/extracted/mdac1_core.joined.spice: build/layout/mdac1_core.gds python/foyfront/fingers.py $(CORE_SCHEMATIC)
 	signoff extract signoff/mdac1_core.toml mdac1_core
 	python3 -m foyfront.fingers build/extracted/mdac1_core.spice $@
 

@@ -73,7 +73,7 @@ Xsub2 vdd vss out1p out1n tp tn vss vss c2h c2l
 + sel2p sel2pb sel20 sel20b sel2n sel2nb subadc
 
 * stage 2
-Xmdac2 vdd vss refp refn vcm ib2 s2p s2n out2p out2n dac2p dac2n
+Xmdac2 vdd vss refp refn vcm ib2 s2p s2n out2p out2n out2p out2n dac2p dac2n
 + ph1 ph2 ph2 ph1 idle idleb idle idleb
 + vss vdd run runb vss vdd pre preb mdac2
 
@@ -97,11 +97,11 @@ Xa vdd 0 clock ins2 ins2 aa1p aa1n aa2p aa2n stages p2=1
 * sampling: Cs1 charge and bank B's, over twice the bank, per volt of input
 Esample psample 0 vol='(v(xs.xcore.s1p) - 0.5*(v(xs.xcore.hap) + v(xs.xcore.hbp)))
 + - (v(xs.xcore.s1n) - 0.5*(v(xs.xcore.han) + v(xs.xcore.hbn)))
-+ + 0.5*((v(xs.xcore.xbkb.tp) - 0.5*(v(xs.xcore.xbkb.fp) + v(xs.xcore.xbkb.dp)))
-+ - (v(xs.xcore.xbkb.tn) - 0.5*(v(xs.xcore.xbkb.fn) + v(xs.xcore.xbkb.dn))))'
++ + 0.5*((v(xs.xcore.bkb_tp) - 0.5*(v(xs.xcore.bkb_fp) + v(xs.xcore.bkb_dp)))
++ - (v(xs.xcore.bkb_tn) - 0.5*(v(xs.xcore.bkb_fn) + v(xs.xcore.bkb_dn))))'
 * stage-1 amplify: bank A's voltage, halved to the input
-Eamp1 pamp1 0 vol='0.5*((v(xa.xcore.xbka.tp) - 0.5*(v(xa.xcore.xbka.fp) + v(xa.xcore.xbka.dp)))
-+ - (v(xa.xcore.xbka.tn) - 0.5*(v(xa.xcore.xbka.fn) + v(xa.xcore.xbka.dn))))'
+Eamp1 pamp1 0 vol='0.5*((v(xa.xcore.bka_tp) - 0.5*(v(xa.xcore.bka_fp) + v(xa.xcore.bka_dp)))
++ - (v(xa.xcore.bka_tn) - 0.5*(v(xa.xcore.bka_fn) + v(xa.xcore.bka_dn))))'
 * stage-2 storage: Cos voltage times (Cb + Cp)/(Cb/2), quartered to the input
 Estore pstore 0 vol='0.53*((v(xa.xmdac2.g2p) - v(xa.s2p)) - (v(xa.xmdac2.g2n) - v(xa.s2n)))'
 * stage-2 amplify: the back-end capacitors, quartered to the input

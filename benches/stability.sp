@@ -28,8 +28,9 @@ Ctimer clock 0 1p
 * bank A unfolds into stage 2, stage 2 amplifies into the back end.
 * p2 = 1: stage 1 amplifies onto bank A, bank B is reset,
 * stage 2 idles in unity feedback behind Cos with its summing node on vcm.
-* The OTA outputs (amp1, and out2 on the mdac2 side) come out to the probes
-* apart from the network side (net1, and out2 on the bank side). Both DACs
+* The OTA outputs (amp1, amp2) come out to the probes apart from the network
+* side (net1, net2), which carries the banks, the autozero switches and the
+* loads. Both DACs
 * sit on their middle level. Each copy has its own references and input, so
 * both copies can be driven at once.
 .subckt stages vdd vss clock amp1p amp1n net1p net1n amp2p amp2n net2p net2n p2=0
@@ -78,13 +79,11 @@ Xsub2 vdd vss net1p net1n tp tn vss vss c2h c2l
 + sel2p sel2pb sel20 sel20b sel2n sel2nb subadc
 
 * stage 2
-Xmdac2 vdd vss refp refn vcm ib2 s2p s2n amp2p amp2n dac2p dac2n
+Xmdac2 vdd vss refp refn vcm ib2 s2p s2n amp2p amp2n net2p net2n dac2p dac2n
 + ph1 ph2 ph2 ph1 idle idleb idle idleb
 + vss vdd run runb vss vdd pre preb mdac2
 
 * back end, 0.25 pF a side, tracking while stage 2 amplifies
-* It hangs on the bank side of out2, so the mdac2 side stays compact for the
-* common-mode estimate below.
 Xbtp net2p betp run runb vdd vss tg_m
 Xbtn net2n betn run runb vdd vss tg_m
 XCbp betp bebp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -116,7 +115,7 @@ Ian2 0 aa2n dc 0 ac 0
 
 .control
 set num_threads=1
-foreach figure pm1_deg cm_pm1_deg pm1_uf_deg pm2_deg cm_pm2_deg
+foreach figure pm1_deg cm_pm1_deg pm1_uf_deg pm2_deg cm_pm2_deg pm2_uf_deg
   set $figure = fail
 end
 
@@ -124,9 +123,7 @@ end
 optran 0 0 0 10n 0.9u 0
 option keepopinfo
 
-* differential voltage drives and common-mode current drives
-* The circuit is symmetric, so the differential figures read differences and
-* the common-mode ones read sums, and the two kinds of drive do not mix.
+* differential voltage drives
 alter @vap1[acmag] = 1
 alter @van1[acmag] = 1
 alter @van1[acphase] = 180
@@ -136,31 +133,22 @@ alter @vsn1[acphase] = 180
 alter @vsp2[acmag] = 1
 alter @vsn2[acmag] = 1
 alter @vsn2[acphase] = 180
-alter @iap1[acmag] = 1
-alter @ian1[acmag] = 1
-alter @isp2[acmag] = 1
-alter @isn2[acmag] = 1
+alter @vap2[acmag] = 1
+alter @van2[acmag] = 1
+alter @van2[acphase] = 180
 ac dec 20 100k 3g
 alter @vap1[acmag] = 0
-alter @vap1[acphase] = 0
 alter @van1[acmag] = 0
 alter @van1[acphase] = 0
 alter @vsp1[acmag] = 0
-alter @vsp1[acphase] = 0
 alter @vsn1[acmag] = 0
 alter @vsn1[acphase] = 0
 alter @vsp2[acmag] = 0
-alter @vsp2[acphase] = 0
 alter @vsn2[acmag] = 0
 alter @vsn2[acphase] = 0
-alter @iap1[acmag] = 0
-alter @iap1[acphase] = 0
-alter @ian1[acmag] = 0
-alter @ian1[acphase] = 0
-alter @isp2[acmag] = 0
-alter @isp2[acphase] = 0
-alter @isn2[acmag] = 0
-alter @isn2[acphase] = 0
+alter @vap2[acmag] = 0
+alter @van2[acmag] = 0
+alter @van2[acphase] = 0
 let cm = (op1.sa1p + op1.sa1n)/2
 echo "amp1_cm_sample_v = $&cm"
 let cm = (op1.aa1p + op1.aa1n)/2
@@ -172,6 +160,21 @@ echo "amp2_cm_idle_v = $&cm"
 let tva1 = -(v(aa1p) - v(aa1n))/(v(an1p) - v(an1n))
 let tvs1 = -(v(sa1p) - v(sa1n))/(v(sn1p) - v(sn1n))
 let tvs2 = -(v(sa2p) - v(sa2n))/(v(sn2p) - v(sn2n))
+let tva2 = -(v(aa2p) - v(aa2n))/(v(an2p) - v(an2n))
+
+* common-mode current drives
+* Each kind of drive has a run of its own: the extracted core is not exactly
+* symmetric, and a common-mode drive in the same run leaks into the
+* differential figures.
+alter @iap1[acmag] = 1
+alter @ian1[acmag] = 1
+alter @isp2[acmag] = 1
+alter @isn2[acmag] = 1
+ac dec 20 100k 3g
+alter @iap1[acmag] = 0
+alter @ian1[acmag] = 0
+alter @isp2[acmag] = 0
+alter @isn2[acmag] = 0
 
 * common-mode loops
 * The CMFB senses the OTA outputs inside the cell, behind amp1 and behind
@@ -220,6 +223,9 @@ alter @isn1[acphase] = 180
 alter @isp2[acmag] = 1
 alter @isn2[acmag] = 1
 alter @isn2[acphase] = 180
+alter @iap2[acmag] = 1
+alter @ian2[acmag] = 1
+alter @ian2[acphase] = 180
 ac dec 20 100k 3g
 alter @iap1[acmag] = 0
 alter @iap1[acphase] = 0
@@ -236,10 +242,12 @@ alter @isn2[acphase] = 0
 let tia1 = (2 + i(vap1) - i(van1))/(i(van1) - i(vap1))
 let tis1 = (2 + i(vsp1) - i(vsn1))/(i(vsn1) - i(vsp1))
 let tis2 = (2 + i(vsp2) - i(vsn2))/(i(vsn2) - i(vsp2))
+let tia2 = (2 + i(vap2) - i(van2))/(i(van2) - i(vap2))
 let loop_pm1_deg = (ac1.tva1*tia1 - 1)/(ac1.tva1 + tia1 + 2)
 let loop_pm1_uf_deg = (ac1.tvs1*tis1 - 1)/(ac1.tvs1 + tis1 + 2)
 let loop_pm2_deg = (ac1.tvs2*tis2 - 1)/(ac1.tvs2 + tis2 + 2)
-set loops = ( pm1_deg pm1_uf_deg pm2_deg )
+let loop_pm2_uf_deg = (ac1.tva2*tia2 - 1)/(ac1.tva2 + tia2 + 2)
+set loops = ( pm1_deg pm1_uf_deg pm2_deg pm2_uf_deg )
 foreach name $loops
   let gain = loop_$name
   let gain_db = db(gain)
@@ -256,11 +264,6 @@ foreach name $loops
   end
 end
 
-* OTA2 in unity feedback
-* Its autozero switch closes the loop inside mdac2, from the OTA2 output to
-* its gates, and the out2 port sees the loop only as one node. No port opens
-* it, and this margin is printed as a failure.
-
 * gain boosters
 * Each booster loop closes inside the OTA, and every drive at a port reaches
 * a cascode source only through the OTA's output and input, so no set of
@@ -273,7 +276,7 @@ echo "cm_pm1_deg = $cm_pm1_deg"
 echo "pm1_uf_deg = $pm1_uf_deg"
 echo "pm2_deg = $pm2_deg"
 echo "cm_pm2_deg = $cm_pm2_deg"
-echo "pm2_uf_deg = fail"
+echo "pm2_uf_deg = $pm2_uf_deg"
 echo "boost_pm_deg = fail"
 .endc
 .end

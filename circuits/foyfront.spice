@@ -41,7 +41,7 @@ Xmdac1 vdd vss vinp vinn refp refn vcm ib1
 * stage 2
 Xsub2 vdd vss out1p out1n tp tn lat2 phi1 c2h c2l
 + sel2p sel2pb sel20 sel20b sel2n sel2nb subadc
-Xmdac2 vdd vss refp refn vcm ib2 s2p s2n resp resn dac2p dac2n
+Xmdac2 vdd vss refp refn vcm ib2 s2p s2n resp resn resp resn dac2p dac2n
 + phi1 phi1b phi2 phi2b az2 az2b rs2 rs2b
 + sel2p sel2pb sel20 sel20b sel2n sel2nb pre preb mdac2
 .ends foyfront

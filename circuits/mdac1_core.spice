@@ -46,20 +46,23 @@ Xdnn han refp seln selnb vdd vss tg_l
 Xdbp hbp vcm phi2 phi2b vdd vss tg_l
 Xdbn hbn vcm phi2 phi2b vdd vss tg_l
 
+* The bank plates are nets of the core, so a bench probes them by the same
+* name in the schematic and in the extracted netlist.
+
 * bank A
 Xbka vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
-+ a1t a1tb a1b a1bb a2 a2b ar arb bank
++ a1t a1tb a1b a1bb a2 a2b ar arb bka_tp bka_tn bka_fp bka_fn bka_dp bka_dn bank
 
 * bank B
 Xbkb vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
-+ b1t b1tb b1b b1bb b2 b2b br brb bank
++ b1t b1tb b1b b1bb b2 b2b br brb bkb_tp bkb_tn bkb_fp bkb_fn bkb_dp bkb_dn bank
 .ends mdac1_core
 
 * one compound capacitor network, both sides
 * Stage 1: both halves sit across OTA1. Stage 2: the f half goes to the OTA2
 * output and the d half to the DAC2 node, with the tops on the stage-2 summing node.
 .subckt bank vdd vss vcm s1p s1n out1p out1n s2p s2n out2p out2n dac2p dac2n
-+ c1t c1tb c1b c1bb c2 c2b cr crb
++ c1t c1tb c1b c1bb c2 c2b cr crb tp tn fp fn dp dn
 
 * units, 0.98 pF each
 XCfp tp fp sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -1,12 +1,14 @@
 * foyfront stage-2 MDAC: OTA2 behind offset storage, summing-node reset, DAC2 levels
 
-.subckt mdac2 vdd vss refp refn vcm ibias s2p s2n out2p out2n dac2p dac2n
+.subckt mdac2 vdd vss refp refn vcm ibias s2p s2n amp2p amp2n out2p out2n dac2p dac2n
 + phi1 phi1b phi2 phi2b az2 az2b rs2 rs2b
 + selp selpb sel0 sel0b seln selnb pre preb
 
 * amplifier
 * p-side gate node on the inverting input, as in stage 1
-Xota vdd vss g2n g2p out2p out2n ibias vcm phi1 phi1b phi2 phi2b pre preb ota2
+* Its outputs amp2 are ports of their own, joined to the network side out2
+* outside the cell, so a bench can open both the amplify and the autozero loop.
+Xota vdd vss g2n g2p amp2p amp2n ibias vcm phi1 phi1b phi2 phi2b pre preb ota2
 
 * offset storage, 1.96 pF a side as two units
 * Top plates on the gate side, so the bottom-plate load falls on s2, which is
@@ -40,6 +42,8 @@ Cwg2p g2p vss 10f
 Cwg2n g2n vss 10f
 Cwd2p dac2p vss 20f
 Cwd2n dac2n vss 20f
-Cwo2p out2p vss 30f
-Cwo2n out2n vss 30f
+Cwa2p amp2p vss 15f
+Cwa2n amp2n vss 15f
+Cwo2p out2p vss 15f
+Cwo2n out2n vss 15f
 .ends mdac2

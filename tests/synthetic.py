@@ -98,7 +98,7 @@ def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25
         "v(be_sample)": sample, "v(clk)": clock,
     }
     vectors.update({f"v({name})": wave for name, wave in bits.items()})
-    vectors.update({f"v(xdut.xmdac1.xbk{name[0]}.{name[1:]})": wave for name, wave in plates.items()})
+    vectors.update({f"v(xdut.xmdac1.bk{name[0]}_{name[1:]})": wave for name, wave in plates.items()})
     return vectors
 
 

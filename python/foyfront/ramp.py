@@ -19,7 +19,7 @@ INPUT_BEFORE_S = 1e-9
 RESIDUE_BEFORE_S = 0.3e-9
 DIGITS_AFTER_S = 2e-9
 # bank plates in the stage-1 core, f halves on out2 and d halves on dac2 while unfolded
-BANKS = {"A": "xdut.xmdac1.xbka", "B": "xdut.xmdac1.xbkb"}
+BANKS = {"A": "xdut.xmdac1.bka", "B": "xdut.xmdac1.bkb"}
 # the unfolded bank must carry this much more than the other, differential
 BANK_MARGIN_V = 10e-3
 
@@ -130,8 +130,8 @@ def analyse(raw):
         coarse = 4 * bit("coarse_2", held) + 2 * bit("coarse_1", held) + bit("coarse_0", held)
         # The bank that took this step is unfolded into stage 2 when the back end samples.
         bank = unfolded_bank({
-            name: abs(at(f"{path}.fp", sampled) - at(f"{path}.fn", sampled))
-            + abs(at(f"{path}.dp", sampled) - at(f"{path}.dn", sampled))
+            name: abs(at(f"{path}_fp", sampled) - at(f"{path}_fn", sampled))
+            + abs(at(f"{path}_dp", sampled) - at(f"{path}_dn", sampled))
             for name, path in BANKS.items()})
         # The back end takes its charge when its bottom-plate switches open at
         # the fall of be_sample, so the residue is the voltage across its
