@@ -37,8 +37,8 @@ Bvn vinnsrc 0 V = min(1, time/20n)*(0.9 - 0.5*(-0.5*fullscale + (v(level) + 0.5)
 set num_threads=1
 save vinpsrc vinnsrc refpsrc refnsrc refp refn vcm betp bebp betn bebn resp resn be_sample clk
 + d1_1 d1_0 d2_1 d2_0 coarse_2 coarse_1 coarse_0 xdut.cha
-+ xdut.xmdac1.bka_fp xdut.xmdac1.bka_fn xdut.xmdac1.bka_dp xdut.xmdac1.bka_dn
-+ xdut.xmdac1.bkb_fp xdut.xmdac1.bkb_fn xdut.xmdac1.bkb_dp xdut.xmdac1.bkb_dn
++ xdut.xmdac1.bka_fp xdut.xmdac1.bka_fn
++ xdut.xmdac1.bkb_fp xdut.xmdac1.bkb_fn
 run
 * every time point is kept: the residue is read 0.3 ns before an edge
 set filetype=binary

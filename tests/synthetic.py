@@ -74,8 +74,8 @@ def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25
             common[window] = first_cm_v
         bank = bank if k in repeats else ("a" if bank == "b" else "b")
         if k not in quiet_banks:
-            plates[f"{bank}fp"][window] = 0.9 + value / 2
-            plates[f"{bank}fn"][window] = 0.9 - value / 2
+            plates[f"{bank}fp"][window] = common[window] + value / 2
+            plates[f"{bank}fn"][window] = common[window] - value / 2
             plates[f"{bank}dp"][window] = 0.9 + d2 * vref / 2
             plates[f"{bank}dn"][window] = 0.9 - d2 * vref / 2
         for name, bit in zip(("d1_1", "d1_0"), digit(d1)):

@@ -147,7 +147,7 @@ def test_quiet_bank_plates_fail(tmp_path):
 
 def test_missing_plate_fails(tmp_path):
     vectors = ramp_vectors()
-    del vectors["v(xdut.xmdac1.bkb_dn)"]
+    del vectors["v(xdut.xmdac1.bkb_fn)"]
     write_raw(tmp_path / "ramp.raw", vectors)
     with pytest.raises(RawFileError):
         analyse(read_raw(tmp_path / "ramp.raw"))

@@ -21,7 +21,8 @@ DIGITS_AFTER_S = 2e-9
 # bank plates in the stage-1 core, f halves on out2 and d halves on dac2 while unfolded
 BANKS = {"A": "xdut.xmdac1.bka", "B": "xdut.xmdac1.bkb"}
 # the unfolded bank must carry this much more than the other, differential
-BANK_MARGIN_V = 10e-3
+# the unfolded bank's f plates sit on the stage-2 outputs through closed switches
+BANK_RATIO = 0.1
 
 
 class RampError(ValueError):
@@ -89,12 +90,14 @@ def check_edges(time, clock, falls, logic_high):
             raise RampError(f"be_sample falls at {fall * 1e9:.2f} ns, not just after a falling clock edge")
 
 
-def unfolded_bank(signal):
-    """Bank whose f and d plates carry the most differential voltage.
+def unfolded_bank(distance):
+    """Bank whose f plates lie nearest the stage-2 outputs.
 
-    The other bank sits across OTA1 in unity feedback, with its plates together."""
-    ranked = sorted(signal, key=signal.get, reverse=True)
-    if signal[ranked[0]] - signal[ranked[1]] < BANK_MARGIN_V:
+    The unfolded bank's f plates are on out2 through closed switches, within
+    microvolts of it, while the other bank's are on out1 in unity feedback.
+    This holds at any residue, where the plates' own voltages do not."""
+    ranked = sorted(distance, key=distance.get)
+    if distance[ranked[0]] > BANK_RATIO * distance[ranked[1]]:
         raise RampError("the bank plates do not show which bank is in stage 2")
     return ranked[0]
 
@@ -130,8 +133,8 @@ def analyse(raw):
         coarse = 4 * bit("coarse_2", held) + 2 * bit("coarse_1", held) + bit("coarse_0", held)
         # The bank that took this step is unfolded into stage 2 when the back end samples.
         bank = unfolded_bank({
-            name: abs(at(f"{path}_fp", sampled) - at(f"{path}_fn", sampled))
-            + abs(at(f"{path}_dp", sampled) - at(f"{path}_dn", sampled))
+            name: abs(at(f"{path}_fp", sampled) - at("resp", sampled))
+            + abs(at(f"{path}_fn", sampled) - at("resn", sampled))
             for name, path in BANKS.items()})
         # The back end takes its charge when its bottom-plate switches open at
         # the fall of be_sample, so the residue is the voltage across its
