@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from foyfront.extracted import ExtractedError, coupling, main, read_capacitors, summing_coupling
+from foyfront.extracted import (ExtractedError, control_coupling, coupling, imbalance, main, mirror,
+                                read_capacitors, summing_coupling)
 from foyfront.units import spice_number
 
 CASES = Path(__file__).parent / "cases" / "extracted"
@@ -29,9 +30,36 @@ def test_worst_side_in_both_orders(tmp_path, swap):
 
 
 def test_cli_prints_femtofarads(capsys):
-    assert main([str(CASES / "core.spice")]) == 0
+    assert main([str(CASES / "charge_nets.spice")]) == 0
     out = capsys.readouterr().out
-    assert "summing_coupling_ff = 0.4500" in out
+    assert "summing_coupling_ff = 0.1000" in out
+    assert "pn_imbalance_ff = 0.7000" in out
+    assert "control_coupling_ff = 1.2000" in out
+
+
+def test_cli_fails_without_charge_nets(capsys):
+    # the small core has no stage-2 or bank nets to compare
+    assert main([str(CASES / "core.spice")]) == 1
+
+
+def test_mirror_names():
+    nets = {"s1p", "s1n", "bka_tp", "bka_tn", "xaz1p_m", "xaz1n_m", "selp", "seln", "vinp", "vinn"}
+    assert mirror("bka_tp", nets) == "bka_tn"
+    assert mirror("xaz1n_m", nets) == "xaz1p_m"
+    assert mirror("selp", nets) == "selp"
+    assert mirror("vinn", nets) == "vinp"
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_imbalance_in_both_orders(tmp_path, swap):
+    text = (CASES / "charge_nets.spice").read_text()
+    if swap:
+        text = text.replace("C3 s2p phi1e 1.2f", "C3 s2p phi1e 0.5f").replace("C4 s2n phi1e 0.5f", "C4 s2n phi1e 1.2f")
+    path = tmp_path / "nets.spice"
+    path.write_text(text)
+    pairs = read_capacitors(path, "mdac1_core")
+    assert imbalance(pairs) == pytest.approx(0.7e-15)
+    assert control_coupling(pairs) == pytest.approx(1.2e-15)
 
 
 @pytest.mark.parametrize("case", ["garbled.spice", "truncated.spice", "cut.spice", "absent.spice"])

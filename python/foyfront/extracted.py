@@ -14,6 +14,15 @@ PIECE = re.compile(r"^(?P<net>.+?)__\d+$")
 # each summing node against the two nets that are its own output
 OWN_OUTPUTS = {"s1p": ("out1p", "amp1p"), "s1n": ("out1n", "amp1n")}
 
+# Nets whose charge is the signal: the summing nodes, the sampling plates and
+# the bank top plates, each with its mirror on the other side.
+CHARGE_PAIRS = [("s1p", "s1n"), ("s2p", "s2n"), ("hap", "han"), ("hbp", "hbn"),
+                ("bka_tp", "bka_tn"), ("bkb_tp", "bkb_tn")]
+
+# switch controls, which move by a whole supply at every edge
+CONTROLS = set("""phi1 phi1b phi1e phi1eb phi2 phi2b a1t a1tb a1b a1bb a2 a2b ar arb
+b1t b1tb b1b b1bb b2 b2b br brb selp selpb sel0 sel0b seln selnb pre preb""".split())
+
 
 class ExtractedError(ValueError):
     pass
@@ -79,11 +88,51 @@ def summing_coupling(pairs):
     return max(coupling(pairs, node, outputs) for node, outputs in OWN_OUTPUTS.items())
 
 
+def mirror(net, nets):
+    """The other side's net: a trailing p and n swap where both exist, so do 1p_ and 1n_.
+
+    Controls, supplies and the booster references have no mirror."""
+    if net in CONTROLS or net in ("vdd", "vss", "xota_refp", "xota_refn"):
+        return net
+    for this, other in (("p", "n"), ("n", "p")):
+        if net.endswith(this) and net[:-1] + other in nets:
+            return net[:-1] + other
+    for this, other in (("1p_", "1n_"), ("1n_", "1p_")):
+        if this in net and net.replace(this, other) in nets:
+            return net.replace(this, other)
+    return net
+
+
+def imbalances(pairs):
+    """Every charge net's coupling to another net beside its mirror's to the mirror net, worst first."""
+    nets = {net for pair in pairs for net in pair}
+    rows = []
+    for positive, negative in CHARGE_PAIRS:
+        if positive not in nets or negative not in nets:
+            raise ExtractedError(f"no net {positive} or {negative} in the netlist")
+        for other in nets - {positive, negative}:
+            mine = coupling(pairs, positive, [other])
+            theirs = coupling(pairs, negative, [mirror(other, nets)])
+            rows.append((abs(mine - theirs), positive, other, mine, theirs))
+    return sorted(rows, reverse=True)
+
+
+def imbalance(pairs):
+    """Worst difference between a charge net's coupling to any net and its mirror's to the mirror net, in F."""
+    return imbalances(pairs)[0][0]
+
+
+def control_coupling(pairs):
+    """Most capacitance from any control to one charge net, in F."""
+    return max(coupling(pairs, net, CONTROLS) for pair in CHARGE_PAIRS for net in pair)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="summing-node coupling of the extracted stage-1 core")
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="netlist with the core (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--cell", default="mdac1_core")
+    parser.add_argument("--list", type=int, default=0, help="also list the worst N imbalances")
     args = parser.parse_args(argv)
     if not args.netlist:
         print("extracted: no netlist given and SIGNOFF_NETLIST is not set", file=sys.stderr)
@@ -96,6 +145,14 @@ def main(argv=None):
     for node, outputs in OWN_OUTPUTS.items():
         print(f"{node}_own_output_ff = {coupling(pairs, node, outputs) * 1e15:.4f}")
     print(f"summing_coupling_ff = {summing_coupling(pairs) * 1e15:.4f}")
+    try:
+        print(f"pn_imbalance_ff = {imbalance(pairs) * 1e15:.4f}")
+        print(f"control_coupling_ff = {control_coupling(pairs) * 1e15:.4f}")
+        for _, net, other, mine, theirs in imbalances(pairs)[:args.list]:
+            print(f"* {net} to {other}: {mine * 1e15:.3f} fF, mirror {theirs * 1e15:.3f} fF")
+    except ExtractedError as error:
+        print(f"extracted: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
