@@ -18,7 +18,7 @@ build/.deps: requirements.txt
 
 rtl: build/rtl/sequencer.vvp
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/subadc_logic.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 

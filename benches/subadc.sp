@@ -1,7 +1,6 @@
 subadc thresholds, decision time and ladder current
 .include circuits/subadc.spice
 .include circuits/ladder.spice
-.include circuits/tg.spice
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -24,13 +23,10 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} 
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
 .ends bench_inv
 
-* stage-1 timing: lat from tick 7 to 15, ph (phi2) from tick 8 to 15
+* stage-1 timing: lat from tick 7 to 15
 Vlat latsrc 0 pulse(0 {vdd} 43.75n 0.2n 0.2n 49.8n 100n)
 Xlat1 latsrc latb vdrive 0 bench_inv wn=2 wp=4
 Xlat2 latb lat vdrive 0 bench_inv wn=4 wp=8
-Vph phsrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 43.55n 100n)
-Xph1 phsrc phb vdrive 0 bench_inv wn=2 wp=4
-Xph2 phb ph vdrive 0 bench_inv wn=4 wp=8
 
 * differential input through 25 ohm per side
 * The first three conversions sit 10 mV (differential) either side of the
@@ -48,31 +44,20 @@ Vrampn innsrc ofsn pwl(0 5m 100n 5m 101n -5m 200n -5m 201n 5m 300n 5m
 Rinn innsrc inn 25
 
 * ladder and sub-ADC
+* The comparator buffers feed only the sequencer's bridges, which load nothing.
 Xladder refp refn tp tn 0 ladder
-Xsub vdd 0 inp inn tp tn lat ph dh dl selp selpb sel0 sel0b seln selnb subadc
-
-* loads: sequencer bridge and two DAC gates per select
-Cdh dh 0 10f
-Cdl dl 0 10f
-Xgatep1 refp dacp1 selp selpb vdrive 0 tg_l
-Xgatep2 refn dacp2 selp selpb vdrive 0 tg_l
-Xgate01 vcm dac01 sel0 sel0b vdrive 0 tg_l
-Xgate02 vcm dac02 sel0 sel0b vdrive 0 tg_l
-Xgaten1 refn dacn1 seln selnb vdrive 0 tg_l
-Xgaten2 refp dacn2 seln selnb vdrive 0 tg_l
-XCp1 dacp1 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCp2 dacp2 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XC01 dac01 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XC02 dac02 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCn1 dacn1 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCn2 dacn2 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+Xsub vdd 0 inp inn tp tn lat above_high above_low subadc
 
 .option method=gear
 .control
 set num_threads=1
-save v(vdd) v(lat) v(dh) v(dl) v(inp) v(inn) i(vrefp)
+save v(vdd) v(lat) v(above_high) v(above_low) v(xsub.below_high) v(xsub.below_low)
++ v(inp) v(inn) i(vrefp)
 
 * thresholds from the ramps
+* A threshold is crossed in the first conversion whose decision goes the
+* other way: above the high one on the rising ramp, below the low one on the
+* falling ramp.
 tran 20p 7.5u 0 5n
 meas tran supply avg v(vdd) from=0 to=100n
 let mid = supply/2
@@ -80,8 +65,8 @@ set mid = "$&mid"
 let ramp_hi = -1
 let ramp_lo = -1
 let vdiff = v(inp) - v(inn)
-meas tran ramp_hi when v(dh)=$mid rise=1 from=301n to=3.9u
-meas tran ramp_lo when v(dl)=$mid fall=1 from=3.901u to=7.5u
+meas tran ramp_hi when v(above_high)=$mid rise=1 from=301n to=3.9u
+meas tran ramp_lo when v(xsub.below_low)=$mid rise=1 from=3.901u to=7.5u
 let edge_hi = 43.75n + 100n*floor((ramp_hi - 43.75n)/100n)
 let edge_lo = 43.75n + 100n*floor((ramp_lo - 43.75n)/100n)
 let before_hi = edge_hi - 100n
@@ -123,8 +108,8 @@ alter vofsn dc = -$half_hi
 tran 20p 300n 0 5n
 let rise_hi = 1
 let fall_hi = 1
-meas tran rise_hi trig v(lat) val=$mid td=140n rise=1 targ v(dh) val=$mid td=140n rise=1
-meas tran fall_hi trig v(lat) val=$mid td=240n rise=1 targ v(dh) val=$mid td=240n fall=1
+meas tran rise_hi trig v(lat) val=$mid td=140n rise=1 targ v(above_high) val=$mid td=140n rise=1
+meas tran fall_hi trig v(lat) val=$mid td=240n rise=1 targ v(xsub.below_high) val=$mid td=240n rise=1
 let slow_hi = max(rise_hi, fall_hi)
 set slow_hi = "$&slow_hi"
 alter vofsp dc = $half_lo
@@ -132,8 +117,8 @@ alter vofsn dc = -$half_lo
 tran 20p 300n 0 5n
 let rise_lo = 1
 let fall_lo = 1
-meas tran rise_lo trig v(lat) val=$mid td=140n rise=1 targ v(dl) val=$mid td=140n rise=1
-meas tran fall_lo trig v(lat) val=$mid td=240n rise=1 targ v(dl) val=$mid td=240n fall=1
+meas tran rise_lo trig v(lat) val=$mid td=140n rise=1 targ v(above_low) val=$mid td=140n rise=1
+meas tran fall_lo trig v(lat) val=$mid td=240n rise=1 targ v(xsub.below_low) val=$mid td=240n rise=1
 * vectors of the first plot are out of reach after a new tran
 let slow = 1e9*max($slow_hi, max(rise_lo, fall_lo))
 if $found = 0

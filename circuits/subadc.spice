@@ -1,33 +1,9 @@
-* foyfront 1.5-bit sub-ADC
+* foyfront 1.5-bit sub-ADC comparators
 
-* logic cells
 .subckt subadc_inv a y vdd vss wn=1 wp=2
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
 .ends subadc_inv
-
-.subckt subadc_nand2 a b y vdd vss wn=1 wp=1
-XMNA y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
-XMNB mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
-.ends subadc_nand2
-
-.subckt subadc_nand3 a b c y vdd vss wn=1.5 wp=1
-XMNA y a mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
-XMNB mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
-XMNC mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
-XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
-.ends subadc_nand3
-
-.subckt subadc_nor2 a b y vdd vss wn=1 wp=2
-XMNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
-XMNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
-XMPA mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
-XMPB y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
-.ends subadc_nor2
 
 * StrongARM with summed input pairs
 * outa falls when (ina - inb) > (inbt - inat). Each branch sums a signal and a
@@ -53,55 +29,17 @@ XRXA xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 p
 XRXB xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends strongarm
 
-* NOR SR latch, set by a high on set
-.subckt srlatch vdd vss set reset q qb
-Xset reset qb q vdd vss subadc_nor2 wn=1 wp=2
-Xreset set q qb vdd vss subadc_nor2 wn=1 wp=2
-.ends srlatch
-
-* select driver from an active-low request
-* The true output goes through an always-on pass gate in place of the inverter
-* on the complement side, so sel and selb switch within 70 ps of each other.
-.subckt subadc_select_driver vdd vss request sel selb
-* pass gate sized like the inverter it stands in for
-XTN request vdd delayed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XTP request vss delayed vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
-* two 20/0.35 lvt nfet gates, about 150 fF
-Xtrue delayed sel vdd vss subadc_inv wn=3 wp=8
-Xinvert request grant vdd vss subadc_inv wn=1 wp=2.5
-* two 40/0.35 lvt pfet gates, about 300 fF
-Xcomplement grant selb vdd vss subadc_inv wn=6 wp=16
-.ends subadc_select_driver
-
-.subckt subadc vdd vss inp inn tp tn lat ph dh dl selp selpb sel0 sel0b seln selnb
+.subckt subadc vdd vss inp inn tp tn lat above_high above_low
 * comparators
 Xhigh vdd vss lat inp tn inn tp highp highn strongarm
 Xlow vdd vss lat inp tp inn tn lowp lown strongarm
 
 * output buffers
-* The latch gates load the comparator outputs according to the stored state,
-* which gave about 10 mV of hysteresis. Equal inverters keep the loads alike.
-Xbufhp highp seth vdd vss subadc_inv wn=0.5 wp=1
-Xbufhn highn reseth vdd vss subadc_inv wn=0.5 wp=1
-Xbuflp lowp setl vdd vss subadc_inv wn=0.5 wp=1
-Xbufln lown resetl vdd vss subadc_inv wn=0.5 wp=1
-
-* latches and digit buffers
-Xlatchh vdd vss seth reseth qh qhb srlatch
-Xlatchl vdd vss setl resetl ql qlb srlatch
-Xdigith qhb dh vdd vss subadc_inv wn=1 wp=2
-Xdigithn qh dhn vdd vss subadc_inv wn=1 wp=2
-Xdigitl qlb dl vdd vss subadc_inv wn=1 wp=2
-Xdigitln ql dln vdd vss subadc_inv wn=1 wp=2
-
-* decode
-* A bubble (dh high, dl low) selects refp alone, because sel0 and seln need dh low.
-Xdecp ph dh requestp vdd vss subadc_nand2 wn=2 wp=2
-Xdec0 ph dhn dl request0 vdd vss subadc_nand3 wn=3 wp=2
-Xdecn ph dhn dln requestn vdd vss subadc_nand3 wn=3 wp=2
-
-* select drivers
-Xdrivep vdd vss requestp selp selpb subadc_select_driver
-Xdrive0 vdd vss request0 sel0 sel0b subadc_select_driver
-Xdriven vdd vss requestn seln selnb subadc_select_driver
+* Each comparator output drives one equal inverter, so both sides carry the
+* same load. A buffer reads high while lat is high and its comparator has
+* decided that way, and low while lat is low.
+Xbufhp highp above_high vdd vss subadc_inv wn=0.5 wp=1
+Xbufhn highn below_high vdd vss subadc_inv wn=0.5 wp=1
+Xbuflp lowp above_low vdd vss subadc_inv wn=0.5 wp=1
+Xbufln lown below_low vdd vss subadc_inv wn=0.5 wp=1
 .ends subadc

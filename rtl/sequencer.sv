@@ -3,7 +3,7 @@
 // falling-edge registers place the half-tick edges (6.5, 7.5, 14.5 and 15.5),
 // so each switch control leaves a register or the AND of a rising-edge and a
 // falling-edge register. The digits of one sample are captured from the
-// sub-ADC latches and handed out with that sample's residue.
+// sub-ADC logic and handed out with that sample's residue.
 
 `timescale 1ns/1ps
 

@@ -1,41 +1,58 @@
-// ngspice d_cosim container for the sequencer: one input and one output vector,
-// listed left to right in the order of the bridge nodes in circuits/foyfront.spice.
+// ngspice d_cosim container for the sequencer and the two sub-ADC logic
+// blocks. The vectors are listed left to right, one after the other, in the
+// order of the bridge nodes in circuits/foyfront.spice. Each vector is kept
+// within 32 bits, because ngspice stops advancing time with a wider one.
 
 `timescale 1ns/1ps
 
 module sequencer_cosim (
     input  logic [0:5]  in_vec,
-    output logic [0:24] out_vec
+    output logic [0:19] switch_vec,
+    output logic [0:19] switchb_vec,
+    output logic [0:10] other_vec
 );
 
+    logic clk, rst_n;
+    logic phi1, phi1e, phi2, a1t, a1b, a2, ar, b1t, b1b, b2, br, az2, rs2, pre;
+    logic lat1, lat2, be_sample, cha;
+    logic [1:0] d1, d2;
+    logic [2:0] coarse;
+    logic c1_high, c1_low, c2_high, c2_low;
+    logic sel1p, sel10, sel1n, sel2p, sel20, sel2n;
+
+    assign clk = in_vec[0];
+    assign rst_n = in_vec[1];
+
     sequencer core (
-        .clk(in_vec[0]),
-        .rst_n(in_vec[1]),
-        .c1_high(in_vec[2]),
-        .c1_low(in_vec[3]),
-        .c2_high(in_vec[4]),
-        .c2_low(in_vec[5]),
-        .phi1(out_vec[0]),
-        .phi1e(out_vec[1]),
-        .phi2(out_vec[2]),
-        .a1t(out_vec[3]),
-        .a1b(out_vec[4]),
-        .a2(out_vec[5]),
-        .ar(out_vec[6]),
-        .b1t(out_vec[7]),
-        .b1b(out_vec[8]),
-        .b2(out_vec[9]),
-        .br(out_vec[10]),
-        .az2(out_vec[11]),
-        .rs2(out_vec[12]),
-        .lat1(out_vec[13]),
-        .lat2(out_vec[14]),
-        .be_sample(out_vec[15]),
-        .pre(out_vec[16]),
-        .cha(out_vec[17]),
-        .d1(out_vec[18:19]),
-        .d2(out_vec[20:21]),
-        .coarse(out_vec[22:24])
+        .clk, .rst_n, .c1_high, .c1_low, .c2_high, .c2_low,
+        .phi1, .phi1e, .phi2, .a1t, .a1b, .a2, .ar, .b1t, .b1b, .b2, .br,
+        .az2, .rs2, .lat1, .lat2, .be_sample, .pre, .cha, .d1, .d2, .coarse
     );
+
+    // stage 1 decides while phi1 is low and drives its DAC in phi2
+    subadc_logic stage1 (
+        .clk, .rst_n, .lat(lat1), .phase(phi2),
+        .above_high(in_vec[2]), .above_low(in_vec[3]),
+        .high(c1_high), .low(c1_low), .sel_p(sel1p), .sel_0(sel10), .sel_n(sel1n)
+    );
+
+    // stage 2 decides in phi2 and drives its DAC in the next phi1
+    subadc_logic stage2 (
+        .clk, .rst_n, .lat(lat2), .phase(phi1),
+        .above_high(in_vec[4]), .above_low(in_vec[5]),
+        .high(c2_high), .low(c2_low), .sel_p(sel2p), .sel_0(sel20), .sel_n(sel2n)
+    );
+
+    // Every switch control leaves in both polarities, and each polarity's
+    // driver is one inverter on the other. The comparator clocks and the
+    // back-end phase are used in one polarity and leave inverted.
+    logic [0:19] controls;
+
+    assign controls = {phi1, phi1e, phi2, a1t, a1b, a2, ar, b1t, b1b, b2, br, az2, rs2, pre,
+                       sel1p, sel10, sel1n, sel2p, sel20, sel2n};
+
+    assign switch_vec = controls;
+    assign switchb_vec = ~controls;
+    assign other_vec = {~lat1, ~lat2, ~be_sample, cha, d1, d2, coarse};
 
 endmodule
