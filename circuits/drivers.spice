@@ -31,12 +31,12 @@ Xphi2 phi2b_in phi2 vdd vss drv_inv wn=4 wp=8
 Xphi2b phi2_in phi2b vdd vss drv_inv wn=8 wp=16
 
 * stage-1 autozero
-* The tee's turn-off leaves charge on the summing node that sets most of the
-* stage-1 gain error, so these two are not sized by the rule above. Both at
-* 6/12 give 0.25 to 0.37 ns edges, and the pair crosses within 30 ps as the
-* switch opens. Stronger inverters with 0.1 ns edges doubled the error.
+* The tee's turn-off leaves charge on the summing node, and the balance of its
+* nfets and pfets sets most of the stage-1 gain error, so these two are sized
+* for that balance and not by the rule above. Stronger inverters with 0.1 ns
+* edges doubled the error.
 Xphi1e phi1eb_in phi1e vdd vss drv_inv wn=6 wp=12
-Xphi1eb phi1e_in phi1eb vdd vss drv_inv wn=6 wp=12
+Xphi1eb phi1e_in phi1eb vdd vss drv_inv wn=8 wp=16
 
 * bank A
 Xa1t a1tb_in a1t vdd vss drv_inv wn=2 wp=4

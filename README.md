@@ -79,7 +79,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit file per block; `foyfront.spice` is the top level |
-| `rtl/` | the sequencer in SystemVerilog and its d_cosim container |
+| `rtl/` | the sequencer and the sub-ADC digit logic in SystemVerilog, and their d_cosim container |
 | `benches/` | ngspice decks run by `signoff`, and the sequencer's reset test |
 | `python/foyfront/` | raw-file reader and ramp analysis |
 | `signoff/` | the configuration, the locked limits and the pending list |
