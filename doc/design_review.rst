@@ -70,7 +70,9 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - serious
      - The ramp is budgeted at 15 minutes on one thread at tt; driver stages and
        forced time points are cut first. Measured at 23 minutes a ramp in
-       the sign-off run of commit f39dae4, so the budget is not met yet (see the note on the ramp's run time).
+       the sign-off run of commit f39dae4. With the sub-ADC logic in the
+       sequencer and one-inverter drivers, the 64-step ramp took 9.2
+       CPU-minutes at tt on the schematic (see the note on the ramp's run time).
      - The ramp's run time from its log, and CI's total time.
    * - R8
      - If the back end held at the fall of phi1, bank Y's release at tick 7 would
