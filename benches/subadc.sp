@@ -13,9 +13,6 @@ Crefp refp 0 1n
 Vrefn refnsrc 0 0.6
 Rrefn refnsrc refn 10
 Crefn refn 0 1n
-Vcm vcmsrc 0 0.9
-Rcm vcmsrc vcm 10
-Ccm vcm 0 1n
 
 * clock drivers
 .subckt bench_inv a y vdd vss wn=1 wp=2
