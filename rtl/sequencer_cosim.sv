@@ -29,14 +29,14 @@ module sequencer_cosim (
         .az2, .rs2, .lat1, .lat2, .be_sample, .pre, .cha, .d1, .d2, .coarse
     );
 
-    // stage 1 decides while phi1 is low and drives its DAC in phi2
+    // stage 1 decides at tick 7 and drives its DAC in phi2
     subadc_logic stage1 (
         .clk, .rst_n, .lat(lat1), .phase(phi2),
         .above_high(in_vec[2]), .above_low(in_vec[3]),
         .high(c1_high), .low(c1_low), .sel_p(sel1p), .sel_0(sel10), .sel_n(sel1n)
     );
 
-    // stage 2 decides in phi2 and drives its DAC in the next phi1
+    // stage 2 decides at tick 11 and drives its DAC in the next phi1
     subadc_logic stage2 (
         .clk, .rst_n, .lat(lat2), .phase(phi1),
         .above_high(in_vec[4]), .above_low(in_vec[5]),
