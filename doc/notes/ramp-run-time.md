@@ -34,8 +34,20 @@ Any XSPICE device makes ngspice cut `trtol` from 7 to 1 for the whole circuit, a
 
 ## 64 steps
 
-`make typ RAMP=64` at tt on the schematic took 9 min 13 s of CPU time (user and sys), against 21 to 23 minutes before. Its worst residue error is 0.078 mV, at step 63 (+591 mV), against 0.074 mV at tt in the sign-off run of commit f39dae4, before the tee switch. No step is more than 1 LSB off, the banks alternate and every coarse sum is right.
+`make typ RAMP=64` at tt on the schematic took 9 min 13 s of CPU time (user and sys). The deck of commit 3334101 took 19 min 34 s in the same hour. The worst residue error is 0.078 mV at tt, at step 63 (+591 mV), against 0.094 mV on commit 3334101 (at +253 mV). No step is more than 1 LSB off, the banks alternate and every coarse sum is right.
 
-This leaves about 7 CPU-minutes for the extracted core within the 16-minute budget.
+At the other corners the 64-step ramp took 10.7 to 11.2 CPU-minutes (commit 3334101: 19.7 to 21.0). The worst errors, in mV:
 
-Figures: `make typ RAMP=3` and copies of its deck run while designing, and `make typ RAMP=64` at tt.
+| corner | commit 3334101 | now |
+|---|---|---|
+| tt | 0.094 | 0.078 |
+| ss_cold | 0.175 | 0.198 |
+| ss_hot | 0.171 | 0.191 |
+| ff_cold | 0.178 | 0.141 |
+| ff_hot | not run | 0.097 |
+
+The worst steps now sit at the ends of the ramp, at +-591 mV, except at ff_hot (+384 mV).
+
+This leaves about 7 CPU-minutes at tt for the extracted core within the 16-minute budget.
+
+Figures: `make typ RAMP=3` and copies of its deck run while designing, `make typ RAMP=64` at tt, the 64-step `ramp` at the other corners through `signoff sim`, and copies of the deck of commit 3334101 at the same corners.
