@@ -56,9 +56,7 @@ Xcore vdd 0 vinp vinn refp refn vcm ib1
 + 0 vdd ph2 ph1 0 vdd pre preb mdac1_core
 
 * stage-2 comparators on out1, in reset until tick 11
-* Their decode is held off, because its selects go nowhere here.
-Xsub2 vdd 0 out1p out1n tp tn 0 0 c2h c2l
-+ sel2p sel2pb sel20 sel20b sel2n sel2nb subadc
+Xsub2 vdd 0 out1p out1n tp tn 0 c2h c2l subadc
 
 * Tian probe between amp1 and out1
 Vpp out1p amp1p dc 0 ac 0

@@ -66,11 +66,7 @@ Xcore vdd vss vinp vinn refp refn vcm ib1
 + vss vdd ph2 ph1 vss vdd pre preb mdac1_core
 
 * stage-2 comparators on the stage-1 output, in reset
-* Their decode is held off, because its selects go nowhere here and its
-* edges at each phase change cost the power-up transient thousands of
-* iterations at ff_cold.
-Xsub2 vdd vss out1p out1n tp tn vss vss c2h c2l
-+ sel2p sel2pb sel20 sel20b sel2n sel2nb subadc
+Xsub2 vdd vss out1p out1n tp tn vss c2h c2l subadc
 
 * stage 2
 Xmdac2 vdd vss refp refn vcm ib2 s2p s2n out2p out2n out2p out2n dac2p dac2n
