@@ -43,7 +43,7 @@ doc/layout.png: build/layout/mdac1_core.gds layout/plot.py
 
 # reset test in Icarus
 sequencer: rtl
-	iverilog -g2012 -o build/rtl/reset_tb.vvp rtl/sequencer.sv benches/sequencer_reset_tb.sv
+	iverilog -g2012 -o build/rtl/reset_tb.vvp rtl/sequencer.sv rtl/subadc_logic.sv rtl/sequencer_cosim.sv benches/sequencer_reset_tb.sv
 	vvp -n build/rtl/reset_tb.vvp
 
 # whole front end at tt, one line per ramp step
