@@ -55,10 +55,14 @@ corners: deps rtl extract
 	for corner in $(CORNERS); do signoff sim $(CONFIG) ramp --corner $$corner || exit 1; done
 
 # ramp at tt over fixed mismatch seeds, statistics into doc/mc.md
+# MC_VIEW=--schematic runs the core's schematic in place of its extraction.
 MC_SEEDS ?= 10
+MC_VIEW ?=
+MC_REPORT ?= doc/mc.md
 mc: deps rtl extract
-	signoff sim $(CONFIG) ramp --corner tt --samples $(MC_SEEDS) --out build/mc
-	python3 -m foyfront.mc build/mc/spec/ramp --limit 1.2 --out doc/mc.md
+	signoff sim $(CONFIG) ramp $(MC_VIEW) --corner tt --samples $(MC_SEEDS) --out build/mc
+	python3 -m foyfront.mc build/mc/spec/ramp --limit 1.2 --out $(MC_REPORT) \
+	  --run "$(if $(MC_VIEW),schematic,extracted) stage-1 core, commit $$(git rev-parse --short HEAD)"
 
 # ramp at tt with 5 fF from each summing node to its own output, in a copy
 coupling: deps
