@@ -40,8 +40,11 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - At ff and 125 C with low MIM, 1 pF banks and a folded-cascode noise factor
        of 2 give 238 uV rms against 230.
      - serious
-     - Every stage-1 capacitor is scaled by 1.5 (banks of 1.5 pF, Cs1 of 3.0 pF).
-     - ``noise`` bench at 125 C (not built yet, pending).
+     - Every stage-1 capacitor is scaled by 1.5 (banks of 1.5 pF, Cs1 of 3.0 pF),
+       and later to 22 um units (banks of 1.96 pF) with both OTAs scaled at the
+       same current density (see the note on noise over the limit).
+     - ``noise`` bench at 125 C at every corner, and at the crossings with low
+       passives (``signoff/crossed.toml``).
    * - R4
      - Two 20 kohm ladders draw 60 uA through the bench's 10 ohm, so Vref is
        1.2 mV short and steps with D1 = D2 = +-1 lose 0.9 mV at the input.
@@ -112,7 +115,7 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
        autozero switch's kT/C on the bank.
      - minor
      - Both terms are in the budget (200 uV rms with 1.5 pF banks).
-     - ``noise`` bench, which prints each term (not built yet, pending).
+     - ``noise`` bench, which holds the cells in each phase and prints each term.
    * - S1
      - A gain-boosting amplifier is a feedback loop of its own. With 20 degrees
        of margin at ff and -40 C it can ring and still let the outer loop show
@@ -122,3 +125,99 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
        in the amplify and in the unity-feedback state.
      - ``stability`` bench (``boost_pm_deg``). Since the bench is built from the
        cells, no port opens a booster loop and the row is open (pending).
+
+
+Review of the landed design
+===========================
+
+The first circuit that runs was reviewed at commit bd3e7db by reading every
+netlist and bench, the ramp waveforms at tt and a clean-clone CI run. These
+rows are that review's findings and the faults met while the stage-1 core was
+drawn and extracted after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The stability and noise benches rebuilt stage 1 from copies of its parts
+       (other CMFB phase order, 19.4 um units, another autozero switch, a lumped
+       summing node), so the margin that the specification judges on the
+       extracted core could not be run on it.
+     - serious
+     - Both benches and the new ``core_loop`` hold ``mdac1_core`` and ``mdac2``
+       themselves. Each cell brings its OTA outputs (``amp1``, ``amp2``) out apart
+       from the network side (``out1``, ``out2``), joined at the top level, and the
+       probes sit between them. The operating point is the end of a power-up
+       transient, because the held CMFB has no DC path.
+     - ``stability``, ``noise`` and ``core_loop`` on the extracted core at every
+       corner. The booster loops close inside the OTA and no port opens them, so
+       ``booster_margin`` stays open (see the note on loops inside the cells).
+   * - L2
+     - The stage-1 autozero switch's interleaved strips couple each summing node
+       to its own output by 3 to 5 fF across the bank.
+     - serious
+     - The autozero is a tee switch with its middle node held on ``vcm`` while
+       open, and the layout keeps the summing nodes away from the outputs.
+     - Row ``summing_node_coupling`` of the core's configuration (no capacitor
+       extracted). ``make coupling RAMP=8`` puts 5 fF from each summing node to
+       its output into the schematic: the worst error at tt went from 0.099 to
+       0.556 mV.
+   * - L3
+     - Copies made with ``m=`` share one mismatch draw sized for a single
+       finger, so the three-seed row measured OTA offset and not capacitor ratio.
+     - serious
+     - Every ``m=N`` device gives ``mult=N`` too, which the kit's mismatch terms
+       read, and LVS accepts.
+     - ``make mc`` (ten seeds, see ``doc/mc_schematic.md``) and the three-seed row.
+   * - L4
+     - ``bank_alternation`` and ``coarse_sum`` read only the sequencer's outputs,
+       ``first_cm_v`` had no limit, and the ``switches`` bench measured ``tg_s``,
+       which no circuit uses, and not ``cmsw``.
+     - minor
+     - Alternation is read on the bank plates (the unfolded bank's f plates lie
+       on the stage-2 outputs), the first kept common mode has a row
+       (0.85 to 0.95 V), ``cmsw`` and the tee switch are measured and ``tg_s`` is
+       gone.
+     - Rows ``bank_alternation``, ``first_common_mode``, ``switch_settling`` and
+       ``precharge_settling``; ramp analysis tests with inputs in
+       ``tests/cases/``.
+   * - L5
+     - Eight ramps of 21 to 23 CPU-minutes made CI about 200 CPU-minutes, too
+       much for a 2-core machine once the core is drawn.
+     - serious
+     - The sub-ADC logic moved into the sequencer and each switch control is one
+       inverter a polarity (681 to 469 MOS devices). The extracted core's
+       parallel fingers are joined into one device each (``m`` and ``mult``), so
+       it simulates about as fast as its schematic.
+     - 64-step ramp at tt: 9.2 CPU-minutes on the schematic; a 3-step ramp on
+       the extracted core 6.2 CPU-minutes with Magic's fingers and 3.2 with them
+       joined, for the same residues. CI's CPU time is in the closing record of
+       each run.
+   * - E1
+     - The first extraction of the drawn core gave up to 1.44 mV of residue error
+       at tt, against 0.08 mV on its schematic. Simulating it with subsets of its
+       capacitors put the cause in the couplings between signal nets: the
+       stage-2 summing node ``s2n`` saw 3 fF from switch controls that ``s2p``
+       did not (about 0.7 mV alone), and bank top plates, sampling plates and
+       port nets had couplings of 10 to 47 fF without a mirror on the other side.
+     - serious
+     - The array and port wiring are routed as mirror images with shields
+       between charge nets, and the balance is a row of the core's
+       configuration.
+     - Row ``charge_net_balance`` (at most 0.5 fF) and the ramp on the extracted
+       core at every corner.
+   * - E2
+     - The stability bench ran its differential and common-mode drives in one AC
+       analysis, relying on symmetry to keep them apart. On the extracted core a
+       little of the 1 A common-mode drive turned differential and the stage-1
+       margin read 10.7 degrees.
+     - serious
+     - Each kind of drive has an AC analysis of its own.
+     - ``stability`` on the extracted core agrees with ``core_loop`` (81.0
+       degrees at tt on both).
