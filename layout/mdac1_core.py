@@ -249,11 +249,15 @@ LEFT_BUS = """vdd ibias vbp kick sense ra rc brefp brefn lvl_ra lvl_rc lvl_fold
 lvl_sink lvl_tail level ctrl gpp gpn gnp gnn fp fn xp xn
 bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
 bnn_tail bnn_mir tail
-phi1 phi1e phi1eb phi2 vinp vinn refp refn vcm s2p s2n out2p out2n dac2p dac2n azp_m azn_m
-a_fp a_dp out1p b_dp b_fp a_fn a_dn out1n b_dn b_fn a_tp a_tn b_tp b_tn hap hbp han hbn
+phi1 phi1e phi1eb phi2 vinp vinn refp refn vcm out2p out2n dac2p dac2n azp_m azn_m
+a_fp a_dp out1p b_dp b_fp a_fn a_dn out1n b_dn b_fn
+vss s2p vss s2n vss a_tp vss a_tn vss b_tp vss b_tn vss hap vss han vss hbp vss hbn
 vss s1n vss s1p vss""".split()
 RIGHT_BUS = "amp1p amp1n ap an bp bn".split()
 SHIELDED = ("s1n", "s1p")
+# the other nets that hold the signal charge, with their mirrors
+CHARGE = (("s2p", "s2n"), ("a_tp", "a_tn"), ("b_tp", "b_tn"), ("hap", "han"), ("hbp", "hbn"))
+MIRROR = {**{p: n for p, n in CHARGE}, **{n: p for p, n in CHARGE}}
 # stage-1 output nets by side, in track order; out1 and amp1 part the two
 # banks, which take turns on them
 LOADED_ORDER = ("a_fp a_dp out1p amp1p b_dp b_fp".split(), "a_fn a_dn out1n amp1n b_dn b_fn".split())
@@ -323,22 +327,30 @@ def shield(nets):
     """The summing nodes get ground tracks on both sides. The nets on the
     stage-1 outputs come next, nearest the row, each followed by an empty
     track (None) and with a second one between the two sides, because
-    every fF on them loads the stage-1 loop."""
+    every fF on them loads the stage-1 loop. Then the other charge nets,
+    each pair side by side with ground on both sides of each, so a net and
+    its mirror see the same neighbours."""
     shielded = [net for net in SHIELDED if net in nets]
-    rest = [net for net in nets if net not in shielded]
+    charged = [net for pair in CHARGE if set(pair) & set(nets) for net in pair]
+    rest = [net for net in nets if net not in shielded and net not in charged]
     positive = [net for net in LOADED_ORDER[0] if net in rest]
     negative = [net for net in LOADED_ORDER[1] if net in rest]
     others = [net for net in rest if net not in LOADED[0] | LOADED[1]]
+    if shielded or charged:
+        others = [net for net in others if net != "vss"]
     rest = [slot for net in positive for slot in (net, None)]
     rest += [None] if positive and negative else []
     rest += [slot for net in negative for slot in (net, None)]
-    rest = (rest if others else rest[:-1]) + others
+    rest = rest if others or charged else rest[:-1]
+    if charged:
+        rest += [slot for net in charged for slot in ("vss", net)] + ["vss"]
+    rest += others
     if not shielded:
         return rest
     front = ["vss"]
     for net in shielded:
         front += [net, "vss"]
-    return front + [net for net in rest if net != "vss"]
+    return front + rest
 
 
 class Layout:
@@ -364,7 +376,7 @@ class Layout:
         if local:
             lo, hi = min(xs), max(xs)
         elif net in self.left_x:
-            lo, hi = min(spines), max(xs)
+            lo, hi = min(spines + xs), max(xs)
         else:
             lo, hi = min(xs), max(spines)
         canvas.rect(MET2, lo - 0.2, y - TRACK / 2, hi + 0.2, y + TRACK / 2)
@@ -450,7 +462,7 @@ class Layout:
             if net is None:
                 continue
             ty = y_track + index * TRACK_PITCH
-            xs = [x for x, n, _ in lower if n == net]
+            xs = self.reach(net, [(x, n) for x, n, _ in lower])
             self.track_with_stubs(net, ty, xs, lower, index == lower_nets.index(net), up=True)
         y_upper = y_track + len(lower_nets) * TRACK_PITCH + (TRACK_PITCH if lower_nets else 0)
 
@@ -485,6 +497,14 @@ class Layout:
             else:
                 self.track(net, ty, xs or [self.origin], net in self.local)
         return row_y
+
+    def reach(self, net, places):
+        """Where a track must run: its own stubs, and for a charge net also
+        its mirror's stubs and spine, so the two tracks lie alike."""
+        xs = [x for x, other in places if other == net]
+        if net in MIRROR and xs:
+            xs += [x for x, other in places if other == MIRROR[net]] + self.left_x[MIRROR[net]]
+        return xs
 
     def track_with_stubs(self, net, ty, xs, stubs, first, up):
         canvas = self.canvas
@@ -603,7 +623,8 @@ class Layout:
                 if net is None:
                     continue
                 if index == nets.index(net) and (channel, net) in lines:
-                    self.track(net, base + index * TRACK_PITCH, lines[(channel, net)], False)
+                    places = [(x, other) for (where, other), xs in lines.items() if where == channel for x in xs]
+                    self.track(net, base + index * TRACK_PITCH, self.reach(net, places), False)
                 else:
                     # ground lines across the whole array
                     self.track(net, base + index * TRACK_PITCH, [far], False)
