@@ -87,12 +87,15 @@ tee_output = [switch(middle, out, "phi1e", "phi1eb", 50, 100, 10, 20)
               for middle, out in (("azp_m", "out1p"), ("azn_m", "out1n"))]
 tee_shunt = [device("vcm", "phi1eb", middle, 2, 0.35, lvt=True) for middle in ("azp_m", "azn_m")]
 
-inputs = [tg_l("vinp", "hap", "phi1", "phi1b"), tg_l("vinp", "hbp", "phi1", "phi1b"),
-          tg_l("vinn", "han", "phi1", "phi1b"), tg_l("vinn", "hbn", "phi1", "phi1b"),
-          tg_l("hap", "refp", "selp", "selpb"), tg_l("hap", "vcm", "sel0", "sel0b"),
-          tg_l("hap", "refn", "seln", "selnb"), tg_l("han", "refn", "selp", "selpb"),
-          tg_l("han", "vcm", "sel0", "sel0b"), tg_l("han", "refp", "seln", "selnb"),
-          tg_l("hbp", "vcm", "phi2", "phi2b"), tg_l("hbn", "vcm", "phi2", "phi2b")]
+# The input switches read the same from either end with p and n swapped,
+# so a net meets its neighbour at a segment edge exactly where its mirror
+# meets the mirror net.
+inputs = [tg_l("hbp", "vcm", "phi2", "phi2b"), tg_l("hap", "refn", "seln", "selnb"),
+          tg_l("hap", "vcm", "sel0", "sel0b"), tg_l("hap", "refp", "selp", "selpb"),
+          tg_l("vinp", "hap", "phi1", "phi1b"), tg_l("vinp", "hbp", "phi1", "phi1b"),
+          tg_l("vinn", "hbn", "phi1", "phi1b"), tg_l("vinn", "han", "phi1", "phi1b"),
+          tg_l("han", "refn", "selp", "selpb"), tg_l("han", "vcm", "sel0", "sel0b"),
+          tg_l("han", "refp", "seln", "selnb"), tg_l("hbn", "vcm", "phi2", "phi2b")]
 
 cmfb = [cmsw("ctrl", "level", "pre", "preb"),
         cmsw("bp", "ctrl", "phi2", "phi2b"), cmsw("bn", "ctrl", "phi2", "phi2b"),
@@ -104,6 +107,18 @@ cmfb = [cmsw("ctrl", "level", "pre", "preb"),
 
 def halves(pairs, index):
     return [pair[index] for pair in pairs]
+
+
+SIDES = """s1p s1n a_tp a_tn b_tp b_tn a_fp a_fn a_dp a_dn b_fp b_fn b_dp b_dn s2p s2n
+out2p out2n dac2p dac2n azp_m azn_m hap han hbp hbn vinp vinn refp refn""".split()
+OPPOSITE = {**dict(zip(SIDES[::2], SIDES[1::2])), **dict(zip(SIDES[1::2], SIDES[::2]))}
+
+
+def mirrored(switches):
+    """Each switch in the place of its mirror, for the second row of a pair
+    of rows, so every segment edge of one row is mirrored in the other."""
+    place = {frozenset(switch[0].strips): switch for switch in switches}
+    return [place[frozenset(OPPOSITE.get(net, net) for net in switch[0].strips)] for switch in switches]
 
 
 # boosters, split over the rows by device kind and length
@@ -212,16 +227,17 @@ summing_switches = tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2] +
 # left ends of the rows, next to the spines of out1 and the bottom plates,
 # and everything on amp1 at the right ends, next to its own spines. Where a
 # row also holds summing-node switches, those come first, so no bottom-plate
-# stub crosses under a summing-node track.
+# stub crosses under a summing-node track. A guard gap (None) parts groups
+# whose facing edges would not be mirrored elsewhere.
 ROWS = [
     ("n", pair_row + ncascode_row),
     ("n", sink_row),
     ("p", fold_row),
     ("p", pcascode_row),
     ("n", halves(output_switches, 0) + tee_shunt + halves(cmfb, 0) + ncascodes),
-    ("n", halves(summing_switches + inputs, 0)),
-    ("p", halves(summing_switches, 1)),
-    ("p", halves(output_switches + inputs + cmfb, 1)),
+    ("n", halves(summing_switches, 0) + [None] + halves(inputs, 0)),
+    ("p", halves(mirrored(summing_switches), 1)),
+    ("p", halves(output_switches, 1) + [None] + halves(inputs, 1) + [None] + halves(cmfb, 1)),
 ]
 
 # small MIMs: size, top plate, bottom plate; those of the CMFB at the right
@@ -232,13 +248,15 @@ SMALL_MIMS = [
 ]
 CMFB_MIMS = [(5, "bp", "ap"), (5, "bn", "an"), (7, "ctrl", "amp1n"), (7, "ctrl", "amp1p")]
 
-# signal units in the two middle rows of the MIM array: (top, bottom); each
-# pair of a group mirrors through the centre
+# signal units in the two middle rows of the MIM array: (top, bottom). Each
+# net's two units mirror through the centre, and the array read from the
+# right with p and n swapped is the same, so a unit and its mirror have
+# mirrored neighbours.
 ARRAY = [
-    [("s1p", "hap"), ("a_tp", "a_fp"), ("s1n", "han"), ("b_tn", "b_fn"),
-     ("s1p", "hbp"), ("a_tn", "a_fn"), ("s1n", "hbn"), ("b_tp", "b_fp")],
-    [("b_tp", "b_dp"), ("s1n", "hbn"), ("a_tn", "a_dn"), ("s1p", "hbp"),
-     ("b_tn", "b_dn"), ("s1n", "han"), ("a_tp", "a_dp"), ("s1p", "hap")],
+    [("s1p", "hap"), ("a_tp", "a_fp"), ("s1p", "hbp"), ("b_tp", "b_fp"),
+     ("b_tn", "b_fn"), ("s1n", "hbn"), ("a_tn", "a_fn"), ("s1n", "han")],
+    [("s1n", "han"), ("a_tn", "a_dn"), ("s1n", "hbn"), ("b_tn", "b_dn"),
+     ("b_tp", "b_dp"), ("s1p", "hbp"), ("a_tp", "a_dp"), ("s1p", "hap")],
 ]
 UNIT = 22
 
@@ -251,13 +269,13 @@ bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
 bnn_tail bnn_mir tail
 phi1 phi1e phi1eb phi2 vinp vinn refp refn vcm out2p out2n dac2p dac2n azp_m azn_m
 a_fp a_dp out1p b_dp b_fp a_fn a_dn out1n b_dn b_fn
-vss s2p vss s2n vss a_tp vss a_tn vss b_tp vss b_tn vss hap vss han vss hbp vss hbn
-vss s1n vss s1p vss""".split()
+vss s2p vss s2n vss vss a_tp vss a_tn vss vss b_tp vss b_tn vss vss hap vss han vss
+vss hbp vss hbn vss vss s1n vss s1p vss""".split()
 RIGHT_BUS = "amp1p amp1n ap an bp bn".split()
 SHIELDED = ("s1n", "s1p")
 # the other nets that hold the signal charge, with their mirrors
 CHARGE = (("s2p", "s2n"), ("a_tp", "a_tn"), ("b_tp", "b_tn"), ("hap", "han"), ("hbp", "hbn"))
-MIRROR = {**{p: n for p, n in CHARGE}, **{n: p for p, n in CHARGE}}
+MIRROR = {**{p: n for p, n in CHARGE + (SHIELDED[::-1],)}, **{n: p for p, n in CHARGE + (SHIELDED[::-1],)}}
 # stage-1 output nets by side, in track order; out1 and amp1 part the two
 # banks, which take turns on them
 LOADED_ORDER = ("a_fp a_dp out1p amp1p b_dp b_fp".split(), "a_fn a_dn out1n amp1n b_dn b_fn".split())
@@ -268,6 +286,8 @@ LOADED_PITCH = 1.5
 ROW_BASE = 2.0
 TAP_LOW, TAP_HIGH = 0.4, 1.0
 SEGMENT_GAP = 0.6
+# extra room where the edges of two segments would not be mirrored
+GUARD_GAP = 2.5
 CHANNEL_MARGIN = 0.45
 # line centres from the plates: 1.34 from capm to unrelated met3 (Magic capm.11)
 ARRAY_MARGIN = 1.7
@@ -277,12 +297,15 @@ class Row:
     def __init__(self, kind, segments):
         self.kind = kind
         self.segments = segments
-        self.height = ROW_BASE + max(segment.width for segment in segments) + 0.4
+        self.height = ROW_BASE + max(segment.width for segment in segments if segment) + 0.4
         self.up, self.down = [], []
         self.canvas = Canvas("row")
         self.gaps = []
         x = 0.0
         for segment in segments:
+            if segment is None:
+                x += GUARD_GAP
+                continue
             up, down = segment.draw(self.canvas, x, ROW_BASE)
             self.up += up
             self.down += down
@@ -307,7 +330,7 @@ class Row:
             canvas.rect(MET1, x - STUB / 2, tap_y - 0.145, x + STUB / 2, tap_y + 0.145)
             self.down.append((x, tap_net, tap_y - 0.145))
         implant, tap_implant = (NSDM, PSDM) if self.kind == "n" else (PSDM, NSDM)
-        top = ROW_BASE + max(segment.width for segment in self.segments)
+        top = ROW_BASE + max(segment.width for segment in self.segments if segment)
         canvas.rect(tap_implant, left - 0.125, TAP_LOW - 0.125, right + 0.125, TAP_HIGH + 0.125)
         canvas.rect(implant, -0.125, ROW_BASE - 0.125, self.width + 0.125, top + 0.125)
         if self.kind == "p":
@@ -329,7 +352,9 @@ def shield(nets):
     track (None) and with a second one between the two sides, because
     every fF on them loads the stage-1 loop. Then the other charge nets,
     each pair side by side with ground on both sides of each, so a net and
-    its mirror see the same neighbours."""
+    its mirror see the same neighbours. Two ground tracks part one pair
+    from the next, because a single one still lets the n net of a pair
+    couple to the p net of the next, and not the other way round."""
     shielded = [net for net in SHIELDED if net in nets]
     charged = [net for pair in CHARGE if set(pair) & set(nets) for net in pair]
     rest = [net for net in nets if net not in shielded and net not in charged]
@@ -343,7 +368,8 @@ def shield(nets):
     rest += [slot for net in negative for slot in (net, None)]
     rest = rest if others or charged else rest[:-1]
     if charged:
-        rest += [slot for net in charged for slot in ("vss", net)] + ["vss"]
+        for positive, negative in zip(charged[::2], charged[1::2]):
+            rest += ["vss", positive, "vss", negative, "vss"]
     rest += others
     if not shielded:
         return rest
@@ -463,7 +489,8 @@ class Layout:
                 continue
             ty = y_track + index * TRACK_PITCH
             xs = self.reach(net, [(x, n) for x, n, _ in lower])
-            self.track_with_stubs(net, ty, xs, lower, index == lower_nets.index(net), up=True)
+            far = y_track + self.farther(net, lower_nets) * TRACK_PITCH
+            self.track_with_stubs(net, ty, xs, lower, index == lower_nets.index(net), up=True, far=far)
         y_upper = y_track + len(lower_nets) * TRACK_PITCH + (TRACK_PITCH if lower_nets else 0)
 
         if above is not None:
@@ -478,7 +505,8 @@ class Layout:
                 ty = row_y - CHANNEL_MARGIN - TRACK / 2 - index * TRACK_PITCH
                 xs = [x for x, n, _ in upper if n == net]
                 first = index == upper_nets.index(net)
-                self.track_with_stubs(net, ty, xs, [(x, n, row_y + b) for x, n, b in upper], first, up=False)
+                far = row_y - CHANNEL_MARGIN - TRACK / 2 - self.farther(net, upper_nets) * TRACK_PITCH
+                self.track_with_stubs(net, ty, xs, [(x, n, row_y + b) for x, n, b in upper], first, up=False, far=far)
             return row_y
 
         # the small MIM row above the last channel
@@ -506,7 +534,14 @@ class Layout:
             xs += [x for x, other in places if other == MIRROR[net]] + self.left_x[MIRROR[net]]
         return xs
 
-    def track_with_stubs(self, net, ty, xs, stubs, first, up):
+    @staticmethod
+    def farther(net, nets):
+        """Index of the farther track of a net and its mirror."""
+        return max(nets.index(other) for other in (net, MIRROR.get(net, net)) if other in nets)
+
+    def track_with_stubs(self, net, ty, xs, stubs, first, up, far):
+        """Stubs of the nearer net of a pair run on past its own track as far
+        as its mirror's, so both cross the same tracks."""
         canvas = self.canvas
         if not xs or not first:
             # ground beside a summing node, as long as the half
@@ -518,9 +553,9 @@ class Layout:
             if n != net:
                 continue
             if up:
-                canvas.rect(MET1, x - STUB / 2, end - 0.01, x + STUB / 2, ty + TRACK / 2)
+                canvas.rect(MET1, x - STUB / 2, end - 0.01, x + STUB / 2, far + TRACK / 2)
             else:
-                canvas.rect(MET1, x - STUB / 2, ty - TRACK / 2, x + STUB / 2, end + 0.01)
+                canvas.rect(MET1, x - STUB / 2, far - TRACK / 2, x + STUB / 2, end + 0.01)
             canvas.via1(x, ty)
 
     # MIMs
