@@ -528,10 +528,14 @@ class Layout:
 
     def reach(self, net, places):
         """Where a track must run: its own stubs, and for a charge net also
-        its mirror's stubs and spine, so the two tracks lie alike."""
+        its mirror's stubs and spine, so the two tracks lie alike. Those
+        other than the summing nodes run past every stub of the half, so a
+        stub that crosses one crosses the other."""
         xs = [x for x, other in places if other == net]
         if net in MIRROR and xs:
             xs += [x for x, other in places if other == MIRROR[net]] + self.left_x[MIRROR[net]]
+        if net in MIRROR and net not in SHIELDED and xs:
+            xs += [x for x, _ in places]
         return xs
 
     @staticmethod
