@@ -155,9 +155,10 @@ sinks = []
 for index in range(22):
     sinks += [("xn", "ibias", "ctrl"), ("xp", "ctrl", "ibias")] if index % 2 == 0 else \
              [("xp", "ibias", "ctrl"), ("xn", "ctrl", "ibias")]
-pair = []
-for index in range(13):
-    pair += [("fn", "s1n", "s1n"), ("fp", "s1p", "s1p"), ("fp", "s1p", "s1p"), ("fn", "s1n", "s1n")]
+# Input pair units in ABBA groups, BAAB on the right half, so one end of the
+# row has an s1n finger and the other an s1p finger beside the dummies.
+a_unit, b_unit = ("fn", "s1n", "s1n"), ("fp", "s1p", "s1p")
+pair = [a_unit, b_unit, b_unit, a_unit] * 6 + [a_unit, b_unit, a_unit, b_unit] + [b_unit, a_unit, a_unit, b_unit] * 6
 # The fold sources keep the 12 um units of the schematic, one finger each, so
 # they and the vbp diode sit in the same model bins as simulated. A single
 # fn finger at either end makes the order read the same both ways.
@@ -228,15 +229,16 @@ summing_switches = tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2] +
 # and everything on amp1 at the right ends, next to its own spines. Where a
 # row also holds summing-node switches, those come first, so no bottom-plate
 # stub crosses under a summing-node track. A guard gap (None) parts groups
-# whose facing edges would not be mirrored elsewhere.
+# whose facing edges would not be mirrored elsewhere, and keeps the end of a
+# row, with its tap tie, away from a charge net.
 ROWS = [
     ("n", pair_row + ncascode_row),
     ("n", sink_row),
     ("p", fold_row),
     ("p", pcascode_row),
     ("n", halves(output_switches, 0) + tee_shunt + halves(cmfb, 0) + ncascodes),
-    ("n", halves(summing_switches, 0) + [None] + halves(inputs, 0)),
-    ("p", halves(mirrored(summing_switches), 1)),
+    ("n", [None] + halves(summing_switches, 0) + [None] + halves(inputs, 0) + [None]),
+    ("p", [None] + halves(mirrored(summing_switches), 1) + [None]),
     ("p", halves(output_switches, 1) + [None] + halves(inputs, 1) + [None] + halves(cmfb, 1)),
 ]
 
@@ -286,8 +288,8 @@ LOADED_PITCH = 1.5
 ROW_BASE = 2.0
 TAP_LOW, TAP_HIGH = 0.4, 1.0
 SEGMENT_GAP = 0.6
-# extra room where the edges of two segments would not be mirrored
-GUARD_GAP = 2.5
+# room where the edges of two segments would not be mirrored
+GUARD_GAP = 4.0
 CHANNEL_MARGIN = 0.45
 # line centres from the plates: 1.34 from capm to unrelated met3 (Magic capm.11)
 ARRAY_MARGIN = 1.7
@@ -302,17 +304,22 @@ class Row:
         self.canvas = Canvas("row")
         self.gaps = []
         x = 0.0
+        tie = None
         for segment in segments:
+            # no tap tie in a guard gap, so the segments on either side of
+            # it do not see one
             if segment is None:
                 x += GUARD_GAP
+                tie = None
                 continue
+            if tie is not None:
+                self.gaps.append(tie)
             up, down = segment.draw(self.canvas, x, ROW_BASE)
             self.up += up
             self.down += down
             x += segment.span + SEGMENT_GAP
-            self.gaps.append(x - SEGMENT_GAP / 2)
+            tie = x - SEGMENT_GAP / 2
         self.width = x - SEGMENT_GAP
-        self.gaps.pop()
         self.draw_well()
 
     def draw_well(self):
