@@ -90,12 +90,12 @@ tee_shunt = [device("vcm", "phi1eb", middle, 2, 0.35, lvt=True) for middle in ("
 # The input switches read the same from either end with p and n swapped,
 # so a net meets its neighbour at a segment edge exactly where its mirror
 # meets the mirror net.
-inputs = [tg_l("hbp", "vcm", "phi2", "phi2b"), tg_l("hap", "refn", "seln", "selnb"),
-          tg_l("hap", "vcm", "sel0", "sel0b"), tg_l("hap", "refp", "selp", "selpb"),
-          tg_l("vinp", "hap", "phi1", "phi1b"), tg_l("vinp", "hbp", "phi1", "phi1b"),
-          tg_l("vinn", "hbn", "phi1", "phi1b"), tg_l("vinn", "han", "phi1", "phi1b"),
-          tg_l("han", "refn", "selp", "selpb"), tg_l("han", "vcm", "sel0", "sel0b"),
-          tg_l("han", "refp", "seln", "selnb"), tg_l("hbn", "vcm", "phi2", "phi2b")]
+inputs = [tg_l("hbn", "vcm", "phi2", "phi2b"), tg_l("han", "refp", "seln", "selnb"),
+          tg_l("han", "vcm", "sel0", "sel0b"), tg_l("han", "refn", "selp", "selpb"),
+          tg_l("vinn", "han", "phi1", "phi1b"), tg_l("vinn", "hbn", "phi1", "phi1b"),
+          tg_l("vinp", "hbp", "phi1", "phi1b"), tg_l("vinp", "hap", "phi1", "phi1b"),
+          tg_l("hap", "refp", "selp", "selpb"), tg_l("hap", "vcm", "sel0", "sel0b"),
+          tg_l("hap", "refn", "seln", "selnb"), tg_l("hbp", "vcm", "phi2", "phi2b")]
 
 cmfb = [cmsw("ctrl", "level", "pre", "preb"),
         cmsw("bp", "ctrl", "phi2", "phi2b"), cmsw("bn", "ctrl", "phi2", "phi2b"),
