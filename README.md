@@ -65,27 +65,35 @@ The specification judges the residue error and the stage-1 phase margin on the e
 
 The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, in eight hand-placed rows of transistors under the MIM array, the switch rows next to the array. Sources and drains go up and gates go down on met1 to met2 tracks in the channels between the rows, and the tracks run sideways to met3 spines at the two edges. The 16 signal units of Cs1 and the banks (22 um, as in the schematic) sit in two rows in common centroid, ringed by dummy units of the same size on vss, and the input pair, the fold sources and the sinks are interdigitated with dummies at the row ends. The summing nodes rise on met4 over a grounded met3 plate and have ground tracks beside them in every channel. The OTA outputs `amp1p/amp1n` and the network side `out1p/out1n` stay separate nets inside the core.
 
+Every charge net must see the same neighbours as its mirror, because an unbalanced coupling to a moving net leaves a differential charge on the network. The charge nets are the two pairs of summing nodes (`s1`, `s2`), the Cs1 bottom plates and the bank top plates. Each has a ground spine and a ground track on both sides, with its mirror next in line and two ground tracks before the next pair, and a track runs exactly as far as its mirror's. The MIM array reads the same from the right with p and n swapped, the second row of the summing-node switches holds each switch where the first holds its mirror, and the input switches read the same from either end with p and n swapped. Where the edges of two switch groups would not be mirrored, a 4 um guard gap without a tap tie parts them. The stubs of the nearer track of a pair run on as far as the mirror's track, so both cross the same tracks. The note on charge-net balance gives the steps.
+
 The stage-1 output is kept short because its wiring loads the stage-1 loop. The bank switches sit at the left ends of the switch rows, next to the spines of `out1` and the bank bottom plates, which run beside the summing-node spines at a wider pitch. Everything on `amp1` (both cascodes, the CMFB switches and capacitors) sits at the right ends of its rows, next to a short right bus of its own, so the n cascodes share the row of the output switches. In every channel the output tracks come in a fixed order with an empty track after each, and `out1` and `amp1` lie between the tracks of the two banks.
 
 ![stage-1 core layout](doc/layout.png)
 
-The figures come from `signoff run signoff/mdac1_core.toml --only drc,lvs,pex,faults` and `signoff extract signoff/mdac1_core.toml mdac1_core` on commit 3e20b26. The capacitances are sums over the wiring capacitors of the extracted netlist.
+The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract signoff/mdac1_core.toml mdac1_core` on commit 79625b0, and from the 3-step ramp at tt (`signoff sim signoff/foyfront.toml ramp --corner tt --samples 0 --at nsteps=3`) after `make extract`. The capacitances are sums over the wiring capacitors of the extracted netlist.
 
 | item | result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS | 221 devices and 48 ports match; the `m=N mult=N` devices compare as N copies |
 | planted fault (a bank unit on the wrong bottom net) | caught by LVS |
-| bounding box | 312.0 x 369.0 um, 115,122 um2 |
-| wiring capacitance | 8.97 pF |
-| one side of the stage-1 output to other nets, bank A in stage 1 | 303 fF (p), 346 fF (n) |
-| the same, bank B in stage 1 | 314 fF (p), 356 fF (n) |
-| one side of the stage-1 output to the other side | 24 fF (bank A), 26 fF (bank B) |
+| bounding box | 322.5 x 387.5 um, 124,956 um2 |
+| wiring capacitance | 10.76 pF |
+| one side of the stage-1 output to other nets, bank A in stage 1 | 355 fF (p), 390 fF (n) |
+| the same, bank B in stage 1 | 362 fF (p), 406 fF (n) |
+| one side of the stage-1 output to the other side | 26 fF (bank A), 30 fF (bank B) |
 | summing node to its own output (`s1p` to `out1p` or `amp1p`) | no capacitor extracted |
-| summing node to the bottom plates of one bank on its own side | 0.07 to 0.32 fF |
-| stage-1 phase margin on the extracted core (`core_loop`) | the bench is not written yet |
+| summing node to the bottom plates of one bank on its own side | 0.08 to 0.24 fF |
+| worst p/n difference in the coupling of a charge net (`pn_imbalance_ff`) | 0.37 fF (`hbn` and `hbp` to vss, 201.82 and 201.45 fF) |
+| controls to `s2p` and to `s2n` | 1.83 fF each, all from the gates of their own switches |
+| summing node to ground | 293 fF on each side |
+| stage-1 phase margin on the extracted core (`core_loop`) | 79.0 to 83.2 degrees over the five corners |
+| residue error, 3-step ramp at tt, on the extracted core | -0.035, -0.036 and -0.210 mV (schematic -0.08, 0.006 and +0.08 mV) |
 
-One side of the stage-1 output is `amp1`, `out1` and the two bottom plates of the bank in stage 1 on that side. Its figure leaves out the capacitor that Magic adds between met4 and met3 across each MIM unit (about 43 fF on a 22 um unit), which sits in parallel with the bank's own units and moves absolute values such as the feedback factor but not the ratios. On the p side of bank A, 111 fF goes to ground (78 fF of it on the two bottom-plate nets), 27 fF from `amp1p` to the cascodes' source `fp`, 25 fF to the middle of the autozero switch and 38 fF to the bottom plates of bank B. The note on the stage-1 output wiring gives the steps. The first layout of the core, at commit b4b0f86 with 19.2 um units, gave 408 to 481 fF per side and 36 to 40 fF across the sides, and the same layout scaled to the current schematic (commit 45faf02) gave 441 to 516 fF and 49 to 52 fF, where the estimated wire loads of the schematic gave 70 fF. Magic extracts each finger as a transistor, so the extracted core holds 965 transistors against 221 devices in the schematic. The whole circuit still simulates the schematic of the core, which now carries no estimated wire loads.
+The rows `summing_node_coupling` and `charge_net_balance` of `signoff/mdac1_core.toml` end in an error in `signoff run` (the coupling bench prints the same at every corner and is not marked as independent of corners), so their figures here come from `python3 -m foyfront.extracted` on the extracted netlist.
+
+One side of the stage-1 output is `amp1`, `out1` and the two bottom plates of the bank in stage 1 on that side. Its figure leaves out the capacitor that Magic adds between met4 and met3 across each MIM unit (about 43 fF on a 22 um unit), which sits in parallel with the bank's own units and moves absolute values such as the feedback factor but not the ratios. On the p side of bank A, 132 fF goes to ground (95 fF of it on the two bottom-plate nets), 27 fF from `amp1p` to the cascodes' source `fp`, 25 fF to the middle of the autozero switch and 43 fF to the bottom plates of bank B. The note on the stage-1 output wiring gives the steps. The ground beside the charge nets added 21 to 29 fF to each side, 27 to 30 fF to each summing node and 85 to 88 fF to each of `s2p` and `s2n`, against commit f672826. The first layout of the core, at commit b4b0f86 with 19.2 um units, gave 408 to 481 fF per side and 36 to 40 fF across the sides, and the same layout scaled to the current schematic (commit 45faf02) gave 441 to 516 fF and 49 to 52 fF, where the estimated wire loads of the schematic gave 70 fF. Magic extracts each finger as a transistor, so the extracted core holds 965 transistors against 221 devices in the schematic. The whole circuit simulates the extracted core, with its parallel fingers joined into 204 devices (`make extract`).
 
 ## Running it
 
