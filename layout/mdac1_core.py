@@ -263,8 +263,10 @@ ARRAY = [
 UNIT = 22
 
 # spines, left to right; the summing nodes sit between ground spines at the
-# inner edge of the left bus, and out1 and the bank bottom plates next to
-# them at a wider pitch; amp1 and the CMFB's own nets have the right bus
+# inner edge of the left bus, the other charge nets next to them, each pair
+# between ground spines of its own, and out1 and the bank bottom plates
+# beyond those at a wider pitch; amp1 and the CMFB's own nets have the right
+# bus
 LEFT_BUS = """vdd ibias vbp kick sense ra rc brefp brefn lvl_ra lvl_rc lvl_fold
 lvl_sink lvl_tail level ctrl gpp gpn gnp gnn fp fn xp xn
 bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
@@ -277,7 +279,8 @@ RIGHT_BUS = "amp1p amp1n ap an bp bn".split()
 SHIELDED = ("s1n", "s1p")
 # the other nets that hold the signal charge, with their mirrors
 CHARGE = (("s2p", "s2n"), ("a_tp", "a_tn"), ("b_tp", "b_tn"), ("hap", "han"), ("hbp", "hbn"))
-MIRROR = {**{p: n for p, n in CHARGE + (SHIELDED[::-1],)}, **{n: p for p, n in CHARGE + (SHIELDED[::-1],)}}
+PAIRS = CHARGE + (("s1p", "s1n"),)
+MIRROR = {**dict(PAIRS), **{negative: positive for positive, negative in PAIRS}}
 # stage-1 output nets by side, in track order; out1 and amp1 part the two
 # banks, which take turns on them
 LOADED_ORDER = ("a_fp a_dp out1p amp1p b_dp b_fp".split(), "a_fn a_dn out1n amp1n b_dn b_fn".split())
@@ -375,8 +378,8 @@ def shield(nets):
     rest += [slot for net in negative for slot in (net, None)]
     rest = rest if others or charged else rest[:-1]
     if charged:
-        for positive, negative in zip(charged[::2], charged[1::2]):
-            rest += ["vss", positive, "vss", negative, "vss"]
+        for net, other in zip(charged[::2], charged[1::2]):
+            rest += ["vss", net, "vss", other, "vss"]
     rest += others
     if not shielded:
         return rest
