@@ -39,27 +39,36 @@ The stage-1 feedback capacitor is a compound network of two banks, A and B, each
 
 ## Results
 
-Every figure below comes from `signoff run signoff/foyfront.toml` in a clean clone of commit f39dae4 (the CI job, repeated at 7a25503 with identical figures), on the schematic netlists with estimated wire loads; no layout is drawn yet. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner.
+Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit dcb96be, whose `signoff run` ended SIGNOFF PASS for `signoff/mdac1_core.toml` and `signoff/crossed.toml` and SIGNOFF OPEN for `signoff/foyfront.toml`, open only on the items of `signoff/pending`. The stage-1 core is the extracted layout (Magic's capacitances, its parallel fingers joined by `make extract`) in every whole-circuit, stability and noise bench; every other block is its schematic. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | ramp steps more than 1 LSB off (`ramp`, 64 steps) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| worst residue error, referred to input (`ramp`) | 0.9 mV | 0.074 | 0.137 | 0.168 | 0.103 | 0.101 | met on the schematic |
-| the same with mismatch, three fixed seeds at tt | 1.2 mV | 0.82, 1.02, 0.37 | | | | | met |
-| input-referred noise at 125 C (`noise`, estimate) | 230 uV rms | 226.6 | 216.6 | 216.6 | 237.4 | 237.4 | not met at ff, pending |
-| stage-1 amplify phase margin (`stability`) | 55 deg | 83.8 | 85.5 | 85.6 | 83.4 | 83.0 | met on the schematic |
-| stage-2 amplify phase margin | 55 deg | 84.8 | 86.9 | 85.5 | 84.4 | 83.1 | met |
-| common-mode loop margins, stage 1 and 2 | 55 deg | 94.0, 90.0 | 101.2, 91.7 | 101.3, 90.8 | 92.7, 89.7 | 100.6, 90.7 | met |
-| unity-feedback margins, OTA1 and OTA2 | 55 deg | 83.2, 86.6 | 86.7, 94.1 | 84.0, 88.0 | 82.4, 85.0 | 80.2, 82.4 | met |
-| gain-booster loops, worst | 55 deg | 80.4 | 80.8 | 82.8 | 77.5 | 79.8 | met |
-| supply power (`power`, ten conversions) | 3.5 mW | 1.73 | | | | | met |
+| worst residue error, referred to input (`ramp`) | 0.9 mV | 0.468 | 0.353 | 0.590 | 0.388 | 0.372 | met |
+| the same with mismatch, three fixed seeds at tt | 1.2 mV | 0.675, 0.493, 0.486 | | | | | met |
+| input-referred noise at 125 C (`noise`, estimate) | 230 uV rms | 191.3 | 181.3 | 181.3 | 200.7 | 200.7 | met |
+| stage-1 amplify phase margin (`stability`) | 55 deg | 81.0 | 83.3 | 81.7 | 81.0 | 79.1 | met |
+| stage-2 amplify phase margin | 55 deg | 86.4 | 89.0 | 87.8 | 85.9 | 84.5 | met |
+| common-mode loop margins, stage 1 and 2 (estimates) | 55 deg | 97.7, 93.5 | 98.5, 97.0 | 98.9, 95.6 | 97.0, 92.2 | 98.9, 93.7 | met |
+| unity-feedback margins, OTA1 and OTA2 | 55 deg | 80.9, 87.0 | 84.1, 93.7 | 82.0, 89.8 | 80.4, 84.7 | 78.3, 82.7 | met |
+| gain-booster loops | 55 deg | | | | | | not measured, open |
+| supply power (`power`, two conversions) | 3.5 mW | 2.10 | | | | | met |
 | bias start-up (`startup`) | 5 us | 0.020 | 0.137 | 0.027 | 0.014 | 0.000 | met |
-| worst switch on-resistance times load (`switches`) | 1 ns | 0.48 | 0.89 | 0.66 | 0.34 | 0.40 | met |
-| sub-ADC threshold error (`subadc`) | 50 mV | 0.17 | 0.17 | 0.17 | 0.17 | 2.67 | met |
-| banks A and B alternate, coarse sum correct (`ramp`) | 0 steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| sequencer outputs unknown in reset (Icarus) | 0 | 0 | | | | | met |
+| worst switch on-resistance times load (`switches`) | 1 ns | 0.49 | 0.90 | 0.67 | 0.35 | 0.41 | met |
+| CMFB precharge switch on-resistance times load | 20 ns | 2.17 | 4.30 | 3.03 | 1.49 | 1.70 | met |
+| sub-ADC threshold error (`subadc`) | 50 mV | 0.17 | 0.17 | 0.17 | 2.67 | 0.17 | met |
+| banks alternate on their plates, coarse sum correct (`ramp`) | 0 steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| common mode of the first kept conversion | 0.85 to 0.95 V | 0.904 | 0.892 | 0.900 | 0.909 | 0.901 | met |
+| logic outputs unknown in reset (Icarus) | 0 | 0 | | | | | met |
+| stage-1 loop of the core alone (`core_loop`, `signoff/mdac1_core.toml`) | 55 deg | 81.0 | 83.0 | 81.6 | 80.9 | 79.0 | met |
+| summing node to its own output, extracted | 0.5 fF | 0 | | | | | met |
+| worst p/n imbalance of a charge net's coupling, extracted | 0.5 fF | 0.37 | | | | | met |
 
-The specification judges the residue error and the stage-1 phase margin on the extracted stage-1 core. The core is not drawn yet, so both are judged on the schematic here. The SNDR row, the model's agreement with the transistors, the logic bench around the model and the routed sequencer are not built yet either, and they stand in `signoff/pending` with the drawn core. The run's verdict is therefore SIGNOFF OPEN, not a sign-off. The 64-step ramp took 23 minutes per corner in that run, against the plan's 15.
+The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 182.2 to 199.2 uV rms. The booster loops close inside each OTA, and no port of the cells opens them, so their row stays open in `signoff/pending` (see the note on loops inside the cells). The SNDR row, the model's agreement with the transistors, the logic bench around the model and the routed sequencer are not built yet and stand in `signoff/pending`, so the verdict of `signoff/foyfront.toml` is SIGNOFF OPEN, not a sign-off.
+
+Before the core was drawn, the same rows on its schematic gave a worst residue error of 0.078 mV at tt and 0.191 mV at ss_hot (64 steps, the ramp run-time note), a stage-1 margin of 84.6 degrees at tt and noise of 201.5 uV rms at ff_hot. The extraction adds wiring to the stage-1 output and ground shields to the charge nets, which slow the stage-1 loop (crossover 44 to 33 MHz at tt) and leave a residue error that falls by about 0.7 mV across each stage-1 segment of the ramp. The whole CI run took 123 CPU-minutes (user and sys) in that clean clone, against a budget of 170.
+
+Other records, outside CI: the ramp over ten mismatch seeds (`make mc`, `doc/mc_schematic.md` on the core's schematic and `doc/mc.md` on its extraction), every short bench at eight crossed corners (`make crossed`, `doc/crossed_corners.md`), and the ramp with a summing-node coupling put into the schematic (`make coupling`, design review L2).
 
 ## Stage-1 core layout
 
@@ -91,7 +100,7 @@ The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract
 | stage-1 phase margin on the extracted core (`core_loop`) | 79.0 to 83.2 degrees over the five corners |
 | residue error, 3-step ramp at tt, on the extracted core | -0.035, -0.036 and -0.210 mV (schematic -0.08, 0.006 and +0.08 mV) |
 
-The rows `summing_node_coupling` and `charge_net_balance` of `signoff/mdac1_core.toml` end in an error in `signoff run` (the coupling bench prints the same at every corner and is not marked as independent of corners), so their figures here come from `python3 -m foyfront.extracted` on the extracted netlist.
+The rows `summing_node_coupling` and `charge_net_balance` of `signoff/mdac1_core.toml` read these two figures from the extracted netlist with `python3 -m foyfront.extracted`, once, because no corner changes them.
 
 One side of the stage-1 output is `amp1`, `out1` and the two bottom plates of the bank in stage 1 on that side. Its figure leaves out the capacitor that Magic adds between met4 and met3 across each MIM unit (about 43 fF on a 22 um unit), which sits in parallel with the bank's own units and moves absolute values such as the feedback factor but not the ratios. On the p side of bank A, 132 fF goes to ground (95 fF of it on the two bottom-plate nets), 27 fF from `amp1p` to the cascodes' source `fp`, 25 fF to the middle of the autozero switch and 43 fF to the bottom plates of bank B. The note on the stage-1 output wiring gives the steps. The ground beside the charge nets added 21 to 29 fF to each side, 27 to 30 fF to each summing node and 85 to 88 fF to each of `s2p` and `s2n`, against commit f672826. The first layout of the core, at commit b4b0f86 with 19.2 um units, gave 408 to 481 fF per side and 36 to 40 fF across the sides, and the same layout scaled to the current schematic (commit 45faf02) gave 441 to 516 fF and 49 to 52 fF, where the estimated wire loads of the schematic gave 70 fF. Magic extracts each finger as a transistor, so the extracted core holds 965 transistors against 221 devices in the schematic. The whole circuit simulates the extracted core, with its parallel fingers joined into 204 devices (`make extract`).
 
@@ -103,12 +112,15 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 |---|---|
 | `make typ RAMP=64` | the whole front end on transistors at tt, converting a 64-step full-scale ramp; prints each step's digits and residue error |
 | `make test` | the Python tests, then `signoff run` on each configuration in `signoff/` |
-| `make corners`, `make mc` | the ramp at the five corners, and at tt with three mismatch seeds |
+| `make corners`, `make mc` | the ramp at the five corners, and at tt over ten mismatch seeds with its statistics in `doc/mc.md` |
+| `make crossed` | every short bench at the crossed corners of `signoff/crossed.toml` |
+| `make coupling` | the ramp with 5 fF from each stage-1 summing node to its own output, on a patched copy |
 | `make sequencer` | the sequencer's reset test in Icarus |
 | `make layout` | draws the stage-1 core into `build/layout/mdac1_core.gds` |
+| `make extract` | Magic's extraction of the core through `signoff extract`, with its parallel fingers joined for the whole-circuit runs |
 | `make plot` | redraws `doc/layout.png` from that GDS |
 
-`.ci/run` installs the Python packages and runs `make test`.
+The Makefile installs the Python packages of `requirements.txt` on first use. `.ci/run` installs the Debian packages that a Makefile cannot and runs `make test`.
 
 ## Layout of the repository
 
@@ -118,7 +130,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 | `rtl/` | the sequencer and the sub-ADC digit logic in SystemVerilog, and their d_cosim container |
 | `layout/` | the gdstk script of the stage-1 core and its device primitives |
 | `benches/` | ngspice decks run by `signoff`, and the sequencer's reset test |
-| `python/foyfront/` | raw-file reader and ramp analysis |
+| `python/foyfront/` | raw-file reader, ramp analysis, mismatch statistics, and the readers of the extracted core (couplings, finger joining) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the inputs that they read (`cases/`) and the planted faults |
-| `doc/` | design review and notes on design failures |
+| `doc/` | design review, notes on design failures, the mismatch and crossed-corner records, and the layout picture |
