@@ -174,7 +174,8 @@ drawn and extracted after it.
      - serious
      - Every ``m=N`` device gives ``mult=N`` too, which the kit's mismatch terms
        read, and LVS accepts.
-     - ``make mc`` (ten seeds, see ``doc/mc_schematic.md``) and the three-seed row.
+     - ``make mc`` over ten seeds (``doc/mc_schematic.md`` on the core's
+       schematic, ``doc/mc.md`` on its extraction) and the three-seed row.
    * - L4
      - ``bank_alternation`` and ``coarse_sum`` read only the sequencer's outputs,
        ``first_cm_v`` had no limit, and the ``switches`` bench measured ``tg_s``,
@@ -221,3 +222,15 @@ drawn and extracted after it.
      - Each kind of drive has an AC analysis of its own.
      - ``stability`` on the extracted core agrees with ``core_loop`` (81.0
        degrees at tt on both).
+   * - C1
+     - The locked corners move process, passives, supply and temperature
+       together. At fs and at ss with fast (low) passives and 125 C, the first
+       circuit's noise was 244.5 and 239.8 uV rms against 230, because the least
+       MIM capacitance raises every frozen-noise term.
+     - serious
+     - 22 um units with both OTAs scaled at the same current density (the note
+       on noise over the limit, attempt 3).
+     - Row ``noise_crossed`` of ``signoff/crossed.toml`` at eight crossings in
+       CI (182.2 to 199.2 uV rms); every other short bench once at the same
+       crossings with ``make crossed``, all within their rows
+       (``doc/crossed_corners.md``).
