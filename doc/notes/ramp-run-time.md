@@ -51,3 +51,9 @@ The worst steps now sit at the ends of the ramp, at +-591 mV, except at ff_hot (
 This leaves about 7 CPU-minutes at tt for the extracted core within the 16-minute budget.
 
 Figures: `make typ RAMP=3` and copies of its deck run while designing, `make typ RAMP=64` at tt, the 64-step `ramp` at the other corners through `signoff sim`, and copies of the deck of commit 3334101 at the same corners.
+
+## With the extracted core
+
+Magic extracts each finger as a transistor, 965 of them against 221 devices in the core's schematic, and a 3-step ramp on that netlist took 6.2 CPU-minutes against 2.8 on the schematic (first layout, before the sub-ADC logic moved into the sequencer). `make extract` therefore joins parallel fingers (same model, gate, body, width, length and source-drain pair) into one device with `m` and `mult` equal to their count, which leaves 204 transistors and every capacitor. On the first layout the 3-step ramp then took 3.2 CPU-minutes, and its residues matched those of Magic's own netlist to 0.4 uV.
+
+`make typ RAMP=64` in a clean clone of commit 24e5e88, with the balanced core layout extracted, took 13.1 CPU-minutes (user and sys) including the layout, the extraction and the Python installs, on a machine shared with other runs. Its worst residue error is 0.468 mV at step 63, and no step is more than 1 LSB off.
