@@ -78,9 +78,10 @@ def test_garbled_header_fails(tmp_path):
         read_raw(path)
 
 
-def test_missing_vector_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["v(clk)", "v(xdut.xmdac1.bkb_fn)"])
+def test_missing_vector_fails(tmp_path, missing):
     vectors = ramp_vectors()
-    del vectors["v(clk)"]
+    del vectors[missing]
     write_raw(tmp_path / "ramp.raw", vectors)
     with pytest.raises(RawFileError):
         analyse(read_raw(tmp_path / "ramp.raw"))
@@ -143,14 +144,6 @@ def test_unfolded_bank_in_both_orders(entry):
 def test_quiet_bank_plates_fail(tmp_path):
     with pytest.raises(RampError):
         run(tmp_path, **case("bank_quiet.json"))
-
-
-def test_missing_plate_fails(tmp_path):
-    vectors = ramp_vectors()
-    del vectors["v(xdut.xmdac1.bkb_fn)"]
-    write_raw(tmp_path / "ramp.raw", vectors)
-    with pytest.raises(RawFileError):
-        analyse(read_raw(tmp_path / "ramp.raw"))
 
 
 def test_plate_list_cut_short_fails():

@@ -66,7 +66,7 @@ Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit
 
 The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 182.2 to 199.2 uV rms. The booster loops close inside each OTA, and no port of the cells opens them, so their row stays open in `signoff/pending` (see the note on loops inside the cells). The SNDR row, the model's agreement with the transistors, the logic bench around the model and the routed sequencer are not built yet and stand in `signoff/pending`, so the verdict of `signoff/foyfront.toml` is SIGNOFF OPEN, not a sign-off.
 
-Before the core was drawn, the same rows on its schematic gave a worst residue error of 0.078 mV at tt and 0.191 mV at ss_hot (64 steps, the ramp run-time note), a stage-1 margin of 84.6 degrees at tt and noise of 201.5 uV rms at ff_hot. The extraction adds wiring to the stage-1 output and ground shields to the charge nets, which slow the stage-1 loop (crossover 44 to 33 MHz at tt) and leave a residue error that falls by about 0.7 mV across each stage-1 segment of the ramp. The whole CI run took 123 CPU-minutes (user and sys) in that clean clone, against a budget of 170.
+Before the core was drawn, the same rows on its schematic gave a worst residue error of 0.078 mV at tt and 0.191 mV at ss_hot (64 steps, the ramp run-time note), a stage-1 margin of 84.6 degrees at tt (`stability` through `signoff sim --schematic`, commit 0ecb93b) and noise of 201.5 uV rms at ff_hot (`noise` the same way, commit f672826). The extraction adds wiring to the stage-1 output and ground shields to the charge nets, which slow the stage-1 loop (crossover 44 to 33 MHz at tt) and leave a residue error that falls by about 0.7 mV across each stage-1 segment of the ramp. The whole CI run took 123 CPU-minutes (user and sys) in that clean clone, against a budget of 170.
 
 Other records, outside CI: the ramp over ten mismatch seeds at tt (`make mc`), which gives a worst residue error of 0.806 mV, a mean of 0.642 mV and a standard deviation of 0.111 mV over the seeds on the extracted core (`doc/mc.md`, commit 24e5e88), and 0.444, 0.302 and 0.099 mV on the core's schematic (`doc/mc_schematic.md`, commit c44022a), with no seed over the 1.2 mV limit; every short bench at eight crossed corners (`make crossed`, `doc/crossed_corners.md`); the ramp with a summing-node coupling put into the schematic (`make coupling`, design review L2). `make typ RAMP=64` took 13.1 CPU-minutes in a clean clone of commit 24e5e88, the extraction and installs included, against the budget of 16 for the ramp at tt with the extracted core.
 
