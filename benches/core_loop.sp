@@ -53,7 +53,8 @@ Xcore vdd 0 vinp vinn refp refn vcm ib1
 + ph1 ph2 ph1 ph2 ph2 ph1
 + ph2 ph1 ph2 ph1 run runb pre preb
 + run runb run runb 0 vdd idle idleb
-+ 0 vdd ph2 ph1 0 vdd pre preb mdac1_core
++ 0 vdd ph2 ph1 0 vdd pre preb
++ g1pp g1pn g1np g1nn g1pp g1pn g1np g1nn mdac1_core
 
 * stage-2 comparators on out1, in reset until tick 11
 Xsub2 vdd 0 out1p out1n tp tn 0 c2h c2l subadc

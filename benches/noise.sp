@@ -63,7 +63,8 @@ Xcore vdd vss vinp vinn refp refn vcm ib1
 + ph1 ph2 ph1 ph2 ph2 ph1
 + ph2 ph1 ph2 ph1 run runb pre preb
 + run runb run runb vss vdd idle idleb
-+ vss vdd ph2 ph1 vss vdd pre preb mdac1_core
++ vss vdd ph2 ph1 vss vdd pre preb
++ g1pp g1pn g1np g1nn g1pp g1pn g1np g1nn mdac1_core
 
 * stage-2 comparators on the stage-1 output, in reset
 Xsub2 vdd vss out1p out1n tp tn vss c2h c2l subadc
@@ -71,7 +72,8 @@ Xsub2 vdd vss out1p out1n tp tn vss c2h c2l subadc
 * stage 2
 Xmdac2 vdd vss refp refn vcm ib2 s2p s2n out2p out2n out2p out2n dac2p dac2n
 + ph1 ph2 ph2 ph1 idle idleb idle idleb
-+ vss vdd run runb vss vdd pre preb mdac2
++ vss vdd run runb vss vdd pre preb
++ g2pp g2pn g2np g2nn g2pp g2pn g2np g2nn mdac2
 
 * back end, 0.25 pF a side, tracking while stage 2 amplifies
 Xbtp out2p betp run runb vdd vss tg_m

@@ -30,10 +30,12 @@ Ctimer clock 0 1p
 * stage 2 idles in unity feedback behind Cos with its summing node on vcm.
 * The OTA outputs (amp1, amp2) come out to the probes apart from the network
 * side (net1, net2), which carries the banks, the autozero switches and the
-* loads. Both DACs
+* loads, and each booster output (b) comes out apart from its cascode gate (g).
+* Both DACs
 * sit on their middle level. Each copy has its own references and input, so
 * both copies can be driven at once.
-.subckt stages vdd vss clock amp1p amp1n net1p net1n amp2p amp2n net2p net2n p2=0
+.subckt stages vdd vss clock amp1p amp1n net1p net1n amp2p amp2n net2p net2n
++ b1pp b1pn b1np b1nn g1pp g1pn g1np g1nn b2pp b2pn b2np b2nn g2pp g2pn g2np g2nn p2=0
 
 * references and input, 10 ohm and 1 nF at each reference, 25 ohm a side
 Vrp refps vss 1.2
@@ -69,7 +71,8 @@ Xcore vdd vss vinp vinn refp refn vcm ib1
 + ph1 ph2 ph1 ph2 ph2 ph1
 + ph2 ph1 ph2 ph1 run runb pre preb
 + run runb run runb vss vdd idle idleb
-+ vss vdd ph2 ph1 vss vdd pre preb mdac1_core
++ vss vdd ph2 ph1 vss vdd pre preb
++ b1pp b1pn b1np b1nn g1pp g1pn g1np g1nn mdac1_core
 
 * stage-2 comparators on the stage-1 output, in reset
 Xsub2 vdd vss net1p net1n tp tn vss c2h c2l subadc
@@ -77,7 +80,8 @@ Xsub2 vdd vss net1p net1n tp tn vss c2h c2l subadc
 * stage 2
 Xmdac2 vdd vss refp refn vcm ib2 s2p s2n amp2p amp2n net2p net2n dac2p dac2n
 + ph1 ph2 ph2 ph1 idle idleb idle idleb
-+ vss vdd run runb vss vdd pre preb mdac2
++ vss vdd run runb vss vdd pre preb
++ b2pp b2pn b2np b2nn g2pp g2pn g2np g2nn mdac2
 
 * back end, 0.25 pF a side, tracking while stage 2 amplifies
 Xbtp net2p betp run runb vdd vss tg_m
@@ -88,8 +92,10 @@ XMbbp bebp run vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps
 XMbbn bebn run vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends stages
 
-Xs vdd 0 clock sa1p sa1n sn1p sn1n sa2p sa2n sn2p sn2n stages p2=0
-Xa vdd 0 clock aa1p aa1n an1p an1n aa2p aa2n an2p an2n stages p2=1
+Xs vdd 0 clock sa1p sa1n sn1p sn1n sa2p sa2n sn2p sn2n
++ s1bpp s1bpn s1bnp s1bnn s1gpp s1gpn s1gnp s1gnn s2bpp s2bpn s2bnp s2bnn s2gpp s2gpn s2gnp s2gnn stages p2=0
+Xa vdd 0 clock aa1p aa1n an1p an1n aa2p aa2n an2p an2n
++ a1bpp a1bpn a1bnp a1bnn a1gpp a1gpn a1gnp a1gnn a2bpp a2bpn a2bnp a2bnn a2gpp a2gpn a2gnp a2gnn stages p2=1
 
 * Tian probes, a voltage in series from the network side and a current into the amplifier side
 Vsp1 sn1p sa1p dc 0 ac 0
@@ -108,6 +114,40 @@ Vap2 an2p aa2p dc 0 ac 0
 Iap2 0 aa2p dc 0 ac 0
 Van2 an2n aa2n dc 0 ac 0
 Ian2 0 aa2n dc 0 ac 0
+
+* booster probes, a voltage in series from the gate and a current into the booster output
+Vbs1pp s1gpp s1bpp dc 0 ac 0
+Ibs1pp 0 s1bpp dc 0 ac 0
+Vbs1pn s1gpn s1bpn dc 0 ac 0
+Ibs1pn 0 s1bpn dc 0 ac 0
+Vbs1np s1gnp s1bnp dc 0 ac 0
+Ibs1np 0 s1bnp dc 0 ac 0
+Vbs1nn s1gnn s1bnn dc 0 ac 0
+Ibs1nn 0 s1bnn dc 0 ac 0
+Vbs2pp s2gpp s2bpp dc 0 ac 0
+Ibs2pp 0 s2bpp dc 0 ac 0
+Vbs2pn s2gpn s2bpn dc 0 ac 0
+Ibs2pn 0 s2bpn dc 0 ac 0
+Vbs2np s2gnp s2bnp dc 0 ac 0
+Ibs2np 0 s2bnp dc 0 ac 0
+Vbs2nn s2gnn s2bnn dc 0 ac 0
+Ibs2nn 0 s2bnn dc 0 ac 0
+Vba1pp a1gpp a1bpp dc 0 ac 0
+Iba1pp 0 a1bpp dc 0 ac 0
+Vba1pn a1gpn a1bpn dc 0 ac 0
+Iba1pn 0 a1bpn dc 0 ac 0
+Vba1np a1gnp a1bnp dc 0 ac 0
+Iba1np 0 a1bnp dc 0 ac 0
+Vba1nn a1gnn a1bnn dc 0 ac 0
+Iba1nn 0 a1bnn dc 0 ac 0
+Vba2pp a2gpp a2bpp dc 0 ac 0
+Iba2pp 0 a2bpp dc 0 ac 0
+Vba2pn a2gpn a2bpn dc 0 ac 0
+Iba2pn 0 a2bpn dc 0 ac 0
+Vba2np a2gnp a2bnp dc 0 ac 0
+Iba2np 0 a2bnp dc 0 ac 0
+Vba2nn a2gnn a2bnn dc 0 ac 0
+Iba2nn 0 a2bnn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -261,10 +301,73 @@ foreach name $loops
 end
 
 * gain boosters
-* Each booster loop closes inside the OTA, and every drive at a port reaches
-* a cascode source only through the OTA's output and input, so no set of
-* port drives separates a booster's return path from the rest. The booster
-* margin cannot be measured on the cells and is printed as a failure.
+* The two boosters of a kind (p on fp and fn, n on xp and xn) are driven
+* together, differentially and then in common mode, while the other kind's
+* loops stay closed. OTA1 and OTA2 in both copies are driven at once, as the
+* main loops are.
+set boost_pm_deg = fail
+set worst = 999
+foreach kind p n
+  foreach angle 180 0
+    set mode = cm
+    if $angle > 90
+      set mode = dm
+    end
+    foreach group s1 s2 a1 a2
+      alter @vb{$group}{$kind}p[acmag] = 1
+      alter @vb{$group}{$kind}n[acmag] = 1
+      alter @vb{$group}{$kind}n[acphase] = $angle
+    end
+    ac dec 20 100k 3g
+    set vplot = $curplot
+    foreach group s1 s2 a1 a2
+      alter @vb{$group}{$kind}p[acmag] = 0
+      alter @vb{$group}{$kind}n[acmag] = 0
+      alter @vb{$group}{$kind}n[acphase] = 0
+      alter @ib{$group}{$kind}p[acmag] = 1
+      alter @ib{$group}{$kind}n[acmag] = 1
+      alter @ib{$group}{$kind}n[acphase] = $angle
+    end
+    ac dec 20 100k 3g
+    foreach group s1 s2 a1 a2
+      alter @ib{$group}{$kind}p[acmag] = 0
+      alter @ib{$group}{$kind}n[acmag] = 0
+      alter @ib{$group}{$kind}n[acphase] = 0
+      let bp = {$vplot}.{$group}b{$kind}p
+      let bn = {$vplot}.{$group}b{$kind}n
+      let gp = {$vplot}.{$group}g{$kind}p
+      let gn = {$vplot}.{$group}g{$kind}n
+      let ip = i(vb{$group}{$kind}p)
+      let in = i(vb{$group}{$kind}n)
+      if $angle > 90
+        let tv = -(bp - bn)/(gp - gn)
+        let ti = (2 + ip - in)/(in - ip)
+      else
+        let tv = -(bp + bn)/(gp + gn)
+        let ti = -(2 + ip + in)/(ip + in)
+      end
+      let gain = (tv*ti - 1)/(tv + ti + 2)
+      let gain_db = db(gain)
+      let gain_deg = 180/pi*cph(gain)
+      let top = length(gain_db) - 1
+      if gain_db[0] > 0 & gain_db[top] < 0
+        meas ac fu when gain_db=0 fall=1
+        meas ac phase find gain_deg at=fu
+        let margin = 180 + phase
+        echo "* booster {$kind} {$mode} {$group} crosses 0 dB at $&fu Hz, margin $&margin deg"
+        if margin < $worst
+          set worst = "$&margin"
+        end
+      else
+        echo "* booster {$kind} {$mode} {$group} has no 0 dB crossing"
+        set worst = -999
+      end
+    end
+  end
+end
+if $worst > -999
+  set boost_pm_deg = "$worst"
+end
 
 * figures
 echo "pm1_deg = $pm1_deg"
@@ -273,6 +376,6 @@ echo "pm1_uf_deg = $pm1_uf_deg"
 echo "pm2_deg = $pm2_deg"
 echo "cm_pm2_deg = $cm_pm2_deg"
 echo "pm2_uf_deg = $pm2_uf_deg"
-echo "boost_pm_deg = fail"
+echo "boost_pm_deg = $boost_pm_deg"
 .endc
 .end

@@ -47,11 +47,13 @@ Xmdac1 vdd vss vinp vinn refp refn vcm ib1
 + phi1 phi1b phi1e phi1eb phi2 phi2b
 + a1t a1tb a1b a1bb a2 a2b ar arb
 + b1t b1tb b1b b1bb b2 b2b br brb
-+ sel1p sel1pb sel10 sel10b sel1n sel1nb pre preb mdac1_core
++ sel1p sel1pb sel10 sel10b sel1n sel1nb pre preb
++ g1pp g1pn g1np g1nn g1pp g1pn g1np g1nn mdac1_core
 
 * stage 2
 Xsub2 vdd vss out1p out1n tp tn lat2 c2h c2l subadc
 Xmdac2 vdd vss refp refn vcm ib2 s2p s2n resp resn resp resn dac2p dac2n
 + phi1 phi1b phi2 phi2b az2 az2b rs2 rs2b
-+ sel2p sel2pb sel20 sel20b sel2n sel2nb pre preb mdac2
++ sel2p sel2pb sel20 sel20b sel2n sel2nb pre preb
++ g2pp g2pn g2np g2nn g2pp g2pn g2np g2nn mdac2
 .ends foyfront

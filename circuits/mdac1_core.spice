@@ -6,13 +6,15 @@
 + a1t a1tb a1b a1bb a2 a2b ar arb
 + b1t b1tb b1b b1bb b2 b2b br brb
 + selp selpb sel0 sel0b seln selnb pre preb
++ bopp bopn bonp bonn gpp gpn gnp gnn
 
 * amplifier
 * The p-side summing node drives the inverting input, so the bank and the
 * autozero switch close negative feedback on the same side.
 * Its outputs amp1 are ports of their own, joined to the network side out1
 * outside the core, so a bench can open the loop in the extracted netlist.
-Xota vdd vss s1n s1p amp1p amp1n ibias vcm phi1 phi1b phi2 phi2b pre preb ota1
+Xota vdd vss s1n s1p amp1p amp1n ibias vcm phi1 phi1b phi2 phi2b pre preb
++ bopp bopn bonp bonn gpp gpn gnp gnn ota1
 
 * autozero, OTA1 in unity feedback until tick 6.5
 Xaz1p s1p out1p vcm phi1e phi1eb vdd vss tg_tee

@@ -3,12 +3,14 @@
 .subckt mdac2 vdd vss refp refn vcm ibias s2p s2n amp2p amp2n out2p out2n dac2p dac2n
 + phi1 phi1b phi2 phi2b az2 az2b rs2 rs2b
 + selp selpb sel0 sel0b seln selnb pre preb
++ bopp bopn bonp bonn gpp gpn gnp gnn
 
 * amplifier
 * p-side gate node on the inverting input, as in stage 1
 * Its outputs amp2 are ports of their own, joined to the network side out2
 * outside the cell, so a bench can open both the amplify and the autozero loop.
-Xota vdd vss g2n g2p amp2p amp2n ibias vcm phi1 phi1b phi2 phi2b pre preb ota2
+Xota vdd vss g2n g2p amp2p amp2n ibias vcm phi1 phi1b phi2 phi2b pre preb
++ bopp bopn bonp bonn gpp gpn gnp gnn ota2
 
 * offset storage, 1.96 pF a side as two units
 * Top plates on the gate side, so the bottom-plate load falls on s2, which is

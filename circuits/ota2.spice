@@ -1,13 +1,17 @@
 * ota2: gain-boosted folded cascode for stage 2
 
 .subckt ota2 vdd vss inp inn outp outn ibias vcm p1 p1b p2 p2b pre preb
++ bopp bopn bonp bonn gpp gpn gnp gnn
 Xamp vdd vss inp inn outp outn ibias ctrl gpp gpn gnp gnn fp fn xp xn refp refn vbp ota2_amp
 
 * gain boosters on the four cascodes
-Xbpp vdd vss fp refp gpp ibias boost_p
-Xbpn vdd vss fn refp gpn ibias boost_p
-Xbnp vdd vss xp refn gnp vbp boost_n
-Xbnn vdd vss xn refn gnn vbp boost_n
+* Each booster drives its cascode gate (gpp ...) from an output of its own
+* (bopp ...); the two are joined outside the cell, so a bench can open the
+* booster loops.
+Xbpp vdd vss fp refp bopp ibias boost_p
+Xbpn vdd vss fn refp bopn ibias boost_p
+Xbnp vdd vss xp refn bonp vbp boost_n
+Xbnn vdd vss xn refn bonn vbp boost_n
 
 * common-mode feedback
 Xlevel vdd vss vcm ibias vbp level ota2_level

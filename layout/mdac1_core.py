@@ -17,7 +17,7 @@ TOP = "mdac1_core"
 PORTS = """vdd vss vinp vinn refp refn vcm ibias amp1p amp1n out1p out1n s2p s2n
 out2p out2n dac2p dac2n phi1 phi1b phi1e phi1eb phi2 phi2b a1t a1tb a1b a1bb a2
 a2b ar arb b1t b1tb b1b b1bb b2 b2b br brb selp selpb sel0 sel0b seln selnb pre
-preb""".split()
+preb bopp bopn bonp bonn gpp gpn gnp gnn""".split()
 
 
 # device helpers
@@ -176,8 +176,8 @@ sink_row = [
     device("lvl_tail", "ibias", "vss", 2, 1),
     device("lvl_sink", "ibias", "vss", 1.4, 1),
     device("lvl_sink", "level", "vss", 1.4, 1),
-    *boost_p_sinks("bpp", "gpp"), *boost_p_sinks("bpn", "gpn"),
-    *boost_n_mirror("bnp", "gnp"), *boost_n_mirror("bnn", "gnn"),
+    *boost_p_sinks("bpp", "bopp"), *boost_p_sinks("bpn", "bopn"),
+    *boost_n_mirror("bnp", "bonp"), *boost_n_mirror("bnn", "bonn"),
 ]
 pair_row = [
     paired("vss", [("tail", "ibias", "ibias")] * 22, 2, 1),
@@ -198,8 +198,8 @@ ncascode_row = [
     *boost_p_pair("bpp", "fp"), *boost_p_pair("bpn", "fn"),
 ]
 pcascode_row = [
-    *boost_p_loads("bpp", "gpp"), *boost_p_loads("bpn", "gpn"),
-    *boost_n_pair("bnp", "xp", "gnp"), *boost_n_pair("bnn", "xn", "gnn"),
+    *boost_p_loads("bpp", "bopp"), *boost_p_loads("bpn", "bopn"),
+    *boost_n_pair("bnp", "xp", "bonp"), *boost_n_pair("bnn", "xn", "bonn"),
     device("kick", "sense", "vdd", 1, 0.5),
     device("rc", "rc", "vdd", 0.5, 1.2),
     device("vss", "rc", "brefp", 5, 1),
@@ -268,7 +268,7 @@ UNIT = 22
 # beyond those at a wider pitch; amp1 and the CMFB's own nets have the right
 # bus
 LEFT_BUS = """vdd ibias vbp kick sense ra rc brefp brefn lvl_ra lvl_rc lvl_fold
-lvl_sink lvl_tail level ctrl gpp gpn gnp gnn fp fn xp xn
+lvl_sink lvl_tail level ctrl bopp bopn bonp bonn gpp gpn gnp gnn fp fn xp xn
 bpp_tail bpp_da bpp_db bpp_dn bpn_tail bpn_da bpn_db bpn_dn bnp_tail bnp_mir
 bnn_tail bnn_mir tail
 phi1 phi1e phi1eb phi2 vinp vinn refp refn vcm out2p out2n dac2p dac2n azp_m azn_m
