@@ -89,6 +89,11 @@ let gain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let gain_db = db(gain)
 let gain_deg = 180/pi*cph(gain)
 
+* loop gain curve into the run folder, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.data gain_db gain_deg
+
 * margin at the 0 dB crossing
 let top = length(gain_db) - 1
 if gain_db[0] > 0 & gain_db[top] < 0
