@@ -6,7 +6,7 @@ CONFIG := signoff/foyfront.toml
 CORE_SCHEMATIC := circuits/tg.spice circuits/boost.spice circuits/sccmfb.spice circuits/ota1.spice circuits/mdac1_core.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl sequencer typ corners mc coupling crossed test pytest signoff layout extract plot clean
+.PHONY: all deps rtl sequencer typ corners mc coupling crossed test pytest signoff layout extract plot datasheet clean
 
 all: rtl
 
@@ -81,6 +81,13 @@ crossed: deps rtl extract
 	    > build/crossed/$$bench-$$corner.log 2>&1; \
 	  echo "$$bench $$corner exit $$?"; grep -E "^($$bench|row) |rror" build/crossed/$$bench-$$corner.log; \
 	done; done | tee build/crossed/summary.txt
+
+# doc/datasheet.md and its plots from the runs that `make signoff` left in build/signoff
+# It fails when a part is missing; DATASHEET_MISSING=model,loop (keys in its --help) writes it with those parts listed as missing.
+DATASHEET_MISSING ?=
+datasheet: deps
+	python3 -m foyfront.datasheet --runs build/signoff --out doc/datasheet.md \
+	  $(if $(DATASHEET_MISSING),--accept-missing $(DATASHEET_MISSING))
 
 pytest: deps
 	python3 -m pytest -q tests
