@@ -90,7 +90,8 @@ class Source:
     def label(self):
         if self.provenance is None:
             return f"the run of `signoff/{self.name}.toml` (commit unknown)"
-        return f"the sign-off run of `signoff/{self.name}.toml` on commit {short(self.commit)}"
+        return (f"the sign-off run of `signoff/{self.name}.toml` on commit {short(self.commit)} "
+                "(checked out when the run wrote its report, which names no commit)")
 
 
 def load_sources(runs, root, gaps):
