@@ -6,7 +6,7 @@ CONFIG := signoff/foyfront.toml
 CORE_SCHEMATIC := circuits/tg.spice circuits/boost.spice circuits/sccmfb.spice circuits/ota1.spice circuits/mdac1_core.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl sequencer typ corners mc coupling crossed test pytest signoff layout extract plot clean
+.PHONY: all deps rtl model sequencer typ corners mc coupling crossed test pytest signoff layout extract plot clean
 
 all: rtl
 
@@ -21,6 +21,19 @@ rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/subadc_logic.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# real-number model with its bench, and the sequencer timeline of its block benches
+MODEL_SOURCES := rtl/sequencer.sv rtl/subadc_logic.sv model/subadc_model.sv model/mdac1_model.sv \
+  model/mdac2_model.sv model/back_end.sv model/foyfront_model.sv benches/model/model_tb.sv
+model: build/model/foyfront_model.vvp build/model/timeline.vvp
+
+build/model/foyfront_model.vvp: $(MODEL_SOURCES) $(wildcard model/*.svh)
+	mkdir -p build/model
+	iverilog -g2012 -I model -o $@ $(MODEL_SOURCES)
+
+build/model/timeline.vvp: rtl/sequencer.sv rtl/subadc_logic.sv rtl/sequencer_cosim.sv benches/model/timeline_tb.sv
+	mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
 # stage-1 core drawn with gdstk
@@ -85,7 +98,7 @@ crossed: deps rtl extract
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps rtl extract
+signoff: deps rtl model extract
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 test: pytest signoff

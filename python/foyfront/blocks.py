@@ -1,0 +1,502 @@
+"""Block benches of the model: their decks, their runs and the parameters they give."""
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from foyfront.ramp import falling_edges
+from foyfront.rawfile import RawFileError, read_raw, vector
+
+TICK_S = 6.25e-9
+CONVERSION_S = 100e-9
+FIRST_S = 221.875e-9
+# the bridge's delay and edge, as in the whole-circuit benches
+EDGE_DELAY_S = 30e-12
+EDGE_S = 100e-12
+# phi2 rise to the bank's top release, and a2 rise to the fall of be_sample
+AMPLIFY1_S = 6.5 * TICK_S
+AMPLIFY2_S = 6.5 * TICK_S
+# readings just ahead of the edges that end each phase
+BEFORE_S = 0.3e-9
+INPUT_BEFORE_S = 1e-9
+WARMUP = 3
+MEASURED = 32
+SCHEDULE_SEED = 27
+# residues kept inside the OTA output ranges, differential
+RESIDUE_LIMIT = 0.58
+STEP_LIMIT = 0.3
+SLEW_SAMPLE = (0.6, -1, -1)
+
+CONTROLS = ["phi1", "phi1e", "phi2", "a1t", "a1b", "a2", "ar", "b1t", "b1b", "b2", "br", "az2",
+            "rs2", "pre", "sel1p", "sel10", "sel1n", "sel2p", "sel20", "sel2n"]
+# first three bits of the container's other vector, each the inverse of its phase
+INVERTED = ["lat1b", "lat2b", "beb"]
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+ERROR_LINE = re.compile(r"^\s*(error\b|.*simulation interrupted|.*timestep too small|.*aborted)",
+                        re.IGNORECASE)
+FIGURE_LINE = re.compile(r"^(?P<name>[a-z0-9_]+)\s*=\s*(?P<value>\S+)\s*$", re.IGNORECASE)
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sample:
+    vin: float
+    d1: int
+    d2: int
+
+
+# decks and runs
+
+def prepare_deck(source, header, netlist):
+    """A bench deck with the corner's header and the cells' netlist in place of its own includes.
+
+    A seed of the deck's own goes ahead of the header, because ngspice keeps
+    the first seed that it reads."""
+    lines = Path(source).read_text().splitlines()
+    if not lines:
+        raise BlockError(f"{source} is empty")
+    seeds = [line for line in lines[1:] if line.lower().startswith(".option seed")]
+    kept = [line for line in lines[1:]
+            if not line.lower().startswith(".include circuits/") and line not in seeds]
+    return "\n".join([lines[0], *seeds, f".include {header}", f".include {netlist}", *kept]) + "\n"
+
+
+def simulate(text, name, folder):
+    """Run one deck in batch mode; return its log, or fail on any error."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {result.returncode}")
+    for line in log.splitlines():
+        if ERROR_LINE.match(line):
+            raise BlockError(f"{name}: {line.strip()}")
+    return log
+
+
+def figures(log, names, source):
+    """The "name = number" lines of a log, every one of names present and finite."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match["name"] in names:
+            try:
+                found[match["name"]] = float(match["value"])
+            except ValueError:
+                raise BlockError(f"{source}: {match['name']} is {match['value']!r}") from None
+    for name in names:
+        if name not in found:
+            raise BlockError(f"{source}: no value for {name}")
+        if not math.isfinite(found[name]):
+            raise BlockError(f"{source}: {name} is not finite")
+    return found
+
+
+def listed(log, word, count, source):
+    """Values of the lines "word index value", index 0 to count - 1."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == word:
+            try:
+                values[int(parts[1])] = float(parts[2])
+            except ValueError:
+                raise BlockError(f"{source}: unreadable line {line!r}") from None
+    missing = [index for index in range(count) if index not in values]
+    if missing:
+        raise BlockError(f"{source}: no {word} for {missing}")
+    result = np.array([values[index] for index in range(count)])
+    if not np.all(np.isfinite(result)):
+        raise BlockError(f"{source}: a {word} is not finite")
+    return result
+
+
+# comparators and capacitors
+
+def comparator_figures(threshold_log, mismatch_log, vref):
+    """Systematic offsets from the corner run, and sigmas from the mismatch run."""
+    thresholds = figures(threshold_log, ["thr_hi_mv", "thr_lo_mv"], "thresholds")
+    if abs(thresholds["thr_hi_mv"]) > 1000 or abs(thresholds["thr_lo_mv"]) > 1000:
+        raise BlockError("thresholds: a threshold lies outside its ramp")
+    levels = listed(mismatch_log, "threshold", 16, "comparators")
+    units = listed(mismatch_log, "unit", 32, "comparators")
+    offsets = np.concatenate([levels[:8] - vref / 4, levels[8:] + vref / 4])
+    if np.any(np.abs(offsets) > 0.06):
+        raise BlockError("comparators: a threshold sits at the end of its search window")
+    if np.any(units <= 0):
+        raise BlockError("comparators: a unit capacitor reads no charge")
+    return {
+        "high_offset_mv": thresholds["thr_hi_mv"] - 250 * vref,
+        "low_offset_mv": thresholds["thr_lo_mv"] + 250 * vref,
+        "sigma_mv": 1e3 * float(np.std(offsets, ddof=1)),
+        "cap_unit_sigma": float(np.std(units, ddof=1) / np.mean(units)),
+        "cap_unit_pf": 1e12 * float(np.mean(units)),
+    }
+
+
+# stage transfers with forced digits
+
+def schedule(measured=MEASURED, seed=SCHEDULE_SEED):
+    """Warm-up samples, then inputs and digits drawn with a fixed seed, then the slew sample.
+
+    Digits are forced, and every sample keeps both residues within
+    RESIDUE_LIMIT. The draws walk: the input moves by at most STEP_LIMIT and
+    D1 by at most one from the sample before, as a 1 MHz full-scale sine
+    does, while the previous sample's input and digits still vary apart from
+    the present sample's."""
+    rng = np.random.default_rng(seed)
+    samples = [Sample(0.0, 0, 0)] * WARMUP
+    while len(samples) < WARMUP + measured:
+        before = samples[-1]
+        vin = round(float(rng.uniform(max(-0.58, before.vin - STEP_LIMIT),
+                                      min(0.58, before.vin + STEP_LIMIT))), 4)
+        firsts = [d for d in (-1, 0, 1)
+                  if abs(2 * vin - 0.6 * d) <= RESIDUE_LIMIT and abs(d - before.d1) <= 1]
+        if not firsts:
+            continue
+        d1 = int(rng.choice(firsts))
+        residue = 2 * vin - 0.6 * d1
+        seconds = [d for d in (-1, 0, 1) if abs(2 * residue - 0.6 * d) <= RESIDUE_LIMIT]
+        samples.append(Sample(vin, d1, int(rng.choice(seconds))))
+    # a residue far past the output range, for the slew of both stages
+    samples.append(Sample(*SLEW_SAMPLE))
+    samples.append(Sample(0.0, 0, 0))
+    return samples
+
+
+def control_timeline(samples, folder, compiled):
+    """Control states of the sequencer, with its comparators forced to each sample's digits."""
+    folder = Path(folder)
+    digits = folder / "model_digits.txt"
+    digits.write_text("".join(f"{s.d1} {s.d2}\n" for s in samples))
+    result = subprocess.run(["vvp", "-n", str(compiled), f"+digits={digits}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BlockError(f"timeline: vvp exited with {result.returncode}: {result.stdout[-300:]}")
+    states = {}
+    for line in result.stdout.splitlines():
+        parts = line.split()
+        if len(parts) != 4 or parts[1].startswith("VCD") or "$finish" in line:
+            continue
+        try:
+            when = float(parts[0]) * 1e-9
+        except ValueError:
+            continue
+        if len(parts[1]) != 20 or len(parts[2]) != 20 or len(parts[3]) != 11:
+            raise BlockError(f"timeline: unreadable line {line!r}")
+        states[when] = parts[1] + parts[2] + parts[3][:3]
+    needed = FIRST_S + len(samples) * CONVERSION_S
+    if not states or max(states) < needed - CONVERSION_S:
+        raise BlockError("timeline: the sequencer run ends before the last sample")
+    return states
+
+
+def control_sources(states, vdd):
+    """One PWL source a driver input, with the bridge's delay and edge."""
+    names = ([f"seq_{name}" for name in CONTROLS] + [f"seq_{name}b" for name in CONTROLS]
+             + [f"seq_{name}" for name in INVERTED])
+    times = sorted(states)
+    lines = []
+    for position, name in enumerate(names):
+        level = None
+        points = []
+        for when in times:
+            bit = states[when][position]
+            # unknown bits before the first clock edge start low
+            value = vdd if bit == "1" else 0.0
+            if level is None:
+                points.append((0.0, value))
+            elif value != level:
+                points.append((when + EDGE_DELAY_S, level))
+                points.append((when + EDGE_DELAY_S + EDGE_S, value))
+            level = value
+        lines.append(pwl_source(f"V{name}", name, points))
+    return lines
+
+
+def input_sources(samples):
+    """The differential input, each sample's level from tick 9 of the conversion before."""
+    plus = [(0.0, 0.0), (20e-9, 0.9 + samples[0].vin / 2)]
+    level = samples[0].vin
+    for index, sample in enumerate(samples[1:], start=1):
+        when = FIRST_S + (index - 1) * CONVERSION_S + 9 * TICK_S
+        plus.append((when, 0.9 + level / 2))
+        plus.append((when + 0.5e-9, 0.9 + sample.vin / 2))
+        level = sample.vin
+    minus = [(when, 0.0 if when == 0.0 else 1.8 - value) for when, value in plus]
+    return [pwl_source("Vinp", "vinpsrc", plus), pwl_source("Vinn", "vinnsrc", minus)]
+
+
+def pwl_source(name, node, points):
+    words = [f"{when:.10g} {value:.10g}" for when, value in points]
+    lines = [f"{name} {node} 0 pwl("]
+    for word in words:
+        if len(lines[-1]) > 180:
+            lines.append("+")
+        lines[-1] += ("" if lines[-1].endswith("(") or lines[-1] == "+" else " ") + word
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+def schedule_include(samples, states, vdd):
+    stop = FIRST_S + len(samples) * CONVERSION_S + 15e-9
+    lines = ["* generated by foyfront.blocks from the sequencer's timeline"]
+    lines += control_sources(states, vdd)
+    lines += input_sources(samples)
+    lines.append(f".param tstop={stop:.10g}")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Reading:
+    index: int
+    bank: str
+    vin: float
+    vref: float
+    d1: int
+    d2: int
+    residue1: float
+    summing_step: float
+    residue2: float
+
+
+def bank_voltage(at, bank, when):
+    """Differential voltage across a bank, top plate against the mean of its halves."""
+    path = "xmdac1.bk" + bank.lower()
+    return ((at(f"{path}_tp", when) - 0.5 * (at(f"{path}_fp", when) + at(f"{path}_dp", when)))
+            - (at(f"{path}_tn", when) - 0.5 * (at(f"{path}_fn", when) + at(f"{path}_dn", when))))
+
+
+def stage_readings(raw, samples):
+    """What each sample left on its bank and, one conversion later, on the back end."""
+    time = vector(raw, "time")
+    logic_high = float(np.max(vector(raw, "be_sample")))
+    if logic_high < 1.0:
+        raise BlockError("stages: be_sample never reaches a logic high")
+    falls = falling_edges(time, vector(raw, "be_sample"), logic_high / 2)
+
+    def at(name, when):
+        if when > time[-1]:
+            raise BlockError(f"stages: the run ends before {when * 1e9:.1f} ns")
+        return float(np.interp(when, time, vector(raw, name)))
+
+    readings = []
+    for index, sample in enumerate(samples[:-2]):
+        start = FIRST_S + index * CONVERSION_S
+        bank_a = at("a1t", start + 10 * TICK_S) > logic_high / 2
+        bank_b = at("b1t", start + 10 * TICK_S) > logic_high / 2
+        if bank_a == bank_b:
+            raise BlockError(f"stages: no single bank in stage 1 in conversion {index}")
+        bank = "A" if bank_a else "B"
+        sampled = start + 6.5 * TICK_S
+        held = [fall for fall in falls if start + CONVERSION_S < fall < start + 2 * CONVERSION_S]
+        if len(held) != 1:
+            raise BlockError(f"stages: be_sample does not fall once in conversion {index + 1}")
+        taken = held[0] - BEFORE_S
+
+        def summing(when):
+            return at("xmdac1.s1p", when) - at("xmdac1.s1n", when)
+
+        readings.append(Reading(
+            index=index, bank=bank,
+            vin=at("vinpsrc", sampled - INPUT_BEFORE_S) - at("vinnsrc", sampled - INPUT_BEFORE_S),
+            vref=at("refpsrc", sampled) - at("refnsrc", sampled),
+            d1=sample.d1, d2=sample.d2,
+            # the bank's top plate sits on the summing node, so its voltage is minus the residue
+            residue1=-bank_voltage(at, bank, start + 14.5 * TICK_S - BEFORE_S),
+            summing_step=summing(start + 7 * TICK_S - BEFORE_S) - summing(sampled - BEFORE_S),
+            residue2=((at("betp", taken) - at("bebp", taken)) - (at("betn", taken) - at("bebn", taken)))))
+    return readings
+
+
+def slew_rates(raw, samples):
+    """Slew rate of each stage's differential output on the slew sample, V/us.
+
+    That sample drives both outputs past their range. The rate is the
+    steepest 1 ns slope while the output lies between 40% and 80% of where
+    it ends, which leaves out the feedthrough of the DAC step at the start and
+    the bend into the rail at the end."""
+    time = vector(raw, "time")
+    index = len(samples) - 2
+    start = FIRST_S + index * CONVERSION_S
+
+    def rate(plus, minus, begin):
+        grid = np.arange(begin, begin + 6 * TICK_S, 0.05e-9)
+        if grid[-1] > time[-1]:
+            raise BlockError("stages: the run ends before the slew sample settles")
+        wave = np.interp(grid, time, vector(raw, plus)) - np.interp(grid, time, vector(raw, minus))
+        final = wave[-1] - wave[0]
+        if abs(final) < 0.5:
+            raise BlockError(f"stages: the slew sample moves {plus} by {final:.3f} V only")
+        share = (wave - wave[0]) / final
+        slope = (wave[20:] - wave[:-20]) / (grid[20:] - grid[:-20])
+        inside = (share[:-20] >= 0.4) & (share[20:] <= 0.8)
+        if not np.any(inside):
+            raise BlockError(f"stages: {plus} jumps across 40% to 80% of its swing")
+        return 1e-6 * float(np.max(np.abs(slope[inside])))
+
+    return (rate("out1p", "out1n", start + 8 * TICK_S),
+            rate("resp", "resn", start + CONVERSION_S))
+
+
+def least_squares(rows, values, source):
+    matrix = np.array(rows, dtype=float)
+    target = np.array(values, dtype=float)
+    if len(target) < 2 * matrix.shape[1]:
+        raise BlockError(f"{source}: {len(target)} samples for {matrix.shape[1]} terms")
+    if np.linalg.cond(matrix) > 1e4:
+        raise BlockError(f"{source}: the samples do not separate the terms")
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = float(np.sqrt(np.mean((matrix @ solution - target) ** 2)))
+    return solution, residual
+
+
+def fit_stages(readings, settling1, settling2, first=WARMUP):
+    """Per bank: the stage-1 target against the present sample and the one before, and
+    the stage-2 target against the bank's residue and the sample after.
+
+    A target is what a stage's output would reach with no settling error;
+    settling1 and settling2 take a held residue back to it through the model's
+    own settling, so the fitted terms are those of the model's equations."""
+    by_index = {reading.index: reading for reading in readings}
+    result = {}
+    for bank in "AB":
+        rows1, values1, rows2, values2 = [], [], [], []
+        for reading in readings:
+            if reading.bank != bank or reading.index < first:
+                continue
+            before = by_index.get(reading.index - 1)
+            after = by_index.get(reading.index + 1)
+            if before is not None:
+                rows1.append([reading.vin, reading.d1 * reading.vref, 1.0, before.residue1,
+                              before.d1 * before.vref, before.d2 * before.vref])
+                values1.append(settling1(reading.residue1))
+            if after is not None:
+                rows2.append([reading.residue1, reading.d2 * reading.vref, 1.0,
+                              reading.d1 * reading.vref, after.vin])
+                values2.append(settling2(reading.residue2))
+        stage1, residual1 = least_squares(rows1, values1, f"stage 1, bank {bank}")
+        stage2, residual2 = least_squares(rows2, values2, f"stage 2, bank {bank}")
+        result[bank] = {"stage1": stage1, "stage1_residual": residual1,
+                        "stage2": stage2, "stage2_residual": residual2}
+    return result
+
+
+def injection(readings, beta, first=WARMUP):
+    """Charge of the autozero switch on the residue, offset and slope against the input.
+
+    The step of the floating summing node, times the whole summing-node
+    capacitance over the bank's (1/beta), is the charge that amplification
+    moves onto the bank, with the opposite sign."""
+    kept = [reading for reading in readings if reading.index >= first]
+    solution, _ = least_squares([[reading.vin, 1.0] for reading in kept],
+                                [-reading.summing_step / beta for reading in kept], "injection")
+    return {"gain": float(solution[0]), "offset_v": float(solution[1])}
+
+
+# parameters of the model
+
+def settle(start, target, elapsed, tau, slew):
+    """The model's single pole with a slew limit (model/settling.svh), in Python."""
+    step = target - start
+    size = abs(step)
+    direction = -1.0 if step < 0 else 1.0
+    if tau <= 0:
+        return target
+    if slew <= 0 or size <= slew * tau:
+        return target - step * math.exp(-elapsed / tau)
+    slewing = (size - slew * tau) / slew
+    if elapsed <= slewing:
+        return start + direction * slew * elapsed
+    return target - direction * slew * tau * math.exp(-(elapsed - slewing) / tau)
+
+
+def unsettle(value, elapsed, tau, slew):
+    """The target from which the model's settling ends at value, after elapsed, from zero."""
+    if tau <= 0:
+        return value
+    low, high = -2.0 * abs(value) - 1.0, 2.0 * abs(value) + 1.0
+    if not settle(0.0, low, elapsed, tau, slew) <= value <= settle(0.0, high, elapsed, tau, slew):
+        raise BlockError(f"no target settles to {value:.4f} V in {elapsed * 1e9:.1f} ns")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if settle(0.0, middle, elapsed, tau, slew) < value:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def settling(loops, slews):
+    """Time constant and slew rate of each stage, and what takes its held residue back to its target."""
+    tau1 = 1.0 / (2 * math.pi * loops["s1_unity_hz"])
+    tau2 = 1.0 / (2 * math.pi * loops["s2_unity_hz"])
+    slew1, slew2 = 1e6 * slews[0], 1e6 * slews[1]
+    return {"tau": (tau1, tau2), "slew": (slew1, slew2),
+            "back": (lambda value: unsettle(value, AMPLIFY1_S, tau1, slew1),
+                     lambda value: unsettle(value, AMPLIFY2_S, tau2, slew2))}
+
+
+def model_parameters(loops, noise, comparators, stages, charge, timing):
+    """Parameters of the model's equations from the block figures.
+
+    The stage targets are divided by the finite-gain factors of the AC
+    figures and cleared of the switch charge, so what remains is each bank's
+    ratio error and offset and the couplings between conversions."""
+    gain1, beta1 = loops["s1_gain"], loops["s1_beta"]
+    gain2, beta2 = loops["s2_gain"], loops["s2_beta"]
+    # The bank holds charge, so stage 1 loses (Cs1 + Cp)/(Cb A1), as in the model.
+    factor1 = (1 + 1 / gain1) / (1 + 1 / (beta1 * gain1))
+    factor2 = 1 / (1 + 1 / (beta2 * gain2))
+    tau1, tau2 = timing["tau"]
+    slew1, slew2 = timing["slew"]
+
+    parameters = {
+        "s1_gain": gain1, "s1_beta": beta1, "s1_tau_ns": 1e9 * tau1, "s1_slew_v_per_us": 1e-6 * slew1,
+        "s1_injection_offset_mv": 1e3 * charge["offset_v"], "s1_injection_gain": charge["gain"],
+        "s1_sample_noise_uv": noise["sample1_uvrms"], "s1_amplify_noise_uv": noise["amplify1_uvrms"],
+        "s2_gain": gain2, "s2_beta": beta2, "s2_tau_ns": 1e9 * tau2, "s2_slew_v_per_us": 1e-6 * slew2,
+        "s2_storage_noise_uv": noise["storage2_uvrms"], "s2_amplify_noise_uv": noise["amplify2_uvrms"],
+    }
+    for bank in "AB":
+        name = bank.lower()
+        vin, dac, offset, residue, dac1, dac2 = stages[bank]["stage1"]
+        parameters[f"s1_ratio_in_{name}"] = (vin - charge["gain"]) / (2 * factor1) - 1
+        parameters[f"s1_ratio_dac_{name}"] = -dac / factor1 - 1
+        parameters[f"s1_offset_{name}_mv"] = 1e3 * (offset - charge["offset_v"])
+        parameters[f"s1_memory_residue_{name}"] = residue
+        parameters[f"s1_memory_dac1_{name}"] = dac1
+        parameters[f"s1_memory_dac2_{name}"] = dac2
+        held, level, offset2, plate, coupled = stages[bank]["stage2"]
+        halves = -level / factor2
+        parameters[f"s2_ratio_{name}"] = halves - 1
+        parameters[f"s2_transfer_{name}"] = held / (factor2 * (1 + halves)) - 1
+        parameters[f"s2_offset_{name}_mv"] = 1e3 * offset2
+        parameters[f"s2_coupling_input_{name}"] = coupled
+        parameters[f"s2_coupling_dac1_{name}"] = plate
+    for stage in ("sub1", "sub2"):
+        parameters[f"{stage}_high_offset_mv"] = comparators["high_offset_mv"]
+        parameters[f"{stage}_low_offset_mv"] = comparators["low_offset_mv"]
+    parameters["comparator_sigma_mv"] = comparators["sigma_mv"]
+    parameters["cap_unit_sigma"] = comparators["cap_unit_sigma"]
+    return parameters
+
+
+def read_stage_run(path, samples):
+    try:
+        raw = read_raw(path)
+    except (RawFileError, OSError) as error:
+        raise BlockError(f"stages: {error}") from None
+    return stage_readings(raw, samples), slew_rates(raw, samples)
