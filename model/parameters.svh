@@ -10,10 +10,7 @@ function automatic real model_parameter(input string name, input real ideal);
     model_parameter = ideal;
     if ($value$plusargs("params=%s", path)) begin
         file = $fopen(path, "r");
-        if (file == 0) begin
-            $display("model: cannot open parameter file %s", path);
-            $finish(1);
-        end
+        if (file == 0) $fatal(1, "model: cannot open parameter file %s", path);
         while (!$feof(file)) begin
             status = $fscanf(file, "%s %f\n", key, value);
             if (status == 2 && key == name) model_parameter = value;

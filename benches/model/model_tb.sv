@@ -103,16 +103,10 @@ module model_tb;
             kind = SLOW;
             if (!$value$plusargs("margin=%f", margin)) margin = 0.01;
             conversions = steps + 5;
-        end else begin
-            $display("model_tb: give +ramp=N, +sine=BIN or +slow=N");
-            $finish(1);
-        end
+        end else $fatal(1, "model_tb: give +ramp=N, +sine=BIN or +slow=N");
         if (!$value$plusargs("out=%s", path)) path = "model_run.csv";
         file = $fopen(path, "w");
-        if (file == 0) begin
-            $display("model_tb: cannot write %s", path);
-            $finish(1);
-        end
+        if (file == 0) $fatal(1, "model_tb: cannot write %s", path);
         $fdisplay(file, "conversion,time_ns,vin_v,residue_v,vref_v,d1,d2,coarse,code,bank");
         count = 0;
     end

@@ -39,15 +39,9 @@ module timeline_tb;
     endfunction
 
     initial begin
-        if (!$value$plusargs("digits=%s", path)) begin
-            $display("timeline: no +digits=FILE");
-            $finish(1);
-        end
+        if (!$value$plusargs("digits=%s", path)) $fatal(1, "timeline: no +digits=FILE");
         file = $fopen(path, "r");
-        if (file == 0) begin
-            $display("timeline: cannot open %s", path);
-            $finish(1);
-        end
+        if (file == 0) $fatal(1, "timeline: cannot open %s", path);
         count = 0;
         #(FIRST + 2 * TICK);
         forever begin
