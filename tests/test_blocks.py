@@ -219,3 +219,31 @@ def test_deck_seed_goes_ahead_of_the_header(tmp_path):
     assert lines[:4] == ["title", ".option seed=7", ".include /h.spice", ".include /n.spice"]
     assert ".include circuits/subadc.spice" not in lines
     assert lines.index(".param MC_MM_SWITCH=1") > 3
+
+
+def test_noise_figures():
+    noise = blocks.figures((CASES / "noise.log").read_text(),
+                           ["sample1_uvrms", "amplify1_uvrms", "storage2_uvrms", "amplify2_uvrms", "input_uvrms"],
+                           "noise")
+    terms = [noise[name] for name in ("sample1_uvrms", "amplify1_uvrms", "storage2_uvrms", "amplify2_uvrms")]
+    assert noise["input_uvrms"] == pytest.approx(math.sqrt(sum(term ** 2 for term in terms)), rel=1e-4)
+
+
+def test_slew_rates_leave_out_the_feedthrough(tmp_path):
+    # stage 1 kicks 0.3 V the wrong way, then ramps at 75 V/us into 1.5 V; stage 2 jumps
+    # to 0.5 V at once, then ramps at 90 V/us into 1.7 V
+    from synthetic import write_raw
+    samples = blocks.schedule()
+    start = blocks.FIRST_S + (len(samples) - 2) * blocks.CONVERSION_S
+    time = np.arange(0.0, start + 2 * blocks.CONVERSION_S, 0.05e-9)
+    since1 = time - (start + 8 * blocks.TICK_S)
+    since1 = np.maximum(since1, -1e-12)
+    out1 = np.where(since1 < 0, 0.0, np.minimum(1.5, -0.3 * np.exp(-since1 / 0.3e-9) + 75e6 * since1))
+    since2 = time - (start + blocks.CONVERSION_S)
+    out2 = np.where(since2 < 0, 0.0, np.minimum(1.7, 0.5 + 90e6 * since2))
+    path = tmp_path / "stages.raw"
+    write_raw(path, {"time": time, "v(out1p)": 0.9 + out1 / 2, "v(out1n)": 0.9 - out1 / 2,
+                     "v(resp)": 0.9 + out2 / 2, "v(resn)": 0.9 - out2 / 2})
+    from foyfront.rawfile import read_raw
+    rates = blocks.slew_rates(read_raw(path), samples)
+    assert rates == pytest.approx((75.0, 90.0), rel=0.01)
