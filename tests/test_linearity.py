@@ -61,3 +61,24 @@ def test_too_few_hits_fails():
 def test_bad_codes_fail(codes):
     with pytest.raises(LinearityError):
         code_density(codes)
+
+
+def test_known_density_ideal_converter():
+    edges = np.arange(1, 1024, dtype=float)
+    _, dnl, inl = code_density(quantise(ramp(), edges), hits_per_code=32.0)
+    assert np.max(np.abs(dnl)) < 0.05
+    assert np.max(np.abs(inl)) < 0.05
+
+
+def test_known_density_shows_unreached_codes_as_missing():
+    # a transfer 2% short of full scale at the top never reaches its last codes
+    edges = np.arange(1, 1024, dtype=float) * 1.02
+    codes, dnl, _ = code_density(quantise(ramp(), edges), hits_per_code=32.0)
+    assert np.all(dnl[codes >= 1010] == -1.0)
+    assert dnl[codes == 500][0] == pytest.approx(0.02, abs=0.05)
+
+
+def test_known_density_too_fast_fails():
+    edges = np.arange(1, 1024, dtype=float)
+    with pytest.raises(LinearityError):
+        code_density(quantise(ramp(hits=2), edges), hits_per_code=2.0)

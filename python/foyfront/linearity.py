@@ -9,13 +9,18 @@ class LinearityError(ValueError):
     pass
 
 
-def code_density(codes):
+def code_density(codes, hits_per_code=None):
     """DNL and INL in LSB for codes 1 to 1022.
 
     A linear ramp that runs past both ends of the range hits each code in
     proportion to its width. The end codes take the overrange and are left
     out. INL is the running sum of DNL, with a straight line through its end
-    points taken off."""
+    points taken off.
+
+    Without hits_per_code, a code's expected count is the mean over the inner
+    codes, which holds only when the output reaches both end codes. With it
+    (the ramp's own density, from its slope), a transfer that stops short of
+    an end shows its unreached codes as missing, with a DNL of -1."""
     values = np.asarray(codes)
     if values.ndim != 1 or len(values) == 0:
         raise LinearityError("no codes")
@@ -23,11 +28,13 @@ def code_density(codes):
         raise LinearityError("a code lies outside 0 to 1023")
     hits = np.bincount(values.astype(int), minlength=CODES).astype(float)
     inner = hits[1:CODES - 1]
-    if hits[0] == 0 or hits[CODES - 1] == 0:
-        raise LinearityError("the ramp does not reach both ends of the range")
-    if inner.mean() < 4:
-        raise LinearityError(f"only {inner.mean():.1f} hits a code; the ramp is too fast")
-    dnl = inner / inner.mean() - 1.0
+    if hits_per_code is None:
+        if hits[0] == 0 or hits[CODES - 1] == 0:
+            raise LinearityError("the ramp does not reach both ends of the range")
+        hits_per_code = inner.mean()
+    if not np.isfinite(hits_per_code) or hits_per_code < 4:
+        raise LinearityError(f"only {hits_per_code:.1f} hits a code; the ramp is too fast")
+    dnl = inner / hits_per_code - 1.0
     # transition k sits at the sum of the widths below it, so INL runs over the codes' upper edges
     edges = np.cumsum(dnl)
     line = np.linspace(edges[0], edges[-1], len(edges))

@@ -121,6 +121,15 @@ def codes_of(records, count):
     return np.array([records[DISCARDED + index + 1]["code"] for index in range(count)])
 
 
+def ramp_density(records, count):
+    """Samples a code of the slow ramp, from its slope and the reference."""
+    first, last = records[DISCARDED], records[DISCARDED + count - 1]
+    slope = (last["vin"] - first["vin"]) / (count - 1)
+    if slope <= 0:
+        raise ModelError("the slow ramp does not rise")
+    return 2 * first["vref"] / 1024 / slope
+
+
 # the command
 
 def environment():
@@ -208,7 +217,8 @@ def main(argv=None):
         # slow ramp, no noise
         records = run_model(compiled, parameter_file, folder / "model_slow.csv",
                             [f"+slow={SLOW_CONVERSIONS}"])
-        codes, dnl, inl = linearity.code_density(codes_of(records, SLOW_CONVERSIONS))
+        codes, dnl, inl = linearity.code_density(codes_of(records, SLOW_CONVERSIONS),
+                                                 ramp_density(records, SLOW_CONVERSIONS))
         linearity.write_linearity(codes, dnl, inl, folder / "model_linearity.csv")
     except (ModelError, blocks.BlockError, spectrum.SpectrumError, linearity.LinearityError,
             OSError, ValueError) as error:

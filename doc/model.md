@@ -82,7 +82,7 @@ The bench then runs the model three times:
 | -1 dBFS sine in bin 409 of 4096 (0.99854 MHz at 10 MS/s), no window | noise and mismatch, seed 1 | `sndr_db` | `model_spectrum.csv` (bin, freq_hz, power_dbfs) |
 | linear ramp 10 mV past both ends, 32768 conversions | no noise, no mismatch | `inl_lsb`, `dnl_lsb` (not judged) | `model_linearity.csv` (code, dnl_lsb, inl_lsb) |
 
-INL and DNL come from the code density of the slow ramp, 32 hits a code on average. DNL is each code's hits over the mean, less one, for codes 1 to 1022, and INL is the running sum of DNL with the straight line through its end points taken off.
+INL and DNL come from the code density of the slow ramp, about 31.5 hits a code. DNL is each code's hits over the ramp's own density (its slope over one LSB), less one, for codes 1 to 1022, so a transfer that stops short of an end shows its unreached codes as missing (DNL of -1) rather than stretching the others. INL is the running sum of DNL with the straight line through its end points taken off.
 
 ## Results
 
