@@ -6,7 +6,7 @@ CONFIG := signoff/foyfront.toml
 CORE_SCHEMATIC := circuits/tg.spice circuits/boost.spice circuits/sccmfb.spice circuits/ota1.spice circuits/mdac1_core.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl sequencer typ corners mc coupling crossed test pytest signoff layout extract plot clean
+.PHONY: all deps rtl sequencer flow typ corners mc coupling crossed test pytest signoff layout extract plot clean
 
 all: rtl
 
@@ -19,7 +19,9 @@ build/.deps: requirements.txt
 
 rtl: build/rtl/sequencer.vvp
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/subadc_logic.sv rtl/sequencer_cosim.sv
+LOGIC := rtl/sequencer.sv rtl/subadc_logic.sv rtl/foyfront_logic.sv
+
+build/rtl/sequencer.vvp: $(LOGIC) rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
@@ -43,8 +45,12 @@ doc/layout.png: build/layout/mdac1_core.gds layout/plot.py
 
 # reset test in Icarus
 sequencer: rtl
-	iverilog -g2012 -o build/rtl/reset_tb.vvp rtl/sequencer.sv rtl/subadc_logic.sv rtl/sequencer_cosim.sv benches/sequencer_reset_tb.sv
+	iverilog -g2012 -o build/rtl/reset_tb.vvp $(LOGIC) rtl/sequencer_cosim.sv benches/sequencer_reset_tb.sv
 	vvp -n build/rtl/reset_tb.vvp
+
+# stock OpenROAD flow of the logic in build/flow, with its sign-off figures
+flow:
+	python3 flow/run.py
 
 # whole front end at tt, one line per ramp step
 typ: deps rtl extract

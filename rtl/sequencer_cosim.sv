@@ -1,7 +1,7 @@
-// ngspice d_cosim container for the sequencer and the two sub-ADC logic
-// blocks. The vectors are listed left to right, one after the other, in the
-// order of the bridge nodes in circuits/foyfront.spice. Each vector is kept
-// within 32 bits, because ngspice stops advancing time with a wider one.
+// ngspice d_cosim container of foyfront_logic. The vectors are listed left to
+// right, one after the other, in the order of the bridge nodes in
+// circuits/foyfront.spice. Each vector is kept within 32 bits, because ngspice
+// stops advancing time with a wider one.
 
 `timescale 1ns/1ps
 
@@ -12,47 +12,24 @@ module sequencer_cosim (
     output logic [0:10] other_vec
 );
 
-    logic clk, rst_n;
-    logic phi1, phi1e, phi2, a1t, a1b, a2, ar, b1t, b1b, b2, br, az2, rs2, pre;
-    logic lat1, lat2, be_sample, cha;
-    logic [1:0] d1, d2;
-    logic [2:0] coarse;
-    logic c1_high, c1_low, c2_high, c2_low;
-    logic sel1p, sel10, sel1n, sel2p, sel20, sel2n;
-
-    assign clk = in_vec[0];
-    assign rst_n = in_vec[1];
-
-    sequencer core (
-        .clk, .rst_n, .c1_high, .c1_low, .c2_high, .c2_low,
-        .phi1, .phi1e, .phi2, .a1t, .a1b, .a2, .ar, .b1t, .b1b, .b2, .br,
-        .az2, .rs2, .lat1, .lat2, .be_sample, .pre, .cha, .d1, .d2, .coarse
+    foyfront_logic logic_top (
+        .clk(in_vec[0]), .rst_n(in_vec[1]),
+        .above1_high(in_vec[2]), .above1_low(in_vec[3]),
+        .above2_high(in_vec[4]), .above2_low(in_vec[5]),
+        .phi1(switch_vec[0]), .phi1e(switch_vec[1]), .phi2(switch_vec[2]),
+        .a1t(switch_vec[3]), .a1b(switch_vec[4]), .a2(switch_vec[5]), .ar(switch_vec[6]),
+        .b1t(switch_vec[7]), .b1b(switch_vec[8]), .b2(switch_vec[9]), .br(switch_vec[10]),
+        .az2(switch_vec[11]), .rs2(switch_vec[12]), .pre(switch_vec[13]),
+        .sel1p(switch_vec[14]), .sel10(switch_vec[15]), .sel1n(switch_vec[16]),
+        .sel2p(switch_vec[17]), .sel20(switch_vec[18]), .sel2n(switch_vec[19]),
+        .phi1b(switchb_vec[0]), .phi1eb(switchb_vec[1]), .phi2b(switchb_vec[2]),
+        .a1tb(switchb_vec[3]), .a1bb(switchb_vec[4]), .a2b(switchb_vec[5]), .arb(switchb_vec[6]),
+        .b1tb(switchb_vec[7]), .b1bb(switchb_vec[8]), .b2b(switchb_vec[9]), .brb(switchb_vec[10]),
+        .az2b(switchb_vec[11]), .rs2b(switchb_vec[12]), .preb(switchb_vec[13]),
+        .sel1pb(switchb_vec[14]), .sel10b(switchb_vec[15]), .sel1nb(switchb_vec[16]),
+        .sel2pb(switchb_vec[17]), .sel20b(switchb_vec[18]), .sel2nb(switchb_vec[19]),
+        .lat1b(other_vec[0]), .lat2b(other_vec[1]), .beb(other_vec[2]), .cha(other_vec[3]),
+        .d1(other_vec[4:5]), .d2(other_vec[6:7]), .coarse(other_vec[8:10])
     );
-
-    // stage 1 decides at tick 7 and drives its DAC in phi2
-    subadc_logic stage1 (
-        .clk, .rst_n, .lat(lat1), .phase(phi2),
-        .above_high(in_vec[2]), .above_low(in_vec[3]),
-        .high(c1_high), .low(c1_low), .sel_p(sel1p), .sel_0(sel10), .sel_n(sel1n)
-    );
-
-    // stage 2 decides at tick 11 and drives its DAC in the next phi1
-    subadc_logic stage2 (
-        .clk, .rst_n, .lat(lat2), .phase(phi1),
-        .above_high(in_vec[4]), .above_low(in_vec[5]),
-        .high(c2_high), .low(c2_low), .sel_p(sel2p), .sel_0(sel20), .sel_n(sel2n)
-    );
-
-    // Every switch control leaves in both polarities, and each polarity's
-    // driver is one inverter on the other. The comparator clocks and the
-    // back-end phase are used in one polarity and leave inverted.
-    logic [0:19] controls;
-
-    assign controls = {phi1, phi1e, phi2, a1t, a1b, a2, ar, b1t, b1b, b2, br, az2, rs2, pre,
-                       sel1p, sel10, sel1n, sel2p, sel20, sel2n};
-
-    assign switch_vec = controls;
-    assign switchb_vec = ~controls;
-    assign other_vec = {~lat1, ~lat2, ~be_sample, cha, d1, d2, coarse};
 
 endmodule

@@ -1,0 +1,5 @@
+# port budgets and repair against the built tree
+set ::clock_tree_built 1
+source $::env(LOGIC_SDC)
+repair_timing_helper
+detailed_placement
