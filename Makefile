@@ -43,10 +43,16 @@ plot: doc/layout.png
 doc/layout.png: build/layout/mdac1_core.gds layout/plot.py
 	python3 layout/plot.py $< $@
 
-# reset test in Icarus
+# reset test, then the self-checking bench around the real-number model, in Icarus
+MODEL_DIR ?= model
+MODEL := $(wildcard $(MODEL_DIR)/*.sv)
+
 sequencer: rtl
 	iverilog -g2012 -o build/rtl/reset_tb.vvp $(LOGIC) rtl/sequencer_cosim.sv benches/sequencer_reset_tb.sv
 	vvp -n build/rtl/reset_tb.vvp
+	@test -n "$(MODEL)" || { echo "sequencer: no model sources in $(MODEL_DIR)/" >&2; exit 1; }
+	iverilog -g2012 -s logic_tb -I $(MODEL_DIR) -o build/rtl/logic_tb.vvp $(LOGIC) $(MODEL) benches/logic_tb.sv
+	vvp -n build/rtl/logic_tb.vvp
 
 # stock OpenROAD flow of the logic in build/flow, with its sign-off figures
 flow:
