@@ -53,7 +53,8 @@ Xcore vdd 0 vinp vinn refp refn vcm ib1
 + ph1 ph2 ph1 ph2 ph2 ph1
 + ph2 ph1 ph2 ph1 run runb pre preb
 + run runb run runb 0 vdd idle idleb
-+ 0 vdd ph2 ph1 0 vdd pre preb mdac1_core
++ 0 vdd ph2 ph1 0 vdd pre preb
++ g1pp g1pn g1np g1nn g1pp g1pn g1np g1nn mdac1_core
 
 * stage-2 comparators on out1, in reset until tick 11
 Xsub2 vdd 0 out1p out1n tp tn 0 c2h c2l subadc
@@ -88,6 +89,11 @@ let ti = (2 + i(vpp) - i(vpn))/(i(vpn) - i(vpp))
 let gain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let gain_db = db(gain)
 let gain_deg = 180/pi*cph(gain)
+
+* loop gain curve into the run folder, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.data gain_db gain_deg
 
 * margin at the 0 dB crossing
 let top = length(gain_db) - 1
