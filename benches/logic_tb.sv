@@ -1,8 +1,4 @@
-// Self-checking bench of the logic around the real-number model foyfront_model.
-// It watches the sequencer's controls for overlaps and order, follows each
-// sample from the stage-1 sampling edge to the output, and compares the
-// 10-bit code of every kept conversion with an ideal converter, over a ramp
-// and a sine. It prints the number of failed checks as "failures = N".
+// Self-checking bench of the logic around the real-number model
 
 `timescale 1ns/1ps
 
@@ -286,7 +282,7 @@ module logic_tb;
         conversions++;
         residue = held;
 
-        // The bank unfolded into stage 2 took the previous sample.
+        // stage-2 bank, the one that took the previous sample
         stage2_bank = dut.seq.a2 && !dut.seq.b2 ? 0 : dut.seq.b2 && !dut.seq.a2 ? 1 : -1;
         if (conversions > 1 && stage2_bank < 0) fail("not exactly one bank in stage 2 at the back-end sample");
         if (conversions > 1 && stage2_bank >= 0 && stage1_bank >= 0 && stage2_bank != stage1_bank)
@@ -334,7 +330,7 @@ module logic_tb;
         end
     end
 
-    // stimulus: one value a conversion, set in phi2, far from the sampling edge
+    // stimulus, set in phi2 away from the sampling edge
     function automatic real stimulus(input int index);
         int kept;
         kept = index < DISCARDED ? 0 : index - DISCARDED;
