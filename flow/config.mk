@@ -34,8 +34,11 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2 sky13
 
 export CORE_UTILIZATION = 30
 # The comparator inputs come from the sub-ADC's own buffers, and a second
-# buffer here would eat into their half-tick path.
-export BUFFER_PORTS_ARGS = -outputs
+# buffer here would eat into their half-tick path. The outputs are buffered
+# with buf_8, which holds 70 fF to the SDC's 0.3 ns edges at the slow corner,
+# because the resizer did not repair the edges at the ports (the flow's own
+# pick, a delay cell, gave 0.77 ns, and buf_4 0.43 ns).
+export BUFFER_PORTS_ARGS = -outputs -buffer_cell sky130_fd_sc_hd__buf_8
 
 # repair after the tree against port budgets that count from it
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -39,6 +39,9 @@ dict for {width ports} $gate_um {
     set_load [expr {0.010 + 0.00167 * $width}] [get_ports $ports]
 }
 
+# The drivers were sized with 0.1 ns input edges, so the outputs are held to 0.3 ns.
+set_max_transition 0.3 [all_outputs]
+
 # port budgets, from the mean clock arrival at the registers
 # Every output settles within 2.5 ns of the edge that launched it, rising or
 # falling, so an edge stays at least 0.6 ns ahead of the one half a tick later.

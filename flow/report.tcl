@@ -30,6 +30,9 @@ if {$corner in {slow fast}} {
     set warnings [string trim [sta::redirect_string_end]]
     puts $warnings
     puts $report "constraint_warnings [llength [split $warnings \n]]"
+    # The fanout count crashes OpenSTA here, and no fanout limit is set.
+    set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}]
+    puts $report "electrical_violations $electrical"
     puts $report "setup_slack_ns [sta::format_time [sta::worst_slack_cmd max] 4]"
     puts $report "hold_slack_ns [sta::format_time [sta::worst_slack_cmd min] 4]"
 } else {

@@ -8,12 +8,13 @@ CASES = Path(__file__).parent / "cases" / "flow"
 CLEAN = [CASES / "slow.txt", CASES / "fast.txt", CASES / "tt.txt"]
 
 
-def timing_report(corner, setup, hold, warnings=0):
+def timing_report(corner, setup, hold, warnings=0, electrical=0):
     return "\n".join([
         "foyfront_logic sign-off report",
         f"corner {corner}",
         f"liberty {corner}.lib",
         f"constraint_warnings {warnings}",
+        f"electrical_violations {electrical}",
         f"setup_slack_ns {setup}",
         f"hold_slack_ns {hold}",
         "end of report",
@@ -74,9 +75,9 @@ def test_same_corner_twice_fails():
         read([CASES / "slow.txt", CASES / "slow.txt", CASES / "tt.txt"])
 
 
-@pytest.mark.parametrize("setup, warnings", [(1e30, 0), ("nan", 0), (0.1, 2)])
-def test_unconstrained_timing_fails(tmp_path, setup, warnings):
-    paths = write(tmp_path, {"slow": timing_report("slow", setup, 0.1, warnings)})
+@pytest.mark.parametrize("setup, warnings, electrical", [(1e30, 0, 0), ("nan", 0, 0), (0.1, 2, 0), (0.1, 0, 3)])
+def test_unconstrained_or_broken_timing_fails(tmp_path, setup, warnings, electrical):
+    paths = write(tmp_path, {"slow": timing_report("slow", setup, 0.1, warnings, electrical)})
     with pytest.raises(FlowReportError):
         read(paths + [CASES / "fast.txt", CASES / "tt.txt"])
 

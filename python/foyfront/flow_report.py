@@ -9,10 +9,11 @@ HEADER = "foyfront_logic sign-off report"
 FOOTER = "end of report"
 TIMING_CORNERS = ("slow", "fast")
 POWER_CORNER = "tt"
-TIMING_KEYS = {"constraint_warnings", "setup_slack_ns", "hold_slack_ns"}
+TIMING_KEYS = {"constraint_warnings", "electrical_violations", "setup_slack_ns", "hold_slack_ns"}
 POWER_KEYS = {"activity", "power_mw", "die_area_um2", "cell_area_um2",
               "drc_violations", "antenna_violations", "unrouted_nets"}
-COUNTS = {"constraint_warnings", "drc_violations", "antenna_violations", "unrouted_nets"}
+COUNTS = {"constraint_warnings", "electrical_violations", "drc_violations", "antenna_violations",
+          "unrouted_nets"}
 # a slack this large means that no constrained path reached the check
 NO_PATH_NS = 1e3
 
@@ -67,8 +68,9 @@ def figures(reports):
         raise FlowReportError(f"reports of corners {sorted(corners)}, not slow, fast and tt")
     for corner in TIMING_CORNERS:
         values = corners[corner]
-        if values["constraint_warnings"]:
-            raise FlowReportError(f"corner {corner}: {values['constraint_warnings']} constraint warnings")
+        for key in ("constraint_warnings", "electrical_violations"):
+            if values[key]:
+                raise FlowReportError(f"corner {corner}: {key} {values[key]}")
         for key in ("setup_slack_ns", "hold_slack_ns"):
             if abs(values[key]) >= NO_PATH_NS:
                 raise FlowReportError(f"corner {corner}: {key} {values[key]} reaches no path")
