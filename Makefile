@@ -6,7 +6,7 @@ CONFIG := signoff/foyfront.toml
 CORE_SCHEMATIC := circuits/tg.spice circuits/boost.spice circuits/sccmfb.spice circuits/ota1.spice circuits/mdac1_core.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl sequencer flow typ corners mc coupling crossed test pytest signoff layout extract plot datasheet clean
+.PHONY: all deps rtl model sequencer flow typ corners mc coupling crossed test pytest signoff layout extract plot datasheet clean
 
 all: rtl
 
@@ -19,10 +19,23 @@ build/.deps: requirements.txt
 
 rtl: build/rtl/sequencer.vvp
 
-LOGIC := rtl/sequencer.sv rtl/subadc_logic.sv rtl/foyfront_logic.sv
+LOGIC := rtl/sequencer.sv rtl/subadc_logic.sv
 
 build/rtl/sequencer.vvp: $(LOGIC) rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# real-number model with its bench, and the sequencer timeline of its block benches
+MODEL_SOURCES := rtl/sequencer.sv rtl/subadc_logic.sv model/subadc_model.sv model/mdac1_model.sv \
+  model/mdac2_model.sv model/back_end.sv model/foyfront_model.sv benches/model/model_tb.sv
+model: build/model/foyfront_model.vvp build/model/timeline.vvp
+
+build/model/foyfront_model.vvp: $(MODEL_SOURCES) $(wildcard model/*.svh)
+	mkdir -p build/model
+	iverilog -g2012 -I model -o $@ $(MODEL_SOURCES)
+
+build/model/timeline.vvp: rtl/sequencer.sv rtl/subadc_logic.sv rtl/sequencer_cosim.sv benches/model/timeline_tb.sv
+	mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
 # stage-1 core drawn with gdstk
@@ -44,14 +57,11 @@ doc/layout.png: build/layout/mdac1_core.gds layout/plot.py
 	python3 layout/plot.py $< $@
 
 # reset test, then the self-checking bench around the real-number model, in Icarus
-MODEL_DIR ?= model
-MODEL := $(wildcard $(MODEL_DIR)/*.sv)
-
 sequencer: rtl
 	iverilog -g2012 -o build/rtl/reset_tb.vvp $(LOGIC) rtl/sequencer_cosim.sv benches/sequencer_reset_tb.sv
 	vvp -n build/rtl/reset_tb.vvp
-	@test -n "$(MODEL)" || { echo "sequencer: no model sources in $(MODEL_DIR)/" >&2; exit 1; }
-	iverilog -g2012 -s logic_tb -I $(MODEL_DIR) -o build/rtl/logic_tb.vvp $(LOGIC) $(MODEL) benches/logic_tb.sv
+	iverilog -g2012 -s logic_tb -I model -o build/rtl/logic_tb.vvp \
+	  $(LOGIC) $(filter model/%,$(MODEL_SOURCES)) benches/logic_tb.sv
 	vvp -n build/rtl/logic_tb.vvp
 
 # stock OpenROAD flow of the logic in build/flow, with its sign-off figures
@@ -104,7 +114,7 @@ datasheet: deps
 pytest: deps
 	python3 -m pytest -q tests
 
-signoff: deps rtl extract
+signoff: deps rtl model extract
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 test: pytest signoff

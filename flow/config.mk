@@ -5,7 +5,7 @@ export LOGIC_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
 export DESIGN_NAME = foyfront_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(LOGIC_ROOT)/rtl/sequencer.sv $(LOGIC_ROOT)/rtl/subadc_logic.sv $(LOGIC_ROOT)/rtl/foyfront_logic.sv
+export VERILOG_FILES = $(addprefix $(LOGIC_ROOT)/rtl/,sequencer.sv subadc_logic.sv sequencer_cosim.sv foyfront_logic.sv)
 export SYNTH_HDL_FRONTEND = slang
 # The tick comparisons are left to ABC, because the adder cells made them a
 # ripple of half adders on a half-tick path.

@@ -67,7 +67,7 @@ set_input_delay {*}$outside -min 0.3 $comparators
 # A stage's digit changes only while its DAC phase is low (stage 1 at tick 7.5
 # outside phi2, stage 2 at 11.5 outside phi1), so its DAC selects move only
 # with the phase, and the digit registers have no timed path to them.
-set digits [get_cells {stage1.high* stage1.low* stage2.high* stage2.low*}]
+set digits [get_cells {vectors.stage1.high* vectors.stage1.low* vectors.stage2.high* vectors.stage2.low*}]
 if {[llength $digits] != 4} { error "expected the four digit registers, found [llength $digits]" }
 set_false_path -from $digits -to [get_ports {sel1* sel2*}]
 

@@ -1,7 +1,8 @@
-// Logic of foyfront: the sequencer and the two sub-ADC logic blocks.
-// Every switch control leaves in both polarities, because each polarity's
-// driver is one inverter on the other. The comparator clocks and the back-end
-// phase are used in one polarity and leave inverted.
+// Logic of foyfront with named ports, for the flow: the sequencer and the two
+// sub-ADC logic blocks in their d_cosim container, so that the routed block
+// and the whole-circuit benches share one netlist. Every switch control leaves
+// in both polarities, and the comparator clocks and the back-end phase leave
+// inverted, as the drivers take them.
 
 `timescale 1ns/1ps
 
@@ -61,34 +62,13 @@ module foyfront_logic (
     output logic [2:0] coarse
 );
 
-    logic lat1, lat2, be_sample;
-    logic c1_high, c1_low, c2_high, c2_low;
-
-    sequencer core (
-        .clk, .rst_n, .c1_high, .c1_low, .c2_high, .c2_low,
-        .phi1, .phi1e, .phi2, .a1t, .a1b, .a2, .ar, .b1t, .b1b, .b2, .br,
-        .az2, .rs2, .lat1, .lat2, .be_sample, .pre, .cha, .d1, .d2, .coarse
+    sequencer_cosim vectors (
+        .in_vec({clk, rst_n, above1_high, above1_low, above2_high, above2_low}),
+        .switch_vec({phi1, phi1e, phi2, a1t, a1b, a2, ar, b1t, b1b, b2, br, az2, rs2, pre,
+                     sel1p, sel10, sel1n, sel2p, sel20, sel2n}),
+        .switchb_vec({phi1b, phi1eb, phi2b, a1tb, a1bb, a2b, arb, b1tb, b1bb, b2b, brb, az2b, rs2b, preb,
+                      sel1pb, sel10b, sel1nb, sel2pb, sel20b, sel2nb}),
+        .other_vec({lat1b, lat2b, beb, cha, d1, d2, coarse})
     );
-
-    // stage 1 decides at tick 7 and drives its DAC in phi2
-    subadc_logic stage1 (
-        .clk, .rst_n, .lat(lat1), .phase(phi2),
-        .above_high(above1_high), .above_low(above1_low),
-        .high(c1_high), .low(c1_low), .sel_p(sel1p), .sel_0(sel10), .sel_n(sel1n)
-    );
-
-    // stage 2 decides at tick 11 and drives its DAC in the next phi1
-    subadc_logic stage2 (
-        .clk, .rst_n, .lat(lat2), .phase(phi1),
-        .above_high(above2_high), .above_low(above2_low),
-        .high(c2_high), .low(c2_low), .sel_p(sel2p), .sel_0(sel20), .sel_n(sel2n)
-    );
-
-    // complements
-    assign {phi1b, phi1eb, phi2b, a1tb, a1bb, a2b, arb, b1tb, b1bb, b2b, brb, az2b, rs2b, preb} =
-        ~{phi1, phi1e, phi2, a1t, a1b, a2, ar, b1t, b1b, b2, br, az2, rs2, pre};
-    assign {sel1pb, sel10b, sel1nb, sel2pb, sel20b, sel2nb} =
-        ~{sel1p, sel10, sel1n, sel2p, sel20, sel2n};
-    assign {lat1b, lat2b, beb} = ~{lat1, lat2, be_sample};
 
 endmodule
