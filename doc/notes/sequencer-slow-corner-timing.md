@@ -11,6 +11,6 @@ After the four changes the routed block met setup by 0.067 ns at the slow corner
 
 ## Output edges
 
-That block still had edges of up to 0.77 ns at its outputs at the slow corner, where the drivers were sized with the bridges' 0.1 ns edges. The flow had buffered every output with `clkdlybuf4s15_1`, a delay cell, and the resizer, which reported 39 slew violations once the SDC held the outputs to 0.3 ns, resized none of them. `buf_4` as the output buffer left 0.43 ns on `phi1`, and a 0.3 ns limit on every net of the design crashed the resizer during placement after 4.5 minutes. The outputs are now buffered with `buf_8`, the SDC's 0.3 ns holds at both corners, and each corner report counts slew and capacitance violations, which fail the flow bench. Setup slack at the slow corner fell to 0.047 ns, on `lat1b`, and hold slack at the fast corner is 0.161 ns (`make flow` at commit 23146ba).
+That block still had edges of up to 0.77 ns at its outputs at the slow corner, where the drivers were sized with the bridges' 0.1 ns edges. The flow had buffered every output with `clkdlybuf4s15_1`, a delay cell, and the resizer, which reported 39 slew violations once the SDC held the outputs to 0.3 ns, resized none of them. `buf_4` as the output buffer left 0.43 ns on `phi1`, and a 0.3 ns limit on every net of the design crashed the resizer during placement after 4.5 minutes. The outputs are now buffered with `buf_8`, the SDC's 0.3 ns holds at both corners, and each corner report counts slew and capacitance violations, which fail the flow bench. Setup slack at the slow corner fell to 0.047 ns, on `lat1b`, and hold slack at the fast corner is 0.161 ns (`make flow` at commit 23146ba). Once the flow's top wrapped the d_cosim container, which renames every instance and so moves the placement, the routed block met setup by 0.060 ns and hold by 0.159 ns (commit 3f45ee5).
 
 Figures: `signoff sim signoff/foyfront.toml flow` runs while designing, and OpenSTA sessions on each routed result.
