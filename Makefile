@@ -6,7 +6,7 @@ CONFIG := signoff/foyfront.toml
 CORE_SCHEMATIC := circuits/tg.spice circuits/boost.spice circuits/sccmfb.spice circuits/ota1.spice circuits/mdac1_core.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl model sequencer typ corners mc coupling crossed test pytest signoff layout extract plot datasheet clean
+.PHONY: all deps rtl model sequencer flow typ corners mc coupling crossed test pytest signoff layout extract plot datasheet clean
 
 all: rtl
 
@@ -19,7 +19,9 @@ build/.deps: requirements.txt
 
 rtl: build/rtl/sequencer.vvp
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/subadc_logic.sv rtl/sequencer_cosim.sv
+LOGIC := rtl/sequencer.sv rtl/subadc_logic.sv
+
+build/rtl/sequencer.vvp: $(LOGIC) rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
@@ -54,10 +56,17 @@ plot: doc/layout.png
 doc/layout.png: build/layout/mdac1_core.gds layout/plot.py
 	python3 layout/plot.py $< $@
 
-# reset test in Icarus
+# reset test, then the self-checking bench around the real-number model, in Icarus
 sequencer: rtl
-	iverilog -g2012 -o build/rtl/reset_tb.vvp rtl/sequencer.sv rtl/subadc_logic.sv rtl/sequencer_cosim.sv benches/sequencer_reset_tb.sv
+	iverilog -g2012 -o build/rtl/reset_tb.vvp $(LOGIC) rtl/sequencer_cosim.sv benches/sequencer_reset_tb.sv
 	vvp -n build/rtl/reset_tb.vvp
+	iverilog -g2012 -s logic_tb -I model -o build/rtl/logic_tb.vvp \
+	  $(LOGIC) $(filter model/%,$(MODEL_SOURCES)) benches/logic_tb.sv
+	vvp -n build/rtl/logic_tb.vvp
+
+# stock OpenROAD flow of the logic in build/flow, with its sign-off figures
+flow:
+	python3 flow/run.py
 
 # whole front end at tt, one line per ramp step
 typ: deps rtl extract
