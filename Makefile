@@ -115,7 +115,7 @@ pytest: deps
 	python3 -m pytest -q tests
 
 signoff: deps rtl model extract
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 

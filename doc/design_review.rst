@@ -34,8 +34,9 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - OTA2 stores its offset on 1.5 pF per side while it idles, with the
        stage-2 summing node reset to ``vcm``. The mismatch budget holds capacitor
        ratio and autozero residues only.
-     - Row ``residue_error_mismatch`` (three seeds). The OTA2 offset bench of the
-       model is not built yet.
+     - Row ``residue_error_mismatch`` (three seeds). The model's stage bench
+       reads stage 2's offset after storage at each corner (``s2_offset_*``),
+       without mismatch.
    * - R3
      - At ff and 125 C with low MIM, 1 pF banks and a folded-cascode noise factor
        of 2 give 238 uV rms against 230.
@@ -59,8 +60,9 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - Every switch control leaves its own register (or the AND of a rising and a
        falling-edge register of the same phase), the selects swap at tick 15.5,
        and no bank reset overlaps a connection of that bank.
-     - The ramp at every corner (``bank_alternation`` and the residue rows). The
-       self-checking logic bench is not built yet (pending).
+     - The ramp at every corner (``bank_alternation`` and the residue rows), and
+       row ``logic_bench``, which checks every bank reset against that bank's
+       connections around the model.
    * - R6
      - A switched-capacitor CMFB has no DC path, so the first conversions can
        start with the outputs at a rail and the banks holding power-up charge.
@@ -123,8 +125,8 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
      - serious
      - Each booster's own loop is held to the same 55 degrees as the outer loops,
        in the amplify and in the unity-feedback state.
-     - ``stability`` bench (``boost_pm_deg``). Since the bench is built from the
-       cells, no port opens a booster loop and the row is open (pending).
+     - ``stability`` bench (``boost_pm_deg``) through the booster ports of row
+       B1; open in ``signoff/pending``.
 
 
 Review of the landed design
@@ -234,3 +236,55 @@ drawn and extracted after it.
        CI (182.2 to 199.2 uV rms); every other short bench once at the same
        crossings with ``make crossed``, all within their rows
        (``doc/crossed_corners.md``).
+   * - M1
+     - A model built from the drawn capacitor ratios and the OTA gains gives a
+       ramp error of about 0.1 mV at tt, where the extracted core gives 0.468,
+       and a gain and offset fitted per bank still left single steps 0.29 mV
+       off, because each stage-1 residue carries about 1e-3 of the conversion
+       before (its input and both DAC levels).
+     - serious
+     - The model's block bench runs both stages on the cells with forced
+       digits over a fixed-seed walk of conversions, and the model carries each
+       bank's ratio errors, offset and memory terms (the note on model residues
+       that missed the transistors).
+     - Goals ``model_agreement_*`` at every corner (the model's ramp against
+       the transistor ramp, within 0.25 mV).
+   * - M2
+     - At ss_cold a conversion whose D1 goes from -1 to +1 with an input step
+       of 0.6 to 0.8 V left the stage-1 residue 2.1 to 7.1 mV short, because
+       OTA1 does not recover within the sampling phase from the 0.57 V swing of
+       the Cs1 bottom plates. A 1 MHz full-scale sine steps by up to 0.34 V at
+       its zero crossings and can make the same digit jump.
+     - minor
+     - None yet. The model does not carry this, so its SNDR at ss_cold can read
+       high by this effect.
+     - Not covered; the ramp never makes such a jump, and no transistor run of
+       the sine exists.
+   * - B1
+     - The booster loops close inside each OTA, so no port drive opens them and
+       their margin row had no figure.
+     - minor
+     - The booster outputs and cascode gates are ports of both stages, joined
+       at the top level, and the ``stability`` bench puts a Tian probe in each
+       join. OTA2's differential booster loops in its unity-feedback idle still
+       read a return ratio of -1 at every frequency, which is no loop gain.
+     - ``stability`` (row ``booster_margin``, open in ``signoff/pending`` after
+       three attempts, the note on loops inside the cells).
+   * - T1
+     - The first routed sequencer missed setup by 1.23 ns at the slow corner:
+       output budgets on the falling edge were overwritten in the SDC, set
+       flip-flops were slow, the tick comparisons became a half-adder ripple,
+       and the comparator loop has half a tick.
+     - serious
+     - The fixes of the note on the sequencer's slow-corner timing, with the
+       outputs buffered with ``buf_8`` and held to 0.3 ns edges.
+     - Rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack``
+       (bench ``flow``).
+   * - T2
+     - Bank A's reset starting at tick 6 instead of 8 overlaps its own
+       connection to stage 2 and removes part of the held residue (R5's case in
+       the logic).
+     - serious
+     - The logic bench checks every bank reset against that bank's
+       connections, with half a tick of margin.
+     - Row ``logic_bench`` and its planted fault.

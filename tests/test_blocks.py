@@ -247,3 +247,31 @@ def test_slew_rates_leave_out_the_feedthrough(tmp_path):
     from foyfront.rawfile import read_raw
     rates = blocks.slew_rates(read_raw(path), samples)
     assert rates == pytest.approx((75.0, 90.0), rel=0.01)
+
+
+def _slew_run(tmp_path, rate1, rate2, window_s=6 * 6.25e-9):
+    """Both stages ramp from their start at the given rates, without reaching a rail."""
+    from synthetic import write_raw
+    samples = blocks.schedule()
+    start = blocks.FIRST_S + (len(samples) - 2) * blocks.CONVERSION_S
+    time = np.arange(0.0, start + 2 * blocks.CONVERSION_S, 0.05e-9)
+    since1 = np.clip(time - (start + 8 * blocks.TICK_S), 0.0, window_s)
+    since2 = np.clip(time - (start + blocks.CONVERSION_S), 0.0, window_s)
+    out1, out2 = rate1 * since1, rate2 * since2
+    path = tmp_path / "stages.raw"
+    write_raw(path, {"time": time, "v(out1p)": 0.9 + out1 / 2, "v(out1n)": 0.9 - out1 / 2,
+                     "v(resp)": 0.9 + out2 / 2, "v(resn)": 0.9 - out2 / 2})
+    from foyfront.rawfile import read_raw
+    return read_raw(path), samples
+
+
+def test_slow_stage_gives_its_rate(tmp_path):
+    # stage 2 at 12 V/us covers 0.45 V of its range in the window, and still reads 12
+    raw, samples = _slew_run(tmp_path, 75e6, 12e6)
+    assert blocks.slew_rates(raw, samples) == pytest.approx((75.0, 12.0), rel=0.02)
+
+
+def test_stage_that_hardly_moves_fails(tmp_path):
+    raw, samples = _slew_run(tmp_path, 75e6, 3e6)
+    with pytest.raises(blocks.BlockError):
+        blocks.slew_rates(raw, samples)

@@ -338,7 +338,9 @@ def slew_rates(raw, samples):
             raise BlockError("stages: the run ends before the slew sample settles")
         wave = np.interp(grid, time, vector(raw, plus)) - np.interp(grid, time, vector(raw, minus))
         final = wave[-1] - wave[0]
-        if abs(final) < 0.5:
+        # A stage too slow to cross its range in the window still gives its
+        # rate from the part that it covers; less than 0.2 V is no slewing.
+        if abs(final) < 0.2:
             raise BlockError(f"stages: the slew sample moves {plus} by {final:.3f} V only")
         share = (wave - wave[0]) / final
         slope = (wave[20:] - wave[:-20]) / (grid[20:] - grid[:-20])

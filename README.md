@@ -106,7 +106,7 @@ One side of the stage-1 output is `amp1`, `out1` and the two bottom plates of th
 
 ## Running it
 
-The project needs these tools on the machine: `signoff` (the sign-off command; only its verdict SIGNOFF PASS is signed off), ngspice 45 with d_cosim, Icarus Verilog 13, GNU make and Python 3 with numpy, scipy, gdstk and pytest. The SKY130 kit is read from `$PDK_ROOT`.
+The project needs these tools on the machine: `signoff` (the sign-off command; only its verdict SIGNOFF PASS is signed off), ngspice 45 with d_cosim, Icarus Verilog 13, OpenROAD with Yosys and OpenROAD-flow-scripts (in `$FLOW_HOME`), GNU make and Python 3 with numpy, scipy, gdstk, matplotlib and pytest. The SKY130 kit is read from `$PDK_ROOT`.
 
 | command | what it does |
 |---|---|
@@ -115,7 +115,10 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 | `make corners`, `make mc` | the ramp at the five corners, and at tt over ten mismatch seeds with its statistics in `doc/mc.md` |
 | `make crossed` | every short bench at the crossed corners of `signoff/crossed.toml` |
 | `make coupling` | the ramp with 5 fF from each stage-1 summing node to its own output, on a patched copy |
-| `make sequencer` | the sequencer's reset test in Icarus |
+| `make model` | builds the real-number model and its bench into `build/model/` |
+| `make sequencer` | the logic's reset test, then the self-checking bench around the model, in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow (sky130hd, 160 MHz, slow and fast corners with a 5% derate) in `build/flow/` |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `make signoff` runs |
 | `make layout` | draws the stage-1 core into `build/layout/mdac1_core.gds` |
 | `make extract` | Magic's extraction of the core through `signoff extract`, with its parallel fingers joined for the whole-circuit runs |
 | `make plot` | redraws `doc/layout.png` from that GDS |
@@ -127,10 +130,12 @@ The Makefile installs the Python packages of `requirements.txt` on first use. `.
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit file per block; `foyfront.spice` is the top level |
-| `rtl/` | the sequencer and the sub-ADC digit logic in SystemVerilog, and their d_cosim container |
+| `rtl/` | the sequencer and the sub-ADC digit logic in SystemVerilog, their d_cosim container and the named-port top of the flow |
+| `model/` | the real-number SystemVerilog model of the front end, one block a file |
+| `flow/` | the flow script, its configuration, constraints and corner reports |
 | `layout/` | the gdstk script of the stage-1 core and its device primitives |
-| `benches/` | ngspice decks run by `signoff`, and the sequencer's reset test |
-| `python/foyfront/` | raw-file reader, ramp analysis, mismatch statistics, and the readers of the extracted core (couplings, finger joining) |
+| `benches/` | ngspice decks run by `signoff`, the model's block benches (`benches/model/`), the logic's reset test and its self-checking bench |
+| `python/foyfront/` | raw-file reader, ramp analysis, mismatch statistics, the readers of the extracted core (couplings, finger joining), the model bench (block-bench figures, spectrum, linearity), the flow-report reader and the datasheet |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the inputs that they read (`cases/`) and the planted faults |
-| `doc/` | design review, notes on design failures, the mismatch and crossed-corner records, and the layout picture |
+| `doc/` | datasheet and its plots, the model's description, design review, notes on design failures, the mismatch and crossed-corner records, and the layout picture |
