@@ -86,3 +86,22 @@ def test_garbled_curves_fail(reader, case):
 def test_missing_curves_fail(tmp_path, reader):
     with pytest.raises(CurveMissing):
         reader(tmp_path / "absent")
+
+
+def test_silent_bins_read_as_no_power(tmp_path):
+    # DC after the mean is taken off has no power at all, which the bench writes as -inf
+    text = (CASES / "model_spectrum.csv").read_text().splitlines()
+    text[1] = ",".join(text[1].split(",")[:2] + ["-inf"])
+    (tmp_path / "spectrum.csv").write_text("\n".join(text) + "\n")
+    table = read_spectrum(tmp_path / "spectrum.csv")
+    assert table["power_dbfs"][0] == -np.inf
+    assert sfdr(table)["spur_bin"] == 9
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_spectrum_with_a_value_that_is_no_power_fails(tmp_path, value):
+    text = (CASES / "model_spectrum.csv").read_text().splitlines()
+    text[4] = ",".join(text[4].split(",")[:2] + [value])
+    (tmp_path / "spectrum.csv").write_text("\n".join(text) + "\n")
+    with pytest.raises(CurveError):
+        read_spectrum(tmp_path / "spectrum.csv")

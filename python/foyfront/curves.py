@@ -26,7 +26,7 @@ class CurveMissing(CurveError):
     """A curve that the run did not leave."""
 
 
-def _table(path, columns, text_columns=()):
+def _table(path, columns, text_columns=(), silent_columns=()):
     path = Path(path)
     if not path.is_file():
         raise CurveMissing(f"{path} is missing")
@@ -50,7 +50,11 @@ def _table(path, columns, text_columns=()):
             table[name] = np.array([float(row[name]) for row in rows])
         except (TypeError, ValueError) as bad:
             raise CurveError(f"{path}: column {name} holds a value that is not a number") from bad
-        if not np.all(np.isfinite(table[name])):
+        values = table[name]
+        # a bin with no power at all reads -inf dB, such as DC after its mean is taken off
+        if name in silent_columns:
+            values = values[values != -np.inf]
+        if not np.all(np.isfinite(values)):
             raise CurveError(f"{path}: column {name} holds a value that is not finite")
     return table
 
@@ -64,7 +68,7 @@ def read_steps(path):
 
 
 def read_spectrum(path):
-    table = _table(path, SPECTRUM_COLUMNS)
+    table = _table(path, SPECTRUM_COLUMNS, silent_columns=("power_dbfs",))
     if np.any(np.diff(table["bin"]) != 1) or np.any(np.diff(table["freq_hz"]) <= 0):
         raise CurveError(f"{path}: bins are not consecutive")
     if len(table["bin"]) < 2 * CARRIER_GUARD + 3:

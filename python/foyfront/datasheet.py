@@ -443,8 +443,9 @@ def not_measured(foyfront, pending, params):
     """Plain list of what no figure here covers."""
     lines = []
     if pending_reason(pending, "foyfront", "spec", "booster_margin"):
-        lines.append("The gain-booster loops inside each OTA are not measured, because no port of the cells "
-                     "opens them (the row `booster_margin` is pending).")
+        lines.append("The gain-booster loops have no signed-off margin (the row `booster_margin` is pending). "
+                     "Their probes read 14 of the 16 loop conditions, but OTA2's differential booster loops in "
+                     "its unity-feedback idle give no loop gain (the note on loops inside the cells).")
     lines.append("The back end is an ideal 8-bit quantiser in the ramp analysis and in the model, so its gain, "
                  "offset and noise are in no figure here.")
     jitter = sorted({name for found in params.values() for name in flatten(found) if "jitter" in name.lower()})
@@ -466,6 +467,11 @@ def not_measured(foyfront, pending, params):
     else:
         lines.append("Mismatch is not simulated in CI.")
     lines.append("SNDR, SFDR, INL and DNL come from the model only. No sine or slow ramp was run on transistors.")
+    lines.append("The model does not carry the slow recovery of OTA1 at ss_cold after a conversion whose first "
+                 "digit jumps from -1 to +1 (design review M2), which a 1 MHz full-scale sine can make at its "
+                 "zero crossings, so its SNDR at ss_cold can read high.")
+    lines.append("The sequencer's power is the flow's estimate at tt with a fixed switching activity on every "
+                 "net, not a simulation of its waveforms.")
     return lines
 
 

@@ -39,19 +39,19 @@ The stage-1 feedback capacitor is a compound network of two banks, A and B, each
 
 ## Results
 
-Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit dcb96be, whose `signoff run` ended SIGNOFF PASS for `signoff/mdac1_core.toml` and `signoff/crossed.toml` and SIGNOFF OPEN for `signoff/foyfront.toml`, open only on the items of `signoff/pending`. The stage-1 core is the extracted layout (Magic's capacitances, its parallel fingers joined by `make extract`) in every whole-circuit, stability and noise bench; every other block is its schematic. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner.
+Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit a6e9988 with an empty HOME, whose `signoff run` ended SIGNOFF PASS for `signoff/mdac1_core.toml` and `signoff/crossed.toml` and SIGNOFF OPEN for `signoff/foyfront.toml`, open only on the booster row of `signoff/pending`. The stage-1 core is the extracted layout (Magic's capacitances, its parallel fingers joined by `make extract`) in every whole-circuit, stability, noise and model block bench; every other block is its schematic. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner. `doc/datasheet.md` holds the same run with its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | ramp steps more than 1 LSB off (`ramp`, 64 steps) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| worst residue error, referred to input (`ramp`) | 0.9 mV | 0.468 | 0.353 | 0.590 | 0.388 | 0.372 | met |
-| the same with mismatch, three fixed seeds at tt | 1.2 mV | 0.675, 0.493, 0.486 | | | | | met |
-| input-referred noise at 125 C (`noise`, estimate) | 230 uV rms | 191.3 | 181.3 | 181.3 | 200.7 | 200.7 | met |
-| stage-1 amplify phase margin (`stability`) | 55 deg | 81.0 | 83.3 | 81.7 | 81.0 | 79.1 | met |
+| worst residue error, referred to input (`ramp`) | 0.9 mV | 0.462 | 0.344 | 0.580 | 0.386 | 0.371 | met |
+| the same with mismatch, three fixed seeds at tt | 1.2 mV | 0.862, 0.828, 0.801 | | | | | met |
+| input-referred noise at 125 C (`noise`, estimate) | 230 uV rms | 191.3 | 181.3 | 181.3 | 200.6 | 200.6 | met |
+| stage-1 amplify phase margin (`stability`) | 55 deg | 81.1 | 83.1 | 81.7 | 81.0 | 79.0 | met |
 | stage-2 amplify phase margin | 55 deg | 86.4 | 89.0 | 87.8 | 85.9 | 84.5 | met |
-| common-mode loop margins, stage 1 and 2 (estimates) | 55 deg | 97.7, 93.5 | 98.5, 97.0 | 98.9, 95.6 | 97.0, 92.2 | 98.9, 93.7 | met |
-| unity-feedback margins, OTA1 and OTA2 | 55 deg | 80.9, 87.0 | 84.1, 93.7 | 82.0, 89.8 | 80.4, 84.7 | 78.3, 82.7 | met |
-| gain-booster loops | 55 deg | | | | | | not measured, open |
+| common-mode loop margins, stage 1 and 2 (estimates) | 55 deg | 97.5, 93.5 | 98.5, 97.0 | 98.7, 95.6 | 96.8, 92.3 | 98.7, 93.7 | met |
+| unity-feedback margins, OTA1 and OTA2 | 55 deg | 80.9, 87.0 | 84.0, 93.7 | 82.0, 89.9 | 80.4, 84.7 | 78.3, 82.8 | met |
+| gain-booster loops, 14 of 16 that read | 55 deg | 69.9 | 73.3 | 71.6 | 67.7 | 67.6 | open |
 | supply power (`power`, two conversions) | 3.5 mW | 2.10 | | | | | met |
 | bias start-up (`startup`) | 5 us | 0.020 | 0.137 | 0.027 | 0.014 | 0.000 | met |
 | worst switch on-resistance times load (`switches`) | 1 ns | 0.49 | 0.90 | 0.67 | 0.35 | 0.41 | met |
@@ -59,20 +59,30 @@ Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit
 | sub-ADC threshold error (`subadc`) | 50 mV | 0.17 | 0.17 | 0.17 | 2.67 | 0.17 | met |
 | banks alternate on their plates, coarse sum correct (`ramp`) | 0 steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | common mode of the first kept conversion | 0.85 to 0.95 V | 0.904 | 0.892 | 0.900 | 0.909 | 0.901 | met |
-| logic outputs unknown in reset (Icarus) | 0 | 0 | | | | | met |
-| stage-1 loop of the core alone (`core_loop`, `signoff/mdac1_core.toml`) | 55 deg | 81.0 | 83.0 | 81.6 | 80.9 | 79.0 | met |
+| SNDR, -1 dBFS near 1 MHz, 4096 points (`model`) | 55 dB (58 stretch) | 59.64 | 59.96 | 59.44 | 59.85 | 59.27 | met |
+| model's worst ramp residue error (`model`) | | 0.464 | 0.385 | 0.534 | 0.383 | 0.355 | |
+| model against transistors, same corner | 0.25 mV | 0.001 | 0.041 | 0.046 | 0.003 | 0.016 | met |
+| INL and DNL of the model over a slow ramp (LSB) | | 0.31, 0.33 | 0.29, 0.14 | 0.36, 0.30 | 0.24, 0.30 | 0.26, 0.27 | |
+| logic bench failures, reset unknowns (Icarus, around the model) | 0, 0 | 0, 0 | | | | | met |
+| routed logic: violations, setup and hold slack (`flow`, ss and ff, 5% derate) | 0, 0 ns, 0 ns | 0, 0.060, 0.159 | | | | | met |
+| stage-1 loop of the core alone (`core_loop`, `signoff/mdac1_core.toml`) | 55 deg | 81.1 | 83.2 | 81.7 | 80.9 | 79.0 | met |
 | summing node to its own output, extracted | 0.5 fF | 0 | | | | | met |
 | worst p/n imbalance of a charge net's coupling, extracted | 0.5 fF | 0.37 | | | | | met |
+| planted faults (bias start-up, OTA2 tail digit, bank reset overlap, layout bank plate) | caught | 4 of 4 | | | | | met |
 
-The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 182.2 to 199.2 uV rms. The booster loops close inside each OTA, and no port of the cells opens them, so their row stays open in `signoff/pending` (see the note on loops inside the cells). The SNDR row, the model's agreement with the transistors, the logic bench around the model and the routed sequencer are not built yet and stand in `signoff/pending`, so the verdict of `signoff/foyfront.toml` is SIGNOFF OPEN, not a sign-off.
+The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 182.1 to 199.1 uV rms. The booster row stays open in `signoff/pending` after three attempts: the booster outputs and cascode gates are now ports of both stages with a Tian probe in each join, and 14 of the 16 loop conditions read 67.6 degrees or more, but OTA2's differential booster loops in its unity-feedback idle read a return ratio of -1 at every frequency, which is no loop gain (the note on loops inside the cells). So the verdict of `signoff/foyfront.toml` is SIGNOFF OPEN, not a sign-off.
 
-Before the core was drawn, the same rows on its schematic gave a worst residue error of 0.078 mV at tt and 0.191 mV at ss_hot (64 steps, the ramp run-time note), a stage-1 margin of 84.6 degrees at tt (`stability` through `signoff sim --schematic`, commit 0ecb93b) and noise of 201.5 uV rms at ff_hot (`noise` the same way, commit f672826). The extraction adds wiring to the stage-1 output and ground shields to the charge nets, which slow the stage-1 loop (crossover 44 to 33 MHz at tt) and leave a residue error that falls by about 0.7 mV across each stage-1 segment of the ramp. The whole CI run took 123 CPU-minutes (user and sys) in that clean clone, against a budget of 170.
+The model (`doc/model.md`) takes every parameter from block benches that its `model` bench runs on the cells at the same corner, and its worst ramp error comes within 0.05 mV of the transistors' at every corner. Its SNDR is the specification's figure and its INL and DNL are records; no sine or slow ramp was run on transistors. At ss_cold a conversion whose first digit jumps from -1 to +1 leaves OTA1 short of settling, which the model does not carry (design review M2), so its SNDR there can read high.
 
-Other records, outside CI: the ramp over ten mismatch seeds at tt (`make mc`), which gives a worst residue error of 0.806 mV, a mean of 0.642 mV and a standard deviation of 0.111 mV over the seeds on the extracted core (`doc/mc.md`, commit 24e5e88), and 0.444, 0.302 and 0.099 mV on the core's schematic (`doc/mc_schematic.md`, commit c44022a), with no seed over the 1.2 mV limit; every short bench at eight crossed corners (`make crossed`, `doc/crossed_corners.md`); the ramp with a summing-node coupling put into the schematic (`make coupling`, design review L2). `make typ RAMP=64` took 13.1 CPU-minutes in a clean clone of commit 24e5e88, the extraction and installs included, against the budget of 16 for the ramp at tt with the extracted core.
+The routed logic (`foyfront_logic`, the sequencer and both sub-ADC logic blocks) covers 6,239 um2 of die with 2,954 um2 of cells. Its power at tt and 160 MHz is 0.72 mW from the flow's estimate with a switching activity of 0.125 on every net, beside the 2.10 mW of the analog supply, so the front end draws about 2.82 mW, and its Walden figure of merit is 376 fJ a conversion step with the worst-corner ENOB of 9.55 bits. The logic's power is over the 0.3 mW that the plan budgeted for it; no row judges it.
+
+The whole CI run took 83.0 CPU-minutes (82.3 user and 0.7 sys) and 16.2 minutes on 8 cores in that clean clone, against a budget of 190.
+
+Other records, outside CI: the ramp over ten mismatch seeds at tt (`make mc`), which gives a worst residue error of 0.806 mV, a mean of 0.642 mV and a standard deviation of 0.111 mV over the seeds on the extracted core (`doc/mc.md`, commit 24e5e88, before the booster ports were drawn), and 0.444, 0.302 and 0.099 mV on the core's schematic (`doc/mc_schematic.md`, commit c44022a), with no seed over the 1.2 mV limit; every short bench at eight crossed corners (`make crossed`, `doc/crossed_corners.md`); the ramp with a summing-node coupling put into the schematic (`make coupling`, design review L2).
 
 ## Stage-1 core layout
 
-The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, in eight hand-placed rows of transistors under the MIM array, the switch rows next to the array. Sources and drains go up and gates go down on met1 to met2 tracks in the channels between the rows, and the tracks run sideways to met3 spines at the two edges. The 16 signal units of Cs1 and the banks (22 um, as in the schematic) sit in two rows in common centroid, ringed by dummy units of the same size on vss, and the input pair, the fold sources and the sinks are interdigitated with dummies at the row ends. The summing nodes rise on met4 over a grounded met3 plate and have ground tracks beside them in every channel. The OTA outputs `amp1p/amp1n` and the network side `out1p/out1n` stay separate nets inside the core.
+The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, in eight hand-placed rows of transistors under the MIM array, the switch rows next to the array. Sources and drains go up and gates go down on met1 to met2 tracks in the channels between the rows, and the tracks run sideways to met3 spines at the two edges. The 16 signal units of Cs1 and the banks (22 um, as in the schematic) sit in two rows in common centroid, ringed by dummy units of the same size on vss, and the input pair, the fold sources and the sinks are interdigitated with dummies at the row ends. The summing nodes rise on met4 over a grounded met3 plate and have ground tracks beside them in every channel. The OTA outputs `amp1p/amp1n` and the network side `out1p/out1n` stay separate nets inside the core. So do the four booster outputs (`bopp bopn bonp bonn`) and the cascode gates that they drive (`gpp gpn gnp gnn`), each on a spine and a port of its own, joined at the top level, so that a bench can open the booster loops.
 
 Every charge net must see the same neighbours as its mirror, because an unbalanced coupling to a moving net leaves a differential charge on the network. The charge nets are the two pairs of summing nodes (`s1`, `s2`), the Cs1 bottom plates and the bank top plates. Each has a ground spine and a ground track on both sides, with its mirror next in line and two ground tracks before the next pair, and a track runs exactly as far as its mirror's. The MIM array reads the same from the right with p and n swapped, the second row of the summing-node switches holds each switch where the first holds its mirror, and the input switches read the same from either end with p and n swapped. Where the edges of two switch groups would not be mirrored, a 4 um guard gap without a tap tie parts them. The stubs of the nearer track of a pair run on as far as the mirror's track, so both cross the same tracks. The note on charge-net balance gives the steps.
 
@@ -85,10 +95,10 @@ The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract
 | item | result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
-| LVS | 221 devices and 48 ports match; the `m=N mult=N` devices compare as N copies |
+| LVS | 273 devices and 56 ports match (commit a6e9988); the `m=N mult=N` devices compare as N copies |
 | planted fault (a bank unit on the wrong bottom net) | caught by LVS |
-| bounding box | 322.5 x 387.5 um, 124,956 um2 |
-| wiring capacitance | 10.76 pF |
+| bounding box | 325.3 x 387.5 um, 126,041 um2 (commit a6e9988) |
+| wiring capacitance | 10.78 pF (commit a6e9988) |
 | one side of the stage-1 output to other nets, bank A in stage 1 | 355 fF (p), 390 fF (n) |
 | the same, bank B in stage 1 | 362 fF (p), 406 fF (n) |
 | one side of the stage-1 output to the other side | 26 fF (bank A), 30 fF (bank B) |

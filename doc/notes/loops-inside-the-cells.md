@@ -28,4 +28,4 @@ At tt (`signoff sim ... stability --corner tt`, extracted core) 14 of the 16 rea
 | OTA2, amplify | 87.2 / 87.3 | 84.5 / 81.1 |
 | OTA2, unity feedback while idle | no crossing / 87.4 | 2.6 / 80.7 |
 
-The two differential readings of OTA2 in its idle phase are not loop gains. There the return ratio reads -1 at every frequency from 100 kHz to 1 GHz, with the booster output and gate moving together by several hundred volts for a 1 V probe drive, so the probe sees a node pair that nothing holds. A single probe on one booster gives the same. The circuit itself is not near oscillation in that phase: a 2 uA, 2 ns current kick into a p and an n booster output of the idle OTA2, in a transient from the same operating point, decays in about 20 ns without ringing, exactly as the same kick into the amplifying OTA2 (87 degrees) does. So the row prints a failure while any reading lacks a clean crossing, and stays open in `signoff/pending` with its best figure of 69.9 degrees over the loops that read. Why the idle configuration makes the Tian probe degenerate was not found.
+The two differential readings of OTA2 in its idle phase are not loop gains. There the return ratio reads -1 at every frequency from 100 kHz to 1 GHz, with the booster output and gate moving together by several hundred volts for a 1 V probe drive, so the probe sees a node pair that nothing holds. A single probe on one booster gives the same. The circuit itself is not near oscillation in that phase: a 2 uA, 2 ns current kick into a p and an n booster output of the idle OTA2, in a transient from the same operating point, decays in about 20 ns without ringing, exactly as the same kick into the amplifying OTA2 (87 degrees) does. So the row prints a failure while any reading lacks a clean crossing, and stays open in `signoff/pending`. Over the five corners of the sign-off run of commit a6e9988 the 14 loops that read give 67.6 (ff_hot) to 88.5 degrees, and the two idle readings stay degenerate at every corner. Why the idle configuration makes the Tian probe degenerate was not found.
