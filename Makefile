@@ -6,7 +6,7 @@ CONFIG := signoff/foyfront.toml
 CORE_SCHEMATIC := circuits/tg.spice circuits/boost.spice circuits/sccmfb.spice circuits/ota1.spice circuits/mdac1_core.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl model sequencer flow typ corners mc coupling crossed test pytest signoff layout extract plot datasheet clean
+.PHONY: all deps rtl model sequencer flow typ corners mc coupling crossed sine test pytest signoff layout extract plot datasheet clean
 
 all: rtl
 
@@ -110,6 +110,16 @@ DATASHEET_MISSING ?=
 datasheet: deps
 	python3 -m foyfront.datasheet --runs build/signoff --out doc/datasheet.md \
 	  $(if $(DATASHEET_MISSING),--accept-missing $(DATASHEET_MISSING))
+
+# the whole circuit across the zero crossings of the model's SNDR sine, at every corner (outside CI)
+sine: deps rtl extract
+	rm -rf build/sine && mkdir -p build/sine
+	for corner in $(CORNERS); do \
+	  signoff sim benches/records.toml sine_segment --corner $$corner --samples 0 --out build/sine/$$corner \
+	    > build/sine/$$corner.log 2>&1; \
+	  echo "$$corner exit $$?"; grep -h -E "^(lag_ns|offset_mv|worst_residual_mv|jump_residual_mv|jumps|error_mv) " \
+	    build/sine/$$corner/spec/sine_segment/$$corner/*.log; \
+	done | tee build/sine/summary.txt
 
 pytest: deps
 	python3 -m pytest -q tests

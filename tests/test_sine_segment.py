@@ -1,0 +1,65 @@
+import math
+
+import numpy as np
+import pytest
+
+from foyfront.sine_segment import RATE_HZ, SINE_HZ, SegmentError, fit, main, read_steps
+
+
+def segment(lag_ns=3.0, offset_mv=0.1, kick_mv=0.0, steps=14):
+    """Samples of the bin-409 sine, the error of a lag and an offset, and a kick at step 7."""
+    amplitude = 600 * 10 ** (-1 / 20)
+    omega = 2 * math.pi * SINE_HZ
+    times = np.arange(steps) / RATE_HZ + 1.3e-7
+    vin = amplitude * np.sin(omega * times)
+    slope = 1e-9 * amplitude * omega * np.cos(omega * times)
+    error = offset_mv - lag_ns * slope
+    if kick_mv:
+        error[7] += kick_mv
+    d1 = np.where(vin > 150, 1, np.where(vin < -150, -1, 0))
+    return vin, d1, error
+
+
+def test_lag_and_offset_come_back():
+    result = fit(*segment())
+    assert result["lag_ns"] == pytest.approx(3.0, rel=1e-3)
+    assert result["offset_mv"] == pytest.approx(0.1, abs=1e-3)
+    assert result["worst_residual_mv"] < 1e-3
+
+
+def test_a_kick_stays_in_the_residual():
+    # 0.5 mV at one step moves the fit a little; most of it stays at that step
+    result = fit(*segment(kick_mv=0.5))
+    residual = result["residual_mv"]
+    assert np.argmax(np.abs(residual)) == 6
+    assert residual[6] == pytest.approx(0.5, abs=0.1)
+
+
+def test_jumps_of_the_first_digit_are_counted():
+    vin, d1, error = segment()
+    d1 = np.zeros_like(d1)
+    d1[5], d1[6] = -1, 1
+    result = fit(vin, d1, error)
+    assert result["jumps"] == 1
+    assert result["jump_residual_mv"] < 1e-3
+
+
+def test_too_few_steps_fail():
+    vin, d1, error = segment(steps=4)
+    with pytest.raises(SegmentError):
+        fit(vin, d1, error)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "ramp_steps.csv"
+    path.write_text("step,vin_mv,d1,d2\n0,1.0,1,0\n")
+    with pytest.raises(SegmentError):
+        read_steps(path)
+    assert main([str(path)]) == 1
+
+
+def test_truncated_table_fails(tmp_path):
+    path = tmp_path / "ramp_steps.csv"
+    path.write_text("step,vin_mv,d1,d2,coarse,bank,residue_mv,ideal_mv,error_mv,code,ideal_code\n0,1.0,1,0,5,A,1.0,1.0,")
+    with pytest.raises(SegmentError):
+        read_steps(path)
