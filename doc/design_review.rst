@@ -256,10 +256,12 @@ drawn and extracted after it.
        the Cs1 bottom plates. A 1 MHz full-scale sine steps by up to 0.34 V at
        its zero crossings and can make the same digit jump.
      - minor
-     - None yet. The model does not carry this, so its SNDR at ss_cold can read
-       high by this effect.
-     - Not covered; the ramp never makes such a jump, and no transistor run of
-       the sine exists.
+     - None in the circuit. The model does not carry this recovery, and its
+       stage bench walks the input by at most 0.3 V so that its fits hold.
+     - ``make sine`` (``doc/sine_segment.md``): the whole circuit across three
+       zero crossings of the sine at every corner. With the input network's
+       lag taken off, no step is more than 0.75 mV off and the conversion after
+       a digit jump is no worse than its neighbours (0.27 mV at ss_cold).
    * - B1
      - The booster loops close inside each OTA, so no port drive opens them and
        their margin row had no figure.

@@ -72,7 +72,7 @@ Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit
 
 The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 182.1 to 199.1 uV rms. The booster row stays open in `signoff/pending` after three attempts: the booster outputs and cascode gates are now ports of both stages with a Tian probe in each join, and 14 of the 16 loop conditions read 67.6 degrees or more, but OTA2's differential booster loops in its unity-feedback idle read a return ratio of -1 at every frequency, which is no loop gain (the note on loops inside the cells). So the verdict of `signoff/foyfront.toml` is SIGNOFF OPEN, not a sign-off.
 
-The model (`doc/model.md`) takes every parameter from block benches that its `model` bench runs on the cells at the same corner, and its worst ramp error comes within 0.05 mV of the transistors' at every corner. Its SNDR is the specification's figure and its INL and DNL are records; no sine or slow ramp was run on transistors. At ss_cold a conversion whose first digit jumps from -1 to +1 leaves OTA1 short of settling, which the model does not carry (design review M2), so its SNDR there can read high.
+The model (`doc/model.md`) takes every parameter from block benches that its `model` bench runs on the cells at the same corner, and its worst ramp error comes within 0.05 mV of the transistors' at every corner. Its SNDR is the specification's figure and its INL and DNL are records; no sine or slow ramp was run on transistors. The model does not carry the slow recovery of OTA1 after an input step of 0.6 V or more (design review M2); the sine's own steps are half that, and the whole circuit across three of its zero crossings stays within 0.75 mV at every corner once the input network's lag is taken off (`make sine`, `doc/sine_segment.md`).
 
 The routed logic (`foyfront_logic`, the sequencer and both sub-ADC logic blocks) covers 6,239 um2 of die with 2,954 um2 of cells. Its power at tt and 160 MHz is 0.72 mW from the flow's estimate with a switching activity of 0.125 on every net, beside the 2.10 mW of the analog supply, so the front end draws about 2.82 mW, and its Walden figure of merit is 376 fJ a conversion step with the worst-corner ENOB of 9.55 bits. The logic's power is over the 0.3 mW that the plan budgeted for it; no row judges it.
 
@@ -124,6 +124,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 | `make test` | the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make corners`, `make mc` | the ramp at the five corners, and at tt over ten mismatch seeds with its statistics in `doc/mc.md` |
 | `make crossed` | every short bench at the crossed corners of `signoff/crossed.toml` |
+| `make sine` | the whole front end across zero crossings of the model's SNDR sine at every corner, with the input lag fitted off |
 | `make coupling` | the ramp with 5 fF from each stage-1 summing node to its own output, on a patched copy |
 | `make model` | builds the real-number model and its bench into `build/model/` |
 | `make sequencer` | the logic's reset test, then the self-checking bench around the model, in Icarus |

@@ -115,7 +115,7 @@ Every corner meets the agreement goal of 0.25 mV and the SNDR row of 55 dB, and 
 
 ## What the model leaves out
 
-- The model's transfer is linear in each term. At ss_cold a conversion whose D1 jumps from -1 to +1 with a large input step leaves stage 1 up to 7 mV short, which no term carries (see the note on memory between conversions). The ramp never makes such a step.
+- The model's transfer is linear in each term. At ss_cold a conversion whose D1 jumps from -1 to +1 with a large input step leaves stage 1 up to 7 mV short, which no term carries (see the note on memory between conversions). The ramp never makes such a step, and the sine's steps of up to 0.34 V left no such error on transistors (`doc/sine_segment.md`).
 - Comparator noise, kickback and metastability, and the clipping of an OTA at its rails, are not modelled.
 - Reference drops are inside the fitted DAC terms, at the bench's 10 ohm and 1 nF per reference.
 - The parameters are measured at the five corners only, and the noise terms at the corner's own temperature, where the `noise` row takes 125 C.
