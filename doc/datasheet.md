@@ -289,5 +289,5 @@ The model takes these parameters from block benches at each corner.
 - Noise is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 - Mismatch in CI is 3 fixed seeds of the ramp at tt. Longer seed runs (`make mc`) are kept outside CI, and no yield is drawn from them.
 - SNDR, SFDR, INL and DNL come from the model only. No sine or slow ramp was run on transistors.
-- The model does not carry the slow recovery of OTA1 at ss_cold after a conversion whose first digit jumps from -1 to +1 (design review M2), which a 1 MHz full-scale sine can make at its zero crossings, so its SNDR at ss_cold can read high.
+- The model does not carry the slow recovery of OTA1 after an input step of 0.6 V or more (design review M2). The sine's steps are half that, and the whole circuit across its zero crossings (`make sine`, outside CI) stays within 0.75 mV once the input network's lag is taken off.
 - The sequencer's power is the flow's estimate at tt with a fixed switching activity on every net, not a simulation of its waveforms.
