@@ -275,3 +275,21 @@ def test_stage_that_hardly_moves_fails(tmp_path):
     raw, samples = _slew_run(tmp_path, 75e6, 3e6)
     with pytest.raises(blocks.BlockError):
         blocks.slew_rates(raw, samples)
+
+
+def test_bench_includes_are_written_in(tmp_path):
+    (tmp_path / "benches" / "model").mkdir(parents=True)
+    (tmp_path / "benches" / "part.inc").write_text("R1 a 0 1k\n")
+    deck = tmp_path / "benches" / "model" / "deck.sp"
+    deck.write_text("title\n.include benches/part.inc\nV1 a 0 1\n.end\n")
+    lines = blocks.prepare_deck(deck, "/h.spice", "/n.spice").splitlines()
+    assert "R1 a 0 1k" in lines
+    assert not any(line.startswith(".include benches/") for line in lines)
+
+
+def test_missing_bench_include_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.write_text("title\n.include benches/absent.inc\n.end\n")
+    with pytest.raises(BlockError):
+        blocks.prepare_deck(deck, "/h.spice", "/n.spice")

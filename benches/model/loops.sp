@@ -18,64 +18,14 @@ Vdd vdd 0 {vdd}
 Itimer 0 clock 1u
 Ctimer clock 0 1p
 
-* both stages, ending in one static phase
-* p2 = 1: stage 1 amplifies onto bank A. p2 = 0: bank A unfolds into stage 2,
-* which amplifies into the back end. Both DACs sit on their middle level.
-.subckt stages vdd vss clock amp1p amp1n net1p net1n amp2p amp2n net2p net2n p2=0
+* both stages: p2 = 1 amplifies stage 1 onto bank A, p2 = 0 amplifies stage 2
+.include benches/stages.inc
 
-* references and input, 10 ohm and 1 nF at each reference, 25 ohm a side
-Vrp refps vss 1.2
-Rrp refps refp 10
-Crp refp vss 1n
-Vrn refns vss 0.6
-Rrn refns refn 10
-Crn refn vss 1n
-Vcm vcms vss 0.9
-Rcm vcms vcm 10
-Ccm vcm vss 1n
-Vin vins vss 0.9
-Rvp vins vinp 25
-Rvn vins vinn 25
-
-* controls
-Bpre pre vss V = v(clock) < 0.5 ? {vdd} : 0
-Bpreb preb vss V = {vdd} - v(pre)
-Bph2 ph2 vss V = v(clock) < 0.5 ? 0 : (v(clock) < 0.7 ? {vdd*(1 - p2)} : {vdd*p2})
-Bph1 ph1 vss V = {vdd} - v(ph2)
-Brun run vss V = v(ph1) - v(pre)
-Brunb runb vss V = {vdd} - v(run)
-Bidle idle vss V = v(ph2) + v(pre)
-Bidleb idleb vss V = {vdd} - v(idle)
-
-Xbias vdd vss ib1 ib2 bias
-Xlad refp refn tp tn vss ladder
-
-Xcore vdd vss vinp vinn refp refn vcm ib1
-+ amp1p amp1n net1p net1n s2p s2n net2p net2n dac2p dac2n
-+ ph1 ph2 ph1 ph2 ph2 ph1
-+ ph2 ph1 ph2 ph1 run runb pre preb
-+ run runb run runb vss vdd idle idleb
-+ vss vdd ph2 ph1 vss vdd pre preb
-+ g1pp g1pn g1np g1nn g1pp g1pn g1np g1nn mdac1_core
-
-Xsub2 vdd vss net1p net1n tp tn vss c2h c2l subadc
-
-Xmdac2 vdd vss refp refn vcm ib2 s2p s2n amp2p amp2n net2p net2n dac2p dac2n
-+ ph1 ph2 ph2 ph1 idle idleb idle idleb
-+ vss vdd run runb vss vdd pre preb
-+ g2pp g2pn g2np g2nn g2pp g2pn g2np g2nn mdac2
-
-* back end, 0.25 pF a side, tracking while stage 2 amplifies
-Xbtp net2p betp run runb vdd vss tg_m
-Xbtn net2n betn run runb vdd vss tg_m
-XCbp betp bebp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCbn betn bebn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XMbbp bebp run vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMbbn bebn run vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-.ends stages
-
-Xa vdd 0 clock aa1p aa1n an1p an1n aa2p aa2n an2p an2n stages p2=1
-Xs vdd 0 clock sa1p sa1n sn1p sn1n sa2p sa2n sn2p sn2n stages p2=0
+* each booster output joined to its cascode gate
+Xa vdd 0 clock aa1p aa1n an1p an1n aa2p aa2n an2p an2n
++ a1pp a1pn a1np a1nn a1pp a1pn a1np a1nn a2pp a2pn a2np a2nn a2pp a2pn a2np a2nn stages p2=1
+Xs vdd 0 clock sa1p sa1n sn1p sn1n sa2p sa2n sn2p sn2n
++ s1pp s1pn s1np s1nn s1pp s1pn s1np s1nn s2pp s2pn s2np s2nn s2pp s2pn s2np s2nn stages p2=0
 
 * Tian probes, a voltage in series from the network side and a current into the amplifier side
 Vap1 an1p aa1p dc 0 ac 0

@@ -63,10 +63,29 @@ def prepare_deck(source, header, netlist):
     lines = Path(source).read_text().splitlines()
     if not lines:
         raise BlockError(f"{source} is empty")
+    lines = lines[:1] + inline_benches(lines[1:], Path(source))
     seeds = [line for line in lines[1:] if line.lower().startswith(".option seed")]
     kept = [line for line in lines[1:]
             if not line.lower().startswith(".include circuits/") and line not in seeds]
     return "\n".join([lines[0], *seeds, f".include {header}", f".include {netlist}", *kept]) + "\n"
+
+
+def inline_benches(lines, source):
+    """The text of each `.include benches/...` in place, as signoff does, because
+    the deck runs in its own folder."""
+    root = next((folder.parent for folder in source.resolve().parents if folder.name == "benches"), None)
+    result = []
+    for line in lines:
+        if line.lower().startswith(".include benches/"):
+            if root is None:
+                raise BlockError(f"{source} includes {line.split()[1]} but lies outside benches/")
+            included = root / line.split()[1]
+            if not included.is_file():
+                raise BlockError(f"{source}: {included} is missing")
+            result += included.read_text().splitlines()
+        else:
+            result.append(line)
+    return result
 
 
 def simulate(text, name, folder):

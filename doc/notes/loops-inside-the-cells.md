@@ -19,7 +19,7 @@ OTA2's unity-feedback loop first closed inside `mdac2` too, through its autozero
 
 The third attempt splits each booster's output from its cascode gate. `ota1` and `ota2` take the booster outputs (`bopp bopn bonp bonn`) and the cascode gates (`gpp gpn gnp gnn`) as ports, `mdac1_core` and `mdac2` bring them out, and the top level joins each pair. The drawn core carries them as eight more spines and labels (LVS match, DRC clean, the core's couplings unchanged at 0 and 0.37 fF). The `stability` bench puts a Tian probe in each of the 16 joins and drives the two boosters of a kind together, differentially and in common mode, with the other kind's loops closed.
 
-At tt (`signoff sim ... stability --corner tt`, extracted core) 14 of the 16 readings give a normal loop gain, 30 to 40 dB at low frequency and falling through 0 dB at 10 to 49 MHz:
+At tt (`signoff sim signoff/foyfront.toml stability --corner tt` on the extracted core, the files of commit 1bb69c8) 14 of the 16 readings give a normal loop gain, 30 to 40 dB at low frequency and falling through 0 dB at 10 to 49 MHz:
 
 | OTA and phase | p boosters, dm / cm (deg) | n boosters, dm / cm (deg) |
 |---|---|---|
@@ -28,4 +28,4 @@ At tt (`signoff sim ... stability --corner tt`, extracted core) 14 of the 16 rea
 | OTA2, amplify | 87.2 / 87.3 | 84.5 / 81.1 |
 | OTA2, unity feedback while idle | no crossing / 87.4 | 2.6 / 80.7 |
 
-The two differential readings of OTA2 in its idle phase are not loop gains. There the return ratio reads -1 at every frequency from 100 kHz to 1 GHz, with the booster output and gate moving together by several hundred volts for a 1 V probe drive, so the probe sees a node pair that nothing holds. A single probe on one booster gives the same. The circuit itself is not near oscillation in that phase: a 2 uA, 2 ns current kick into a p and an n booster output of the idle OTA2, in a transient from the same operating point, decays in about 20 ns without ringing, exactly as the same kick into the amplifying OTA2 (87 degrees) does. So the row prints a failure while any reading lacks a clean crossing, and stays open in `signoff/pending`. Over the five corners of the sign-off run of commit a6e9988 the 14 loops that read give 67.6 (ff_hot) to 88.5 degrees, and the two idle readings stay degenerate at every corner. Why the idle configuration makes the Tian probe degenerate was not found.
+The two differential readings of OTA2 in its idle phase are not loop gains. There the return ratio reads -1 at every frequency from 100 kHz to 1 GHz, with the booster output and gate moving together by several hundred volts for a 1 V probe drive, so the probe sees a node pair that nothing holds. A single probe on one booster gives the same. The circuit itself is not near oscillation in that phase: a 2 uA, 2 ns current kick into a p and an n booster output of the idle OTA2, in a transient from the same operating point (a scratch copy of that run's deck at tt, not committed), decays in about 20 ns without ringing, exactly as the same kick into the amplifying OTA2 (87 degrees) does. So the row prints a failure while any reading lacks a clean crossing, and stays open in `signoff/pending`. Over the five corners of the sign-off run of commit a6e9988 the 14 loops that read give 67.6 (ff_hot) to 88.5 degrees, and the two idle readings stay degenerate at every corner. Why the idle configuration makes the Tian probe degenerate was not found.

@@ -4,4 +4,4 @@ The model bench first took each stage's slew rate as the steepest slope of its o
 
 Fix: the rate is the steepest slope over 1 ns while the output lies between 40% and 80% of where it ends, which leaves out the feedthrough at the start and the bend into the rail at the end. At tt this gives 74.5 and 92.7 V/us, so slewing lasts about 2 ns on a 0.58 V residue, where the first figures would have left settling linear.
 
-Figures: the stage bench of the model at tt through `signoff sim signoff/foyfront.toml model`, read again from its raw file.
+Figures: the stage bench of the model at tt through `signoff sim signoff/foyfront.toml model` while the bench was written (before commit eee5264), read again from its raw file.
