@@ -92,7 +92,21 @@ end
 optran 0 0 0 10n 0.9u 0
 option keepopinfo
 
+* probe sources
+* An alter of acmag or acphase holds for every later analysis, so every AC run
+* below first turns all of them off and then drives only its own.
+set probes = ( vsp1 isp1 vsn1 isn1 vsp2 isp2 vsn2 isn2 vap1 iap1 van1 ian1 vap2 iap2 van2 ian2 )
+foreach group s1 s2 a1 a2
+  foreach side pp pn np nn
+    set probes = ( $probes vb{$group}{$side} ib{$group}{$side} )
+  end
+end
+
 * differential voltage drives
+foreach probe $probes
+  alter @{$probe}[acmag] = 0
+  alter @{$probe}[acphase] = 0
+end
 alter @vap1[acmag] = 1
 alter @van1[acmag] = 1
 alter @van1[acphase] = 180
@@ -106,18 +120,6 @@ alter @vap2[acmag] = 1
 alter @van2[acmag] = 1
 alter @van2[acphase] = 180
 ac dec 20 100k 3g
-alter @vap1[acmag] = 0
-alter @van1[acmag] = 0
-alter @van1[acphase] = 0
-alter @vsp1[acmag] = 0
-alter @vsn1[acmag] = 0
-alter @vsn1[acphase] = 0
-alter @vsp2[acmag] = 0
-alter @vsn2[acmag] = 0
-alter @vsn2[acphase] = 0
-alter @vap2[acmag] = 0
-alter @van2[acmag] = 0
-alter @van2[acphase] = 0
 let cm = (op1.sa1p + op1.sa1n)/2
 echo "amp1_cm_sample_v = $&cm"
 let cm = (op1.aa1p + op1.aa1n)/2
@@ -135,15 +137,15 @@ let tva2 = -(v(aa2p) - v(aa2n))/(v(an2p) - v(an2n))
 * Each kind of drive has a run of its own: the extracted core is not exactly
 * symmetric, and a common-mode drive in the same run leaks into the
 * differential figures.
+foreach probe $probes
+  alter @{$probe}[acmag] = 0
+  alter @{$probe}[acphase] = 0
+end
 alter @iap1[acmag] = 1
 alter @ian1[acmag] = 1
 alter @isp2[acmag] = 1
 alter @isn2[acmag] = 1
 ac dec 20 100k 3g
-alter @iap1[acmag] = 0
-alter @ian1[acmag] = 0
-alter @isp2[acmag] = 0
-alter @isn2[acmag] = 0
 
 * common-mode loops
 * The CMFB senses the OTA outputs inside the cell, behind amp1 and behind
@@ -183,6 +185,10 @@ foreach name $loops
 end
 
 * differential current drives
+foreach probe $probes
+  alter @{$probe}[acmag] = 0
+  alter @{$probe}[acphase] = 0
+end
 alter @iap1[acmag] = 1
 alter @ian1[acmag] = 1
 alter @ian1[acphase] = 180
@@ -196,18 +202,6 @@ alter @iap2[acmag] = 1
 alter @ian2[acmag] = 1
 alter @ian2[acphase] = 180
 ac dec 20 100k 3g
-alter @iap1[acmag] = 0
-alter @iap1[acphase] = 0
-alter @ian1[acmag] = 0
-alter @ian1[acphase] = 0
-alter @isp1[acmag] = 0
-alter @isp1[acphase] = 0
-alter @isn1[acmag] = 0
-alter @isn1[acphase] = 0
-alter @isp2[acmag] = 0
-alter @isp2[acphase] = 0
-alter @isn2[acmag] = 0
-alter @isn2[acphase] = 0
 let tia1 = (2 + i(vap1) - i(van1))/(i(van1) - i(vap1))
 let tis1 = (2 + i(vsp1) - i(vsn1))/(i(vsn1) - i(vsp1))
 let tis2 = (2 + i(vsp2) - i(vsn2))/(i(vsn2) - i(vsp2))
@@ -246,6 +240,10 @@ foreach kind p n
     if $angle > 90
       set mode = dm
     end
+    foreach probe $probes
+      alter @{$probe}[acmag] = 0
+      alter @{$probe}[acphase] = 0
+    end
     foreach group s1 s2 a1 a2
       alter @vb{$group}{$kind}p[acmag] = 1
       alter @vb{$group}{$kind}n[acmag] = 1
@@ -253,19 +251,17 @@ foreach kind p n
     end
     ac dec 20 100k 3g
     set vplot = $curplot
+    foreach probe $probes
+      alter @{$probe}[acmag] = 0
+      alter @{$probe}[acphase] = 0
+    end
     foreach group s1 s2 a1 a2
-      alter @vb{$group}{$kind}p[acmag] = 0
-      alter @vb{$group}{$kind}n[acmag] = 0
-      alter @vb{$group}{$kind}n[acphase] = 0
       alter @ib{$group}{$kind}p[acmag] = 1
       alter @ib{$group}{$kind}n[acmag] = 1
       alter @ib{$group}{$kind}n[acphase] = $angle
     end
     ac dec 20 100k 3g
     foreach group s1 s2 a1 a2
-      alter @ib{$group}{$kind}p[acmag] = 0
-      alter @ib{$group}{$kind}n[acmag] = 0
-      alter @ib{$group}{$kind}n[acphase] = 0
       let bp = {$vplot}.{$group}b{$kind}p
       let bn = {$vplot}.{$group}b{$kind}n
       let gp = {$vplot}.{$group}g{$kind}p
