@@ -17,15 +17,18 @@ OTA2's unity-feedback loop first closed inside `mdac2` too, through its autozero
 
 ## Booster loops through split ports
 
-The third attempt splits each booster's output from its cascode gate. `ota1` and `ota2` take the booster outputs (`bopp bopn bonp bonn`) and the cascode gates (`gpp gpn gnp gnn`) as ports, `mdac1_core` and `mdac2` bring them out, and the top level joins each pair. The drawn core carries them as eight more spines and labels (LVS match, DRC clean, the core's couplings unchanged at 0 and 0.37 fF). The `stability` bench puts a Tian probe in each of the 16 joins and drives the two boosters of a kind together, differentially and in common mode, with the other kind's loops closed.
+The booster outputs (`bopp bopn bonp bonn`) and the cascode gates that they drive (`gpp gpn gnp gnn`) are ports of `ota1`, `ota2`, `mdac1_core` and `mdac2`, joined at the top level. The drawn core carries them as eight more spines and labels. The `stability` bench puts a Tian probe in each of the 16 joins and drives the two boosters of a kind together, differentially and in common mode, with the other kind's loops closed.
 
-At tt (`signoff sim signoff/foyfront.toml stability --corner tt` on the extracted core, the files of commit 1bb69c8) 14 of the 16 readings give a normal loop gain, 30 to 40 dB at low frequency and falling through 0 dB at 10 to 49 MHz:
+For a while two of the 16 readings, OTA2's differential booster loops in its unity-feedback idle, read a return ratio of -1 at every frequency, and the row was written up as out of reach. The fault was in the bench. The differential current-drive run set `@iap2[acmag]`, `@ian2[acmag]` and `@ian2[acphase]`, and the block after it cleared the other probes but not those three. An `alter` of an AC magnitude holds for every later analysis of the run, so each booster run that followed also pushed a differential current into the idle OTA2's outputs. The booster output and gate then moved together by hundreds of volts, and the probe read -1. Now every AC run starts from one block that turns every probe source off, and then drives only its own.
 
-| OTA and phase | p boosters, dm / cm (deg) | n boosters, dm / cm (deg) |
-|---|---|---|
-| OTA1, unity feedback while sampling | 74.4 / 70.4 | 78.4 / 77.9 |
-| OTA1, amplify | 75.0 / 69.9 | 76.5 / 77.5 |
-| OTA2, amplify | 87.2 / 87.3 | 84.5 / 81.1 |
-| OTA2, unity feedback while idle | no crossing / 87.4 | 2.6 / 80.7 |
+With that, all 16 loops cross 0 dB cleanly at every corner (`signoff sim signoff/foyfront.toml stability --corner C --samples 0` on the extracted core, commit f5d8487):
 
-The two differential readings of OTA2 in its idle phase are not loop gains. There the return ratio reads -1 at every frequency from 100 kHz to 1 GHz, with the booster output and gate moving together by several hundred volts for a 1 V probe drive, so the probe sees a node pair that nothing holds. A single probe on one booster gives the same. The circuit itself is not near oscillation in that phase: a 2 uA, 2 ns current kick into a p and an n booster output of the idle OTA2, in a transient from the same operating point (a scratch copy of that run's deck at tt, not committed), decays in about 20 ns without ringing, exactly as the same kick into the amplifying OTA2 (87 degrees) does. So the row prints a failure while any reading lacks a clean crossing, and stays open in `signoff/pending`. Over the five corners of the sign-off run of commit a6e9988 the 14 loops that read give 67.6 (ff_hot) to 88.5 degrees, and the two idle readings stay degenerate at every corner. Why the idle configuration makes the Tian probe degenerate was not found.
+| corner | OTA1 p, dm / cm (deg) | OTA1 n, dm / cm (deg) | OTA2 p, dm / cm (deg) | OTA2 n, dm / cm (deg) | worst |
+|---|---|---|---|---|---|
+| tt | 74.2 / 69.6 | 78.4 / 77.3 | 87.2 / 87.3 | 84.4 / 81.1 | 69.6 |
+| ss_cold | 76.1 / 73.1 | 78.6 / 77.7 | 88.1 / 88.4 | 84.7 / 81.6 | 73.1 |
+| ss_hot | 75.9 / 71.3 | 79.3 / 78.7 | 87.9 / 87.8 | 85.6 / 83.0 | 71.3 |
+| ff_cold | 72.1 / 67.4 | 77.6 / 75.8 | 86.2 / 86.6 | 83.2 / 78.8 | 67.4 |
+| ff_hot | 72.4 / 67.3 | 77.9 / 76.5 | 85.7 / 85.9 | 83.9 / 80.3 | 67.3 |
+
+Each figure is the worse of the sampling and amplify copies. The idle OTA2 reads 87.8 (p, dm) and 84.4 degrees (n, dm) at tt, as the amplifying OTA2 does.
