@@ -268,10 +268,8 @@ drawn and extracted after it.
      - minor
      - The booster outputs and cascode gates are ports of both stages, joined
        at the top level, and the ``stability`` bench puts a Tian probe in each
-       join. OTA2's differential booster loops in its unity-feedback idle still
-       read a return ratio of -1 at every frequency, which is no loop gain.
-     - ``stability`` (row ``booster_margin``, open in ``signoff/pending`` after
-       three attempts, the note on loops inside the cells).
+       join.
+     - ``stability`` (row ``booster_margin``, every corner).
    * - T1
      - The first routed sequencer missed setup by 1.23 ns at the slow corner:
        output budgets on the falling edge were overwritten in the SDC, set
@@ -290,3 +288,15 @@ drawn and extracted after it.
      - The logic bench checks every bank reset against that bank's
        connections, with half a tick of margin.
      - Row ``logic_bench`` and its planted fault.
+   * - D1
+     - In the ``stability`` bench the differential current-drive run left
+       ``@iap2[acmag]``, ``@ian2[acmag]`` and ``@ian2[acphase]`` set, so every
+       booster run after it drove the idle OTA2's outputs too. OTA2's
+       differential booster loops in its idle then read a return ratio of -1,
+       and the booster row was written up as out of reach.
+     - serious
+     - Every AC run starts from one block that turns every probe source off,
+       then drives only its own. All 16 booster loops cross cleanly, 67.3
+       (ff_hot) to 88.7 degrees over the five corners.
+     - ``stability`` (row ``booster_margin``, every corner); the note on loops
+       inside the cells.
