@@ -111,14 +111,25 @@ datasheet: deps
 	python3 -m foyfront.datasheet --runs build/signoff --out doc/datasheet.md \
 	  $(if $(DATASHEET_MISSING),--accept-missing $(DATASHEET_MISSING))
 
-# the whole circuit across the zero crossings of the model's SNDR sine, at every corner (outside CI)
+# the whole circuit across zero crossings of a -1 dBFS sine in bin BIN of 4096, against the model at the
+# same inputs (outside CI); the model's parameters come from MODEL_RUNS/CORNER/model_params.txt, or from a
+# model bench run first at that corner
+BIN ?= 409
+SINE_CORNERS ?= $(CORNERS)
+MODEL_RUNS ?=
 sine: deps rtl extract
 	rm -rf build/sine && mkdir -p build/sine
-	for corner in $(CORNERS); do \
-	  signoff sim benches/records.toml sine_segment --corner $$corner --samples 0 --out build/sine/$$corner \
-	    > build/sine/$$corner.log 2>&1; \
-	  echo "$$corner exit $$?"; grep -h -E "^(lag_ns|offset_mv|worst_residual_mv|jump_residual_mv|jumps|error_mv) " \
-	    build/sine/$$corner/spec/sine_segment/$$corner/*.log; \
+	for corner in $(SINE_CORNERS); do \
+	  signoff sim benches/records.toml sine_segment --corner $$corner --samples 0 --at bin=$(BIN) \
+	    --out build/sine/$$corner > build/sine/$$corner.log 2>&1; \
+	  echo "$$corner exit $$?"; \
+	  params=$(if $(MODEL_RUNS),$(MODEL_RUNS)/$$corner/model_params.txt,build/sine/model-$$corner/spec/model/$$corner/model_params.txt); \
+	  if [ ! -f $$params ]; then \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/sine/model-$$corner \
+	      > build/sine/model-$$corner.log 2>&1 || echo "$$corner model exit $$?"; \
+	  fi; \
+	  steps=$$(ls build/sine/$$corner/spec/sine_segment/*/ramp_steps.csv); \
+	  python3 -m foyfront.sine_segment $$steps --bin $(BIN) --model-params $$params; \
 	done | tee build/sine/summary.txt
 
 pytest: deps

@@ -1,4 +1,4 @@
-foyfront sine segment: the whole front end on a -1 dBFS 1 MHz sine across a zero crossing
+foyfront sine segment: the whole front end on a -1 dBFS sine of any bin across its zero crossings
 .include circuits/tg.spice
 .include circuits/ota1.spice
 .include circuits/ota2.spice
@@ -17,15 +17,17 @@ foyfront sine segment: the whole front end on a -1 dBFS 1 MHz sine across a zero
 .include benches/frontend.inc
 
 * sine segment
-* The bin-409 sine of the model's SNDR bench (0.99853 MHz, -1 dBFS) is
-* placed so that kept step 6 samples it at -160 mV and step 7 at +170 mV,
-* which takes D1 from -1 to +1 in one conversion, the largest jump that the
-* sine makes.
+* A -1 dBFS sine in bin `bin` of 4096 at 10 MS/s (bin 409 is the model's
+* SNDR sine, 0.99853 MHz). A rising zero crossing is placed halfway between
+* the read instants of kept steps 6 and 7, so a 1 MHz sine takes D1 from -1
+* to +1 there, the largest jump that it makes, and a sine near half the
+* rate crosses zero between every two conversions at almost full scale.
+.param bin=409
 .param nsteps=14
 .param tstop={tzero + (nsteps + 4)*tconv + 60n}
-.param fsine={409*10e6/4096}
+.param fsine={bin*10e6/4096}
 .param amplitude={0.6*pow(10, -1/20)}
-.param tcross={tzero + 10*tconv + 6.5*tick - 1n + asin(0.16/amplitude)/(6.283185307*fsine)}
+.param tcross={tzero + 10.5*tconv + 6.5*tick - 1n}
 
 * 25 ohm a side with the source's own slope
 Bvp vinpsrc 0 V = min(1, time/20n)*(0.9 + 0.5*{amplitude}*sin(6.283185307*{fsine}*(time - {tcross})))

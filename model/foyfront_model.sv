@@ -64,7 +64,7 @@ module foyfront_model (
     );
 
     mdac1_model mdac1 (
-        .vinp, .vinn, .refp, .refn, .phi1e, .phi2,
+        .vinp, .vinn, .refp, .refn, .phi1, .phi1e, .phi2,
         .a1t, .a1b, .ar, .b1t, .b1b, .br,
         .selp(sel1p), .sel0(sel10), .seln(sel1n), .sel2p, .sel2n,
         .out1, .held_a, .held_b, .level_a, .level_b, .bottom

@@ -1,8 +1,11 @@
 // Stage 1: Cs1 samples the input, and the bank in stage 1 (A or B) collects
-// the residue Vres1 = 2 Vin - D1 Vref with its own ratio errors, the finite
-// gain of OTA1, single-pole settling with a slew limit, the charge of the
-// autozero switch and the memory of the conversion before. Each bank holds
-// its residue, as charge, until it unfolds into stage 2.
+// the residue Vres1 = 2 Vin - D1 Vref with the ratios of its capacitors, the
+// finite gain of OTA1, the recovery of OTA1 from the kick that starts the
+// sampling phase, single-pole settling with a slew limit and a slow tail, the
+// charge of the autozero switch and the couplings of the conversion before.
+// OTA1 stops at its output range, and the bank then holds what the summing
+// node lets through. Each bank holds its residue, as charge, until it
+// unfolds into stage 2.
 `timescale 1ns/1ps
 
 module mdac1_model (
@@ -10,6 +13,7 @@ module mdac1_model (
     input  real  vinn,
     input  real  refp,
     input  real  refn,
+    input  logic phi1,
     input  logic phi1e,
     input  logic phi2,
     input  logic a1t,
@@ -39,8 +43,9 @@ module mdac1_model (
     localparam integer B = 1;
 
     // amplifier and switch
-    real gain, beta, tau, slew;
-    real injection_offset, injection_gain;
+    real gain, beta, tau, slew, tail, range;
+    real recovery_kick, recovery_slew, recovery_tau, recovery_rate, recovery_over;
+    real injection_gain;
     real sample_noise, amplify_noise;
 
     // each bank
@@ -48,7 +53,6 @@ module mdac1_model (
     real ratio_dac [2];
     real offset [2];
     real memory_residue [2];
-    real memory_dac1 [2];
     real memory_dac2 [2];
 
     real gain_factor;
@@ -63,7 +67,13 @@ module mdac1_model (
         beta = model_parameter("s1_beta", 1.0 / 3.0);
         tau = 1.0e-9 * model_parameter("s1_tau_ns", 0.0);
         slew = 1.0e6 * model_parameter("s1_slew_v_per_us", 0.0);
-        injection_offset = 1.0e-3 * model_parameter("s1_injection_offset_mv", 0.0);
+        tail = model_parameter("s1_tail", 0.0);
+        range = model_parameter("s1_range_v", 0.0);
+        recovery_kick = model_parameter("s1_recovery_kick", 0.0);
+        recovery_slew = model_parameter("s1_recovery_slew", 0.0);
+        recovery_tau = 1.0e-9 * model_parameter("s1_recovery_tau_ns", 0.0);
+        recovery_rate = 1.0e6 * model_parameter("s1_recovery_slew_v_per_us", 0.0);
+        recovery_over = model_parameter("s1_recovery_over", 0.0);
         injection_gain = model_parameter("s1_injection_gain", 0.0);
         sample_noise = 1.0e-6 * model_parameter("s1_sample_noise_uv", 0.0);
         amplify_noise = 1.0e-6 * model_parameter("s1_amplify_noise_uv", 0.0);
@@ -73,7 +83,6 @@ module mdac1_model (
             ratio_dac[bank] = model_parameter({"s1_ratio_dac_", names[bank]}, 0.0);
             offset[bank] = 1.0e-3 * model_parameter({"s1_offset_", names[bank], "_mv"}, 0.0);
             memory_residue[bank] = model_parameter({"s1_memory_residue_", names[bank]}, 0.0);
-            memory_dac1[bank] = model_parameter({"s1_memory_dac1_", names[bank]}, 0.0);
             memory_dac2[bank] = model_parameter({"s1_memory_dac2_", names[bank]}, 0.0);
         end
 
@@ -106,13 +115,27 @@ module mdac1_model (
     end
 
     // sampling, at the release of the summing node
-    // The DAC2 level in use while stage 1 samples belongs to the conversion
-    // before, and couples into the charge frozen here.
-    real sampled, dac2_level;
+    // The kick is the step of the Cs1 bottom plates when sampling starts,
+    // from the DAC1 level of the conversion before (half a) and vcm (half b)
+    // to the input. OTA1 takes it back in unity feedback as a single pole
+    // with a slew limit until the release; what is left, a share of the kick
+    // and an over-range conversion before add to the charge frozen here. The
+    // DAC2 level in use while stage 1 samples belongs to the conversion
+    // before, and couples into the same charge.
+    real sampled, kick, recovery, dac2_level, sampling_start;
+    real level, target, start, last_residue, last_level, last_over;
+
+    initial sampling_start = 0.0;
+
+    always @(posedge phi1) sampling_start = $realtime;
 
     always @(negedge phi1e) begin
         sampled = vinp - vinn;
         if (noisy) sampled += sample_noise * `STANDARD_NORMAL(seed);
+        kick = 2.0 * sampled - last_level;
+        recovery = recovery_kick * kick + recovery_over * last_over
+                   + recovery_slew * settle(kick, 0.0, 1.0e-9 * ($realtime - sampling_start),
+                                            recovery_tau, recovery_rate);
         dac2_level = ((sel2p ? 1.0 : 0.0) - (sel2n ? 1.0 : 0.0)) * (refp - refn);
     end
 
@@ -120,7 +143,6 @@ module mdac1_model (
     always @(posedge phi1e) out1 = 0.0;
 
     // amplify, from the DAC1 selects, which rise with phi2
-    real level, target, start, last_residue, last_level;
     integer active;
 
     initial begin
@@ -128,7 +150,19 @@ module mdac1_model (
         level = 0.0;
         last_residue = 0.0;
         last_level = 0.0;
+        last_over = 0.0;
     end
+
+    // OTA1's output stops at its range
+    function automatic real clamped(input real value);
+        clamped = range > 0.0 && value > range ? range : (range > 0.0 && value < -range ? -range : value);
+    endfunction
+
+    // With the output stopped, the summing node takes the rest through the
+    // feedback factor, and the bank holds (1 - beta) range + beta value.
+    function automatic real limited(input real value);
+        limited = clamped(value) == value ? value : (1.0 - beta) * clamped(value) + beta * value;
+    endfunction
 
     always @(posedge selp or posedge sel0 or posedge seln) begin
         active = a1b ? A : (b1b ? B : -1);
@@ -136,21 +170,25 @@ module mdac1_model (
         if (active >= 0) begin
             target = gain_factor * (2.0 * (1.0 + ratio_in[active]) * sampled
                                     - (1.0 + ratio_dac[active]) * level)
-                     + injection_offset + injection_gain * sampled + offset[active]
+                     + recovery + injection_gain * sampled + offset[active]
                      + memory_residue[active] * last_residue
-                     + memory_dac1[active] * last_level
                      + memory_dac2[active] * dac2_level;
             if (noisy) target += 2.0 * amplify_noise * `STANDARD_NORMAL(seed);
             start = $realtime;
-            out1 = target;
+            // the stage-2 comparators read the OTA output, which stops at its range
+            out1 = clamped((1.0 - tail) * target);
         end
     end
 
     // release from the summing node, settled for as long as the bank amplified
+    // The slow tail is the share of the step that the amplifier still owes.
     function automatic real released();
-        released = settle(0.0, target, 1.0e-9 * ($realtime - start), tau, slew);
+        real value;
+        value = settle(0.0, (1.0 - tail) * target, 1.0e-9 * ($realtime - start), tau, slew);
+        released = limited(value);
         last_residue = released;
         last_level = level;
+        last_over = value - clamped(value);
     endfunction
 
     always @(negedge a1t)

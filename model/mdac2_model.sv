@@ -1,8 +1,11 @@
 // Stage 2: the bank that held the stage-1 residue unfolds, its f half across
 // OTA2 and its d half on the DAC2 level, so Vres2 = (1 + Cd/Cf) Vres1 -
-// (Cd/Cf) D2 Vref, with the finite gain of OTA2, single-pole settling with a
-// slew limit and the coupling from the stage-1 input network that works at
-// the same time. The output is read by the back end at the fall of be_sample.
+// (Cd/Cf) D2 Vref, with the ratios of the capacitors, the finite gain of
+// OTA2, single-pole settling with a slew limit and a slow tail, the coupling
+// from the stage-1 input network that works at the same time and the
+// recovery of OTA2 from an output past its range in the conversion before.
+// The output stops at its range and is read by the back end at the fall of
+// be_sample.
 `timescale 1ns/1ps
 
 module mdac2_model (
@@ -31,7 +34,7 @@ module mdac2_model (
     localparam integer A = 0;
     localparam integer B = 1;
 
-    real gain, beta, tau, slew;
+    real gain, beta, tau, slew, tail, range, recovery_over;
     real storage_noise, amplify_noise;
 
     // each bank: Cd/Cf - 1, charge lost in the transfer, offset and couplings
@@ -53,6 +56,9 @@ module mdac2_model (
         beta = model_parameter("s2_beta", 0.5);
         tau = 1.0e-9 * model_parameter("s2_tau_ns", 0.0);
         slew = 1.0e6 * model_parameter("s2_slew_v_per_us", 0.0);
+        tail = model_parameter("s2_tail", 0.0);
+        range = model_parameter("s2_range_v", 0.0);
+        recovery_over = model_parameter("s2_recovery_over", 0.0);
         storage_noise = 1.0e-6 * model_parameter("s2_storage_noise_uv", 0.0);
         amplify_noise = 1.0e-6 * model_parameter("s2_amplify_noise_uv", 0.0);
         names = '{"a", "b"};
@@ -84,10 +90,13 @@ module mdac2_model (
     // picosecond later. The output is given its settled value at once, so a
     // reader at the fall of be_sample never sees the last conversion's
     // residue; the fall then sets the value settled to that instant.
-    real start, target;
+    real start, target, last_over;
     integer active;
 
-    initial active = -1;
+    initial begin
+        active = -1;
+        last_over = 0.0;
+    end
 
     function automatic real unfolded(input integer bank);
         real residue, level, plate;
@@ -96,7 +105,12 @@ module mdac2_model (
         level = ((selp ? 1.0 : 0.0) - (seln ? 1.0 : 0.0)) * (refp - refn);
         unfolded = gain_factor * ((2.0 + ratio[bank]) * (1.0 + transfer[bank]) * residue
                                   - (1.0 + ratio[bank]) * level)
-                   + offset[bank] + coupling_input[bank] * bottom + coupling_dac1[bank] * plate;
+                   + offset[bank] + coupling_input[bank] * bottom + coupling_dac1[bank] * plate
+                   + recovery_over * last_over;
+    endfunction
+
+    function automatic real clamped(input real value);
+        clamped = range > 0.0 && value > range ? range : (range > 0.0 && value < -range ? -range : value);
     endfunction
 
     task automatic drive(input real value);
@@ -108,14 +122,18 @@ module mdac2_model (
         start = $realtime;
         #0.001;
         active = a2 ? A : (b2 ? B : -1);
-        if (active >= 0) drive(unfolded(active));
+        if (active >= 0) drive(clamped((1.0 - tail) * unfolded(active)));
     end
 
+    // The slow tail is the share of the step that the amplifier still owes.
     always @(negedge be_sample)
         if (active >= 0) begin
+            real value;
             target = unfolded(active);
             if (noisy) target += 4.0 * $sqrt(storage_noise ** 2 + amplify_noise ** 2) * `STANDARD_NORMAL(seed);
-            drive(settle(0.0, target, 1.0e-9 * ($realtime - start), tau, slew));
+            value = settle(0.0, (1.0 - tail) * target, 1.0e-9 * ($realtime - start), tau, slew);
+            drive(clamped(value));
+            last_over = value - clamped(value);
         end
 
     // OTA2 back in unity feedback once the bank has left

@@ -17,7 +17,8 @@ from foyfront.report import load_config
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
-MODEL_FILES = ("model_ramp_steps.csv", "model_spectrum.csv", "model_linearity.csv", "model_params.json")
+MODEL_FILES = ("model_ramp_steps.csv", "model_spectrum.csv", "model_linearity.csv", "model_params.json",
+               "model_sndr_frequency.csv")
 PENDING_ROWS = {"booster_margin", "logic_bench", "flow_violations", "flow_setup_slack", "flow_hold_slack"}
 SNDR_DB = {"tt": 61.96, "ss_cold": 60.5, "ss_hot": 58.2, "ff_cold": 61.0, "ff_hot": 60.0}
 SUPPLY_MW = 2.1

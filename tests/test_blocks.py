@@ -10,90 +10,128 @@ from foyfront.blocks import BlockError, Reading, Sample
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "model"
-TIMING = {"tau": (5e-9, 4e-9), "slew": (75e6, 90e6)}
-
-
 def back(stage):
-    tau, slew = TIMING["tau"][stage], TIMING["slew"][stage]
+    tau, slew = (5e-9, 4e-9)[stage], (75e6, 90e6)[stage]
     return lambda value: blocks.unsettle(value, 6.5 * 6.25e-9, tau, slew)
 
 
 def forward(stage, target):
-    tau, slew = TIMING["tau"][stage], TIMING["slew"][stage]
+    tau, slew = (5e-9, 4e-9)[stage], (75e6, 90e6)[stage]
     return blocks.settle(0.0, target, 6.5 * 6.25e-9, tau, slew)
 
 
 # stage transfers: readings made from known terms must give those terms back
 
-TERMS1 = {"A": [1.9971, -0.9990, 2e-5, -4e-4, 9e-4, -4e-4], "B": [1.9968, -0.9985, -3e-5, 2e-4, 5e-4, 5e-4]}
-TERMS2 = {"A": [1.9992, -0.9996, -1e-5, 1e-4, -2.2e-4], "B": [1.9990, -0.9994, 2e-5, 0.0, -2.3e-4]}
+LOOPS = {"s1_gain": 5000.0, "s1_beta": 0.27, "s2_gain": 7000.0, "s2_beta": 0.29}
+RATIOS = {"a": {"s1_ratio_in": 2e-4, "s1_ratio_dac": -1e-4, "s2_ratio": 3e-4, "s2_transfer": -2e-4},
+          "b": {"s1_ratio_in": -1e-4, "s1_ratio_dac": 5e-5, "s2_ratio": -2e-4, "s2_transfer": 1e-4}}
+RANGES = (1.1, 1.05)
+# on grid points of the recovery search
+RECOVERY = (blocks.RECOVERY_TAUS[10], blocks.RECOVERY_SLEWS[8])
+TERMS1 = {"tail": 3e-4, "injection_gain": 2e-4, "recovery_kick": -4e-4, "recovery_slew": -0.2,
+          "recovery_over": -2e-3, "offset_A": 2e-5, "offset_B": -3e-5, "memory_residue_A": 1e-4,
+          "memory_residue_B": -8e-4, "memory_dac2_A": -4e-4, "memory_dac2_B": 5e-4}
+TERMS2 = {"tail": 2e-4, "recovery_over": -1e-3, "offset_A": -1e-5, "offset_B": 2e-5, "coupling_dac1_A": 1e-4,
+          "coupling_dac1_B": 0.0, "coupling_input_A": -2.2e-4, "coupling_input_B": -2.3e-4}
+TIMING = {"tau": (5e-9, 4e-9), "slew": (75e6, 90e6), "range": RANGES}
+
+
+def factors():
+    factor1 = (1 + 1 / 5000) / (1 + 1 / (0.27 * 5000))
+    factor2 = 1 / (1 + 1 / (0.29 * 7000))
+    return factor1, factor2
 
 
 def synthetic_readings():
+    """Readings of the stage bench's schedule made from the model's own equations."""
+    factor1, factor2 = factors()
     samples = blocks.schedule()[:-2]
     readings = []
     for index, sample in enumerate(samples):
         bank = "AB"[index % 2]
+        reading = Reading(index=index, bank=bank, vin=sample.vin, vref=0.6, d1=sample.d1, d2=sample.d2,
+                          residue1=0.0, residue2=0.0)
         before = readings[-1] if readings else None
-        row = [sample.vin, 0.6 * sample.d1, 1.0]
-        row += [before.residue1, 0.6 * before.d1, 0.6 * before.d2] if before else [0.0, 0.0, 0.0]
-        residue1 = forward(0, float(np.dot(TERMS1[bank], row)))
-        readings.append(Reading(index=index, bank=bank, vin=sample.vin, vref=0.6, d1=sample.d1, d2=sample.d2,
-                                residue1=residue1, summing_step=-0.27 * (1e-5 + 1e-4 * sample.vin),
-                                residue2=0.0))
-    for reading, after in zip(readings, readings[1:]):
-        row = [reading.residue1, 0.6 * reading.d2, 1.0, 0.6 * reading.d1, after.vin]
-        reading.residue2 = forward(1, float(np.dot(TERMS2[reading.bank], row)))
+        ideal1 = blocks.stage1_ideal(reading, factor1, RATIOS)
+        target = ideal1 * (1 - TERMS1["tail"]) + TERMS1["injection_gain"] * sample.vin + TERMS1[f"offset_{bank}"]
+        if before is not None:
+            kick = 2 * sample.vin - before.d1 * 0.6
+            target += (TERMS1["recovery_kick"] * kick
+                       + TERMS1["recovery_slew"] * blocks.recovery_residual(kick, *RECOVERY)
+                       + TERMS1["recovery_over"] * blocks.clip(blocks.stage1_ideal(before, factor1, RATIOS),
+                                                               RANGES[0], 0.27)[1]
+                       + TERMS1[f"memory_residue_{bank}"] * before.residue1
+                       + TERMS1[f"memory_dac2_{bank}"] * before.d2 * 0.6)
+        reading.residue1 = blocks.clip(forward(0, target), RANGES[0], 0.27)[0]
+        readings.append(reading)
+    for before, reading, after in zip(readings, readings[1:], readings[2:]):
+        ideal2 = blocks.stage2_ideal(reading, factor2, RATIOS)
+        bank = reading.bank
+        target = (ideal2 * (1 - TERMS2["tail"]) + TERMS2[f"offset_{bank}"]
+                  + TERMS2[f"coupling_dac1_{bank}"] * reading.d1 * 0.6 + TERMS2[f"coupling_input_{bank}"] * after.vin
+                  + TERMS2["recovery_over"] * blocks.clip(blocks.stage2_ideal(before, factor2, RATIOS),
+                                                          RANGES[1])[1])
+        reading.residue2 = blocks.clip(forward(1, target), RANGES[1])[0]
     return readings
 
 
 def test_stage_terms_come_back():
-    stages = blocks.fit_stages(synthetic_readings(), back(0), back(1))
-    for bank in "AB":
-        assert stages[bank]["stage1"] == pytest.approx(TERMS1[bank], abs=1e-8)
-        assert stages[bank]["stage2"] == pytest.approx(TERMS2[bank], abs=1e-8)
-        assert stages[bank]["stage1_residual"] < 1e-9
+    stages = blocks.fit_stages(synthetic_readings(), LOOPS, RATIOS, TIMING)
+    assert (stages["recovery_tau"], stages["recovery_slew"]) == RECOVERY
+    # the tail multiplies the whole target in the model and the capacitors' part in the fit
+    for name, value in TERMS1.items():
+        assert stages["stage1"][name] == pytest.approx(value, abs=2e-6 + 0.01 * abs(value)), name
+    for name, value in TERMS2.items():
+        assert stages["stage2"][name] == pytest.approx(value, abs=2e-6 + 0.01 * abs(value)), name
+    assert stages["stage1_residual"] < 5e-6
 
 
-def test_injection_from_the_summing_node_step():
-    charge = blocks.injection(synthetic_readings(), 0.27)
-    assert charge["gain"] == pytest.approx(1e-4, rel=1e-6)
-    assert charge["offset_v"] == pytest.approx(1e-5, rel=1e-6)
-
-
-def test_parameters_from_terms():
-    # with gain 1e12 the finite-gain factors are 1, and the terms read straight into the equations
-    loops = {"s1_gain": 1e12, "s1_beta": 0.27, "s2_gain": 1e12, "s2_beta": 0.29}
+def test_parameters_take_the_capacitor_ratios():
     noise = {"sample1_uvrms": 80, "amplify1_uvrms": 90, "storage2_uvrms": 60, "amplify2_uvrms": 70}
     comparators = {"high_offset_mv": 1.0, "low_offset_mv": -2.0, "sigma_mv": 7.0, "cap_unit_sigma": 2e-4}
-    stages = {bank: {"stage1": np.array(TERMS1[bank]), "stage2": np.array(TERMS2[bank])} for bank in "AB"}
-    charge = {"gain": 1e-4, "offset_v": 1e-5}
-    parameters = blocks.model_parameters(loops, noise, comparators, stages, charge, TIMING)
-    assert parameters["s1_ratio_in_a"] == pytest.approx((1.9971 - 1e-4) / 2 - 1, abs=1e-9)
-    assert parameters["s1_ratio_dac_b"] == pytest.approx(0.9985 - 1, abs=1e-9)
-    assert parameters["s1_offset_a_mv"] == pytest.approx(1e3 * (2e-5 - 1e-5), abs=1e-9)
-    assert parameters["s1_memory_dac1_a"] == pytest.approx(9e-4)
-    # stage 2: Cd/Cf from the DAC2 term, then the charge lost from the residue's term
-    assert parameters["s2_ratio_a"] == pytest.approx(0.9996 - 1, abs=1e-9)
-    assert parameters["s2_transfer_a"] == pytest.approx(1.9992 / 1.9996 - 1, abs=1e-9)
-    assert parameters["s2_coupling_input_b"] == pytest.approx(-2.3e-4)
+    stages = {"stage1": dict(TERMS1), "stage2": dict(TERMS2), "recovery_tau": 4e-9, "recovery_slew": 2e7}
+    parameters = blocks.model_parameters(LOOPS, noise, comparators, stages, TIMING, RATIOS)
+    assert parameters["s1_ratio_in_a"] == 2e-4
+    assert parameters["s1_ratio_dac_b"] == 5e-5
+    assert parameters["s2_transfer_a"] == -2e-4
+    assert parameters["s1_offset_b_mv"] == pytest.approx(-3e-2)
     assert parameters["s1_tau_ns"] == pytest.approx(5.0)
+    assert parameters["s1_recovery_tau_ns"] == pytest.approx(4.0)
+    assert parameters["s1_recovery_slew_v_per_us"] == pytest.approx(20.0)
+    assert parameters["s2_range_v"] == 1.05
     assert parameters["sub2_low_offset_mv"] == -2.0
 
 
-def test_finite_gain_is_divided_out():
-    loops = {"s1_gain": 5000.0, "s1_beta": 0.25, "s2_gain": 7000.0, "s2_beta": 0.3}
-    noise = dict.fromkeys(["sample1_uvrms", "amplify1_uvrms", "storage2_uvrms", "amplify2_uvrms"], 0.0)
-    comparators = {"high_offset_mv": 0.0, "low_offset_mv": 0.0, "sigma_mv": 0.0, "cap_unit_sigma": 0.0}
-    # exact ratios, so the terms are the finite-gain factors alone
-    factor1 = (1 + 1 / 5000) / (1 + 1 / (0.25 * 5000))
-    factor2 = 1 / (1 + 1 / (0.3 * 7000))
-    stages = {bank: {"stage1": np.array([2 * factor1, -factor1, 0, 0, 0, 0]),
-                     "stage2": np.array([2 * factor2, -factor2, 0, 0, 0])} for bank in "AB"}
-    parameters = blocks.model_parameters(loops, noise, comparators, stages,
-                                         {"gain": 0.0, "offset_v": 0.0}, TIMING)
-    for name in ("s1_ratio_in_a", "s1_ratio_dac_b", "s2_ratio_a", "s2_transfer_b"):
-        assert parameters[name] == pytest.approx(0.0, abs=1e-12)
+def test_clip_holds_charge_on_the_bank():
+    # stage 1 stopped at 1.6 V of a 1.8 V target with beta 0.27 holds 0.73 * 1.6 + 0.27 * 1.8 on its bank
+    held, over = blocks.clip(1.8, 1.6, 0.27)
+    assert held == pytest.approx(1.654) and over == pytest.approx(0.2)
+    held, over = blocks.clip(-1.8, 1.6, 0.27)
+    assert held == pytest.approx(-1.654) and over == pytest.approx(-0.2)
+    assert blocks.clip(-1.8, 1.6) == pytest.approx((-1.6, -0.2))
+    assert blocks.clip(0.5, 1.6, 0.27) == (0.5, 0.0)
+
+
+def test_recovery_is_what_the_pole_leaves():
+    # small kick: linear, 1 V over 40.625 ns at 5 ns; large kick: slewing first
+    assert blocks.recovery_residual(1.0, 5e-9, 1e12) == pytest.approx(math.exp(-40.625 / 5))
+    # 2 V at 100 V/us slews for 15 ns down to 0.5 V, then decays as the pole
+    assert blocks.recovery_residual(2.0, 5e-9, 100e6) == pytest.approx(0.5 * math.exp(-(40.625 - 15) / 5))
+    assert blocks.recovery_residual(-2.0, 5e-9, 100e6) == pytest.approx(-0.5 * math.exp(-(40.625 - 15) / 5))
+    # at 20 V/us it still slews at the release
+    assert blocks.recovery_residual(2.0, 5e-9, 20e6) == pytest.approx(2.0 - 20e6 * 40.625e-9)
+
+
+def test_time_constant_of_the_tails():
+    grid = np.arange(20e-9, 40.3e-9, 0.25e-9)
+    waves = [(grid, final - step * np.exp(-grid / 3.2e-9)) for final, step in ((0.5, 0.4), (-0.3, -0.2), (0.1, 0.5))]
+    assert blocks.fit_time_constant(waves, "test") == pytest.approx(3.2e-9, rel=1e-4)
+
+
+def test_too_few_tails_fail():
+    grid = np.arange(20e-9, 40.3e-9, 0.25e-9)
+    with pytest.raises(BlockError):
+        blocks.fit_time_constant([(grid, 0.5 - 0.4 * np.exp(-grid / 3.2e-9))], "test")
 
 
 def test_unsettle_inverts_settle():
@@ -128,8 +166,9 @@ def test_settling_matches_the_model(tmp_path):
 def test_schedule_keeps_residues_in_range():
     samples = blocks.schedule()
     assert samples == blocks.schedule()
-    measured = samples[blocks.WARMUP:-2]
-    assert len(measured) == blocks.MEASURED
+    measured = samples[blocks.WARMUP:blocks.WARMUP + blocks.MEASURED]
+    assert samples[blocks.WARMUP + blocks.MEASURED:-2] == [Sample(*sample) for sample in blocks.RECOVERY]
+    assert sum(abs(sample.vin) > blocks.FULL_SCALE_V for sample in samples) == 4
     for sample in measured:
         residue = 2 * sample.vin - 0.6 * sample.d1
         assert abs(residue) <= blocks.RESIDUE_LIMIT
@@ -293,3 +332,53 @@ def test_missing_bench_include_fails(tmp_path):
     deck.write_text("title\n.include benches/absent.inc\n.end\n")
     with pytest.raises(BlockError):
         blocks.prepare_deck(deck, "/h.spice", "/n.spice")
+
+
+# output ranges
+
+def ranges_log(knee1=(1.0, 1.05), knee2=(0.9, 0.95), gain=9000.0):
+    """Levels of the ranges bench from an OTA whose gain falls as 1/(1 + (v/knee)^8) on each side."""
+    levels = [0.0, 0.3, 0.6, 0.9, 1.1, 1.3, 1.5, 1.7, -0.3, -0.6, -0.9, -1.1, -1.3, -1.5, -1.7]
+    grid = np.linspace(-1.8, 1.8, 36001)
+    lines = []
+    for stage, (high, low) in ((1, knee1), (2, knee2)):
+        knee = np.where(grid >= 0, high, low)
+        # input needed for each output, the integral of 1/gain
+        slope = -(1 + (np.abs(grid) / knee) ** 8) / gain
+        needed = np.concatenate([[0.0], np.cumsum(0.5 * (slope[1:] + slope[:-1]) * np.diff(grid))])
+        needed -= np.interp(0.0, grid, needed)
+        for index, level in enumerate(levels):
+            lines.append(f"level{stage} {index} {level:.6g} {np.interp(level, grid, needed):.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_ranges_from_the_gain_walk():
+    # the gain falls to a tenth where (v/knee)^8 = 9, v = 1.316 knee, read between the level middles
+    first, second = blocks.output_ranges(ranges_log())
+    assert first == pytest.approx(1.316 * 1.0, rel=0.05)
+    assert second == pytest.approx(1.316 * 0.9, rel=0.05)
+
+
+def test_ranges_take_the_smaller_side_either_way():
+    first, _ = blocks.output_ranges(ranges_log(knee1=(1.1, 0.9)))
+    again, _ = blocks.output_ranges(ranges_log(knee1=(0.9, 1.1)))
+    assert first == pytest.approx(again, rel=1e-6)
+    assert first == pytest.approx(1.316 * 0.9, rel=0.05)
+
+
+def test_failed_level_fails():
+    lines = ranges_log().splitlines()
+    lines[5] = "level1 5 1e9 1e9"
+    with pytest.raises(BlockError):
+        blocks.output_ranges("\n".join(lines))
+
+
+def test_missing_level_fails():
+    text = "\n".join(line for line in ranges_log().splitlines() if not line.startswith("level2 11 "))
+    with pytest.raises(BlockError):
+        blocks.output_ranges(text)
+
+
+def test_gain_that_never_falls_fails():
+    with pytest.raises(BlockError):
+        blocks.output_ranges(ranges_log(knee1=(5.0, 5.0)))

@@ -105,3 +105,26 @@ def test_spectrum_with_a_value_that_is_no_power_fails(tmp_path, value):
     (tmp_path / "spectrum.csv").write_text("\n".join(text) + "\n")
     with pytest.raises(CurveError):
         read_spectrum(tmp_path / "spectrum.csv")
+
+
+def test_sweep_of_the_model(tmp_path):
+    from foyfront.curves import read_sweep
+    table = read_sweep(Path(__file__).parent / "cases" / "datasheet" / "model_sndr_frequency.csv")
+    assert list(table["bin"]) == [409, 819, 1229, 1639, 2047]
+    assert table["sndr_db"][-1] == pytest.approx(57.9)
+
+
+@pytest.mark.parametrize("damage", ["falling", "garbled", "cut"])
+def test_damaged_sweep_fails(tmp_path, damage):
+    from foyfront.curves import read_sweep
+    lines = (Path(__file__).parent / "cases" / "datasheet" / "model_sndr_frequency.csv").read_text().splitlines()
+    if damage == "falling":
+        lines[2], lines[3] = lines[3], lines[2]
+    elif damage == "garbled":
+        lines[4] = lines[4].replace("58.7", "58.7dB")
+    else:
+        lines[5] = lines[5][:9]
+    path = tmp_path / "sweep.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CurveError):
+        read_sweep(path)

@@ -103,3 +103,63 @@ def test_short_run_fails(tmp_path):
     lines = [f"{i},{100 * i:.1f},0.1,0.4,0.6,0,0,3,855,A" for i in range(6)]
     with pytest.raises(ModelError):
         model.ramp_steps(model.read_run(run_file(tmp_path, lines)), 4)
+
+
+def test_inputs_make_the_ramp_again(compiled, tmp_path):
+    ramp = model.run_model(compiled, None, tmp_path / "ramp.csv", ["+ramp=16"])
+    levels = [-0.6 + (0 + 0.5) * 1.2 / 16] * model.DISCARDED + [-0.6 + (k + 0.5) * 1.2 / 16 for k in range(16)]
+    inputs = model.write_inputs(levels, tmp_path / "inputs.txt")
+    again = model.run_model(compiled, None, tmp_path / "again.csv", [f"+inputs={inputs}"])
+    assert [r["vin"] for r in again[:21]] == pytest.approx([r["vin"] for r in ramp[:21]], abs=1e-9)
+    assert [r["code"] for r in again[:21]] == [r["code"] for r in ramp[:21]]
+
+
+def test_recovery_follows_the_kick(compiled, tmp_path):
+    # a kick term of 1e-3 moves each residue by 1e-3 of (2 Vs - D1' Vref), halved at the input
+    pattern = (0.55, -0.55, 0.1, 0.9, -0.4)
+    parameters = write_parameters(tmp_path / "parameters.txt", {"s1_recovery_kick": 1e-3})
+    inputs = model.write_inputs(model.steps_inputs(pattern), tmp_path / "inputs.txt")
+    steps = model.pattern_steps(model.run_model(compiled, parameters, tmp_path / "run.csv", [f"+inputs={inputs}"]),
+                                pattern)
+    d1 = [1, -1, 0, 1, -1]
+    previous = [1, *d1[:-1]]
+    for step, vin, last in zip(steps, pattern, previous):
+        assert step.error_mv == pytest.approx(1e3 * 0.5 * 1e-3 * (2 * vin - last * 0.6), abs=1e-6)
+
+
+def test_over_range_is_held_as_charge(compiled, tmp_path):
+    # +0.9 V with D1 = +1 asks 1.2 V of OTA1; stopped at 1.0 V with beta 0.3 the bank holds 0.7 + 0.36
+    pattern = (0.1, 0.9, 0.1)
+    parameters = write_parameters(tmp_path / "parameters.txt", {"s1_range_v": 1.0, "s1_beta": 0.3})
+    inputs = model.write_inputs(model.steps_inputs(pattern), tmp_path / "inputs.txt")
+    records = model.run_model(compiled, parameters, tmp_path / "run.csv", [f"+inputs={inputs}"])
+    steps = model.pattern_steps(records, pattern)
+    # stage 2 unfolds 1.06 V into 2 x 1.06 - 0.6 = 1.52 V, so the residue falls 0.28 V short
+    assert steps[1].residue == pytest.approx(2 * (0.7 + 0.36) - 0.6, abs=1e-6)
+    assert steps[0].error_mv == pytest.approx(0.0, abs=1e-6) and steps[2].error_mv == pytest.approx(0.0, abs=1e-6)
+    assert model.step_error(steps, pattern) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_step_error_keeps_in_range_conversions(tmp_path):
+    steps = [model.Step(index=i, vin=v, vref=0.6, d1=0, d2=0, coarse=3, bank="A", residue=0.0, ideal_residue=0.0,
+                        error_mv=e, code=0, ideal_code=0) for i, (v, e) in enumerate([(0.5, 0.2), (0.9, 5.0), (-0.5, -0.3)])]
+    assert model.step_error(steps, (0.5, 0.9, -0.5)) == pytest.approx(0.3)
+    steps[0].error_mv, steps[2].error_mv = -0.4, 0.3
+    assert model.step_error(steps, (0.5, 0.9, -0.5)) == pytest.approx(0.4)
+    with pytest.raises(ModelError):
+        model.step_error(steps[1:2], (0.9,))
+
+
+def test_run_that_took_other_inputs_fails(compiled, tmp_path):
+    pattern = (0.1, -0.2)
+    inputs = model.write_inputs(model.steps_inputs((0.1, -0.3)), tmp_path / "inputs.txt")
+    records = model.run_model(compiled, None, tmp_path / "run.csv", [f"+inputs={inputs}"])
+    with pytest.raises(ModelError):
+        model.pattern_steps(records, pattern)
+
+
+def test_garbled_inputs_fail(compiled, tmp_path):
+    inputs = tmp_path / "inputs.txt"
+    inputs.write_text("0.1\n0.1\nzero\n")
+    with pytest.raises(ModelError):
+        model.run_model(compiled, None, tmp_path / "run.csv", [f"+inputs={inputs}"])

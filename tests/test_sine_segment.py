@@ -63,3 +63,36 @@ def test_truncated_table_fails(tmp_path):
     path.write_text("step,vin_mv,d1,d2,coarse,bank,residue_mv,ideal_mv,error_mv,code,ideal_code\n0,1.0,1,0,5,A,1.0,1.0,")
     with pytest.raises(SegmentError):
         read_steps(path)
+
+
+def test_segment_crosses_zero_between_steps_6_and_7():
+    from foyfront.sine_segment import DISCARDED, segment_inputs
+    amplitude = 0.6 * 10 ** (-1 / 20)
+    slow = segment_inputs(409, DISCARDED + 14)[DISCARDED:]
+    # 1 MHz: half a conversion either side of the crossing is sin(pi 409/4096) of the amplitude
+    assert slow[6] == pytest.approx(-amplitude * math.sin(math.pi * 409 / 4096))
+    assert slow[7] == pytest.approx(-slow[6])
+    fast = segment_inputs(2047, DISCARDED + 14)[DISCARDED:]
+    # near half the rate every step crosses zero at almost full scale
+    assert np.all(np.sign(fast[1:]) == -np.sign(fast[:-1]))
+    assert np.min(np.abs(fast)) > 0.99 * amplitude
+
+
+def test_against_the_model_takes_only_the_lag_off():
+    from foyfront.sine_segment import against_model
+    vin, d1, error = segment(lag_ns=2.0, offset_mv=0.0)
+    model = np.zeros(len(error))
+    model[9] = 0.2
+    compared = against_model(vin, d1, error, model)
+    # a step that the model gets wrong stays in the difference, at its own place
+    assert compared["lag_ns"] == pytest.approx(2.0, abs=0.1)
+    assert np.argmax(np.abs(compared["residual_mv"])) == 8
+    assert compared["worst_residual_mv"] == pytest.approx(0.2, abs=0.05)
+    with pytest.raises(SegmentError):
+        against_model(vin, d1, error, model[:-1])
+
+
+def test_half_the_rate_has_no_slope():
+    vin, d1, error = segment()
+    with pytest.raises(SegmentError):
+        fit(vin, d1, error, sine_hz=RATE_HZ / 2)

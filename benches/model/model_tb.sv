@@ -40,11 +40,14 @@ module model_tb;
     // +ramp=N: the staircase of the ramp bench, step k held from tick 9 of
     // conversion k+3; +sine=BIN: a coherent sine of BIN cycles in +points,
     // +amplitude_dbfs below full scale; +slow=N: a linear ramp from -0.6 V to
-    // +0.6 V and +margin beyond, over N conversions after the first four.
-    localparam integer RAMP = 0, SINE = 1, SLOW = 2;
+    // +0.6 V and +margin beyond, over N conversions after the first four;
+    // +inputs=FILE: one input a line for each conversion from the first,
+    // each held from tick 9 of the conversion before.
+    localparam integer RAMP = 0, SINE = 1, SLOW = 2, LEVELS = 3;
 
-    integer kind, steps, bin, points, conversions;
+    integer kind, steps, bin, points, conversions, count_levels;
     real amplitude, margin;
+    real levels [0:65535];
 
     function automatic real stimulus(input real t);
         real phase, position;
@@ -58,6 +61,12 @@ module model_tb;
             SINE: begin
                 phase = 2.0 * 3.14159265358979 * bin * RATE / points * 1.0e-9 * (t - FIRST);
                 stimulus = amplitude * $sin(phase);
+            end
+            LEVELS: begin
+                position = $floor((t - (FIRST + 9 * TICK)) / CONVERSION) + 1.0;
+                if (position < 0.0) position = 0.0;
+                if (position > count_levels - 1) position = count_levels - 1;
+                stimulus = levels[$rtoi(position)];
             end
             default: begin
                 position = (t - FIRST - 4 * CONVERSION) / (steps * CONVERSION);
@@ -103,13 +112,35 @@ module model_tb;
             kind = SLOW;
             if (!$value$plusargs("margin=%f", margin)) margin = 0.01;
             conversions = steps + 5;
-        end else $fatal(1, "model_tb: give +ramp=N, +sine=BIN or +slow=N");
+        end else if ($value$plusargs("inputs=%s", path)) begin
+            kind = LEVELS;
+            read_levels(path);
+            conversions = count_levels + 1;
+        end else $fatal(1, "model_tb: give +ramp=N, +sine=BIN, +slow=N or +inputs=FILE");
         if (!$value$plusargs("out=%s", path)) path = "model_run.csv";
         file = $fopen(path, "w");
         if (file == 0) $fatal(1, "model_tb: cannot write %s", path);
         $fdisplay(file, "conversion,time_ns,vin_v,residue_v,vref_v,d1,d2,coarse,code,bank");
         count = 0;
     end
+
+    task automatic read_levels(input string name);
+        integer handle, status;
+        real value;
+        handle = $fopen(name, "r");
+        if (handle == 0) $fatal(1, "model_tb: cannot open %s", name);
+        count_levels = 0;
+        while (!$feof(handle)) begin
+            status = $fscanf(handle, "%f\n", value);
+            if (status == 1) begin
+                if (count_levels > 65535) $fatal(1, "model_tb: %s holds too many inputs", name);
+                levels[count_levels] = value;
+                count_levels = count_levels + 1;
+            end else if (!$feof(handle)) $fatal(1, "model_tb: %s line %0d is not a number", name, count_levels + 1);
+        end
+        $fclose(handle);
+        if (count_levels == 0) $fatal(1, "model_tb: %s holds no inputs", name);
+    endtask
 
     function automatic integer digit(input logic [1:0] bits);
         digit = bits == 2'b11 ? 1 : (bits == 2'b01 ? 0 : (bits == 2'b00 ? -1 : 9));

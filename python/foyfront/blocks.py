@@ -17,9 +17,14 @@ FIRST_S = 221.875e-9
 # the bridge's delay and edge, as in the whole-circuit benches
 EDGE_DELAY_S = 30e-12
 EDGE_S = 100e-12
-# phi2 rise to the bank's top release, and a2 rise to the fall of be_sample
+# phi2 rise to the bank's top release, a2 rise to the fall of be_sample, and
+# phi1 rise to the release of the summing node
 AMPLIFY1_S = 6.5 * TICK_S
 AMPLIFY2_S = 6.5 * TICK_S
+SAMPLE_S = 6.5 * TICK_S
+# grid of the recovery's time constant and slew rate (the kick in the input's volts)
+RECOVERY_TAUS = tuple(np.geomspace(0.5e-9, 20e-9, 20))
+RECOVERY_SLEWS = tuple(np.geomspace(2e6, 300e6, 24))
 # readings just ahead of the edges that end each phase
 BEFORE_S = 0.3e-9
 INPUT_BEFORE_S = 1e-9
@@ -30,6 +35,15 @@ SCHEDULE_SEED = 27
 RESIDUE_LIMIT = 0.58
 STEP_LIMIT = 0.3
 SLEW_SAMPLE = (0.6, -1, -1)
+FULL_SCALE_V = 0.6
+# Full-scale steps and over-range conversions for the recovery terms, each
+# over-range conversion followed by an in-range one of the opposite digit, on
+# both banks. Digits are those that the comparators would give.
+RECOVERY = (
+    (0.53, 1, 1), (-0.51, -1, -1), (0.47, 1, 1), (0.95, 1, 1), (-0.45, -1, -1),
+    (-0.85, -1, -1), (0.42, 1, 1), (0.05, 0, 0), (0.75, 1, 1), (-0.2, -1, 1),
+    (-1.0, -1, -1), (0.35, 1, 0), (-0.05, 0, 0), (0.58, 1, 1), (-0.57, -1, -1),
+)
 
 CONTROLS = ["phi1", "phi1e", "phi2", "a1t", "a1b", "a2", "ar", "b1t", "b1b", "b2", "br", "az2",
             "rs2", "pre", "sel1p", "sel10", "sel1n", "sel2p", "sel20", "sel2n"]
@@ -189,6 +203,7 @@ def schedule(measured=MEASURED, seed=SCHEDULE_SEED):
         residue = 2 * vin - 0.6 * d1
         seconds = [d for d in (-1, 0, 1) if abs(2 * residue - 0.6 * d) <= RESIDUE_LIMIT]
         samples.append(Sample(vin, d1, int(rng.choice(seconds))))
+    samples += [Sample(*sample) for sample in RECOVERY]
     # a residue far past the output range, for the slew of both stages
     samples.append(Sample(*SLEW_SAMPLE))
     samples.append(Sample(0.0, 0, 0))
@@ -287,7 +302,6 @@ class Reading:
     d1: int
     d2: int
     residue1: float
-    summing_step: float
     residue2: float
 
 
@@ -325,9 +339,6 @@ def stage_readings(raw, samples):
             raise BlockError(f"stages: be_sample does not fall once in conversion {index + 1}")
         taken = held[0] - BEFORE_S
 
-        def summing(when):
-            return at("xmdac1.s1p", when) - at("xmdac1.s1n", when)
-
         readings.append(Reading(
             index=index, bank=bank,
             vin=at("vinpsrc", sampled - INPUT_BEFORE_S) - at("vinnsrc", sampled - INPUT_BEFORE_S),
@@ -335,7 +346,6 @@ def stage_readings(raw, samples):
             d1=sample.d1, d2=sample.d2,
             # the bank's top plate sits on the summing node, so its voltage is minus the residue
             residue1=-bank_voltage(at, bank, start + 14.5 * TICK_S - BEFORE_S),
-            summing_step=summing(start + 7 * TICK_S - BEFORE_S) - summing(sampled - BEFORE_S),
             residue2=((at("betp", taken) - at("bebp", taken)) - (at("betn", taken) - at("bebn", taken)))))
     return readings
 
@@ -384,50 +394,142 @@ def least_squares(rows, values, source):
     return solution, residual
 
 
-def fit_stages(readings, settling1, settling2, first=WARMUP):
-    """Per bank: the stage-1 target against the present sample and the one before, and
-    the stage-2 target against the bank's residue and the sample after.
+def named_fit(rows, values, source):
+    """Least squares over rows of named terms; a term that no row exercises is zero."""
+    names = list(dict.fromkeys(name for row in rows for name in row))
+    used = [name for name in names if any(abs(row.get(name, 0.0)) > 0 for row in rows)]
+    solution, residual = least_squares([[row.get(name, 0.0) for name in used] for row in rows],
+                                       values, source)
+    terms = dict.fromkeys(names, 0.0)
+    terms.update({name: float(value) for name, value in zip(used, solution)})
+    return terms, residual
 
-    A target is what a stage's output would reach with no settling error;
-    settling1 and settling2 take a held residue back to it through the model's
-    own settling, so the fitted terms are those of the model's equations."""
-    by_index = {reading.index: reading for reading in readings}
-    result = {}
-    for bank in "AB":
-        rows1, values1, rows2, values2 = [], [], [], []
-        for reading in readings:
-            if reading.bank != bank or reading.index < first:
-                continue
-            before = by_index.get(reading.index - 1)
-            after = by_index.get(reading.index + 1)
-            if before is not None:
-                rows1.append([reading.vin, reading.d1 * reading.vref, 1.0, before.residue1,
-                              before.d1 * before.vref, before.d2 * before.vref])
-                values1.append(settling1(reading.residue1))
-            if after is not None:
-                rows2.append([reading.residue1, reading.d2 * reading.vref, 1.0,
-                              reading.d1 * reading.vref, after.vin])
-                values2.append(settling2(reading.residue2))
-        stage1, residual1 = least_squares(rows1, values1, f"stage 1, bank {bank}")
-        stage2, residual2 = least_squares(rows2, values2, f"stage 2, bank {bank}")
-        result[bank] = {"stage1": stage1, "stage1_residual": residual1,
-                        "stage2": stage2, "stage2_residual": residual2}
+
+# settling and range
+
+def settling_waves(raw, samples, readings, limit):
+    """Late part of each stage's step, for its time constant.
+
+    Stage 1 is read across the bank from the middle of the amplify phase to
+    its release, stage 2 at its output from the middle of its phase to the
+    back end's sample, for every conversion whose residue stays in range."""
+    time = vector(raw, "time")
+    logic_high = float(np.max(vector(raw, "be_sample")))
+    falls = falling_edges(time, vector(raw, "be_sample"), logic_high / 2)
+    paths = {bank: "xmdac1.bk" + bank.lower() for bank in "AB"}
+    waves1, waves2 = [], []
+    for reading in readings:
+        if reading.index < WARMUP or abs(reading.residue1) > limit or abs(reading.residue2) > 2 * limit:
+            continue
+        start = FIRST_S + reading.index * CONVERSION_S
+        grid = np.arange(0.5 * AMPLIFY1_S, AMPLIFY1_S - BEFORE_S, 0.25e-9)
+        path = paths[reading.bank]
+
+        def wave(name):
+            return np.interp(start + 8 * TICK_S + grid, time, vector(raw, name))
+
+        across = ((wave(f"{path}_tp") - 0.5 * (wave(f"{path}_fp") + wave(f"{path}_dp")))
+                  - (wave(f"{path}_tn") - 0.5 * (wave(f"{path}_fn") + wave(f"{path}_dn"))))
+        waves1.append((grid, -across))
+        held = [fall for fall in falls if start + CONVERSION_S < fall < start + 2 * CONVERSION_S]
+        if len(held) != 1:
+            raise BlockError(f"stages: be_sample does not fall once in conversion {reading.index + 1}")
+        begin = start + CONVERSION_S
+        grid2 = np.arange(0.5 * (held[0] - begin), held[0] - begin - BEFORE_S, 0.25e-9)
+        output = (np.interp(begin + grid2, time, vector(raw, "resp"))
+                  - np.interp(begin + grid2, time, vector(raw, "resn")))
+        waves2.append((grid2, output))
+    return waves1, waves2
+
+
+def fit_time_constant(waves, source, shortest=0.1e-9, longest=50e-9):
+    """Common time constant of single-pole tails v(t) = R - B exp(-t/tau), each with its own R and B."""
+    if len(waves) < 3:
+        raise BlockError(f"{source}: {len(waves)} steps are too few for a time constant")
+
+    def misfit(tau):
+        total = 0.0
+        for grid, wave in waves:
+            matrix = np.column_stack([np.ones_like(grid), -np.exp(-grid / tau)])
+            solution, *_ = np.linalg.lstsq(matrix, wave, rcond=None)
+            total += float(np.sum((matrix @ solution - wave) ** 2))
+        return total
+
+    candidates = np.geomspace(shortest, longest, 60)
+    errors = [misfit(tau) for tau in candidates]
+    best = int(np.argmin(errors))
+    if best in (0, len(candidates) - 1):
+        raise BlockError(f"{source}: the best time constant lies at the end of the search, "
+                         f"{candidates[best] * 1e9:.2f} ns")
+    # golden section between the neighbours, on a log scale
+    low, high = math.log(candidates[best - 1]), math.log(candidates[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if misfit(math.exp(first)) < misfit(math.exp(second)):
+            high = second
+        else:
+            low = first
+    tau = math.exp(0.5 * (low + high))
+    if not all(np.all(np.isfinite(wave)) for _, wave in waves):
+        raise BlockError(f"{source}: a waveform is not finite")
+    return tau
+
+
+def output_ranges(log, fraction=0.1):
+    """Differential output of each OTA at which its gain from its own input falls to fraction.
+
+    Each OTA walks from zero up to 1.7 V in seven steps, then from zero down
+    to -1.7 V in seven steps (the ranges bench reads zero once). The range on
+    a side is where the gain of a step, against the gain of the first step on
+    that side, crosses fraction, interpolated in log gain between the steps'
+    middles; the range of the OTA is the smaller side."""
+    result = []
+    for stage in (1, 2):
+        values = listed_pairs(log, f"level{stage}", 15, "ranges")
+        sides = []
+        for levels in (values[:8], np.vstack([values[:1], values[8:]])):
+            outputs, inputs = levels[:, 0], levels[:, 1]
+            if abs(outputs[-1] - outputs[0]) < 1.0:
+                raise BlockError(f"ranges: OTA{stage} moves {abs(outputs[-1] - outputs[0]):.2f} V only")
+            # the summing node drives the inverting input, so the gain is read in size
+            gains = np.abs(np.diff(outputs) / np.diff(inputs))
+            middles = np.abs(0.5 * (outputs[1:] + outputs[:-1]))
+            if not gains[0] > 0 or not np.all(np.isfinite(gains)):
+                raise BlockError(f"ranges: OTA{stage} has no gain from its input near zero")
+            share = gains / gains[0]
+            below = np.nonzero(share < fraction)[0]
+            if len(below) == 0:
+                raise BlockError(f"ranges: the gain of OTA{stage} never falls to {fraction:g} of its own")
+            step = below[0]
+            if step == 0:
+                raise BlockError(f"ranges: OTA{stage} has no gain past its first step")
+            before, after = math.log(share[step - 1]), math.log(max(share[step], 1e-9))
+            place = (math.log(fraction) - before) / (after - before)
+            sides.append(float(middles[step - 1] + place * (middles[step] - middles[step - 1])))
+        result.append(min(sides))
+    return tuple(result)
+
+
+def listed_pairs(log, word, count, source):
+    """Values of the lines "word index first second", index 0 to count - 1."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[0] == word:
+            try:
+                values[int(parts[1])] = (float(parts[2]), float(parts[3]))
+            except ValueError:
+                raise BlockError(f"{source}: unreadable line {line!r}") from None
+    missing = [index for index in range(count) if index not in values]
+    if missing:
+        raise BlockError(f"{source}: no {word} for {missing}")
+    result = np.array([values[index] for index in range(count)])
+    # a failed measure reads 1e9 in the deck
+    if not np.all(np.isfinite(result)) or np.any(np.abs(result) > 10):
+        raise BlockError(f"{source}: a {word} is not a voltage")
     return result
 
-
-def injection(readings, beta, first=WARMUP):
-    """Charge of the autozero switch on the residue, offset and slope against the input.
-
-    The step of the floating summing node, times the whole summing-node
-    capacitance over the bank's (1/beta), is the charge that amplification
-    moves onto the bank, with the opposite sign."""
-    kept = [reading for reading in readings if reading.index >= first]
-    solution, _ = least_squares([[reading.vin, 1.0] for reading in kept],
-                                [-reading.summing_step / beta for reading in kept], "injection")
-    return {"gain": float(solution[0]), "offset_v": float(solution[1])}
-
-
-# parameters of the model
 
 def settle(start, target, elapsed, tau, slew):
     """The model's single pole with a slew limit (model/settling.svh), in Python."""
@@ -460,53 +562,159 @@ def unsettle(value, elapsed, tau, slew):
     return 0.5 * (low + high)
 
 
-def settling(loops, slews):
-    """Time constant and slew rate of each stage, and what takes its held residue back to its target."""
-    tau1 = 1.0 / (2 * math.pi * loops["s1_unity_hz"])
-    tau2 = 1.0 / (2 * math.pi * loops["s2_unity_hz"])
-    slew1, slew2 = 1e6 * slews[0], 1e6 * slews[1]
-    return {"tau": (tau1, tau2), "slew": (slew1, slew2),
-            "back": (lambda value: unsettle(value, AMPLIFY1_S, tau1, slew1),
-                     lambda value: unsettle(value, AMPLIFY2_S, tau2, slew2))}
+def clip(value, limit, beta=None):
+    """What a stage holds of an output past its range, and by how far it was driven past.
+
+    Stage 1 (with beta) holds its residue on the bank as charge: with the OTA
+    stopped at the limit, the summing node takes the rest through the
+    feedback factor, so the bank holds (1 - beta) limit + beta value.
+    Stage 2 holds its output."""
+    if limit <= 0 or abs(value) <= limit:
+        return value, 0.0
+    sign = 1.0 if value > 0 else -1.0
+    held = sign * limit if beta is None else sign * ((1 - beta) * limit + beta * abs(value))
+    return held, value - sign * limit
 
 
-def model_parameters(loops, noise, comparators, stages, charge, timing):
-    """Parameters of the model's equations from the block figures.
+# stage transfers
 
-    The stage targets are divided by the finite-gain factors of the AC
-    figures and cleared of the switch charge, so what remains is each bank's
-    ratio error and offset and the couplings between conversions."""
+def stage1_ideal(reading, factor1, ratios):
+    """g1 [2 (1 + eps_in) Vs - (1 + eps_dac) D1 Vref] of the model, with the capacitors' ratios."""
+    bank = ratios[reading.bank.lower()]
+    return factor1 * (2 * (1 + bank["s1_ratio_in"]) * reading.vin
+                      - (1 + bank["s1_ratio_dac"]) * reading.d1 * reading.vref)
+
+
+def stage2_ideal(reading, factor2, ratios):
+    bank = ratios[reading.bank.lower()]
+    return factor2 * ((2 + bank["s2_ratio"]) * (1 + bank["s2_transfer"]) * reading.residue1
+                      - (1 + bank["s2_ratio"]) * reading.d2 * reading.vref)
+
+
+def recovery_residual(kick, tau, slew, elapsed=SAMPLE_S):
+    """Share of the kick that OTA1 has not taken back when the summing node is released.
+
+    OTA1 recovers in unity feedback as a single pole with a slew limit, from
+    the kick (2 Vs - D1' Vref, in the input's volts) toward zero."""
+    return settle(kick, 0.0, elapsed, tau, slew)
+
+
+def fit_stages(readings, loops, ratios, timing, first=WARMUP):
+    """The fitted terms of both stages, each at its cause.
+
+    Stage 1: its target is the capacitors' transfer with OTA1's gain plus
+    terms fitted here: the slow tail of the step that the amplifier still owes
+    at the release (a share of the whole step), the autozero switch's charge
+    against the input, the recovery of OTA1 in unity feedback from the kick of
+    the Cs1 bottom plates when sampling starts (a linear share, and what a
+    single pole with a slew limit leaves of it, whose time constant and slew
+    rate are searched for) and from an over-range conversion before, all
+    common to both banks; then each bank's offset and its couplings to the
+    residue and the DAC2 level of the conversion before. Stage 2 alike: its
+    tail, its recovery from an output past its range before, and each bank's
+    offset and couplings to the next input and to its D1 level. Held values
+    are taken back through the fast pole and slew of the model, so the terms
+    are those of its equations."""
     gain1, beta1 = loops["s1_gain"], loops["s1_beta"]
     gain2, beta2 = loops["s2_gain"], loops["s2_beta"]
-    # The bank holds charge, so stage 1 loses (Cs1 + Cp)/(Cb A1), as in the model.
     factor1 = (1 + 1 / gain1) / (1 + 1 / (beta1 * gain1))
     factor2 = 1 / (1 + 1 / (beta2 * gain2))
     tau1, tau2 = timing["tau"]
     slew1, slew2 = timing["slew"]
+    range1, range2 = timing["range"]
+    by_index = {reading.index: reading for reading in readings}
 
+    rows1, values1, kicks, rows2, values2 = [], [], [], [], []
+    for reading in readings:
+        before = by_index.get(reading.index - 1)
+        after = by_index.get(reading.index + 1)
+        if reading.index < first or before is None or abs(reading.vin) > FULL_SCALE_V:
+            continue
+        ideal1 = stage1_ideal(reading, factor1, ratios)
+        bank = reading.bank
+        kicks.append(2 * reading.vin - before.d1 * before.vref)
+        rows1.append({
+            "tail": -ideal1,
+            "injection_gain": reading.vin,
+            "recovery_kick": kicks[-1],
+            "recovery_over": clip(stage1_ideal(before, factor1, ratios), range1, beta1)[1],
+            f"offset_{bank}": 1.0,
+            f"memory_residue_{bank}": before.residue1,
+            f"memory_dac2_{bank}": before.d2 * before.vref,
+        })
+        values1.append(unsettle(reading.residue1, AMPLIFY1_S, tau1, slew1) - ideal1)
+
+        ideal2 = stage2_ideal(reading, factor2, ratios)
+        if after is None or abs(ideal2) > range2:
+            continue
+        rows2.append({
+            "tail": -ideal2,
+            "recovery_over": clip(stage2_ideal(before, factor2, ratios), range2)[1],
+            f"offset_{bank}": 1.0,
+            f"coupling_dac1_{bank}": reading.d1 * reading.vref,
+            f"coupling_input_{bank}": after.vin,
+        })
+        values2.append(unsettle(reading.residue2, AMPLIFY2_S, tau2, slew2) - ideal2)
+
+    # the recovery's time constant and slew rate, searched on a grid
+    best = None
+    for tau in RECOVERY_TAUS:
+        for slew in RECOVERY_SLEWS:
+            rows = [dict(row, recovery_slew=recovery_residual(kick, tau, slew)) for row, kick in zip(rows1, kicks)]
+            try:
+                terms, residual = named_fit(rows, values1, "stage 1")
+            except BlockError:
+                continue
+            if best is None or residual < best[1]:
+                best = (terms, residual, tau, slew)
+    if best is None:
+        raise BlockError("stage 1: no recovery time constant and slew rate separate the terms")
+    stage1, residual1, recovery_tau, recovery_slew = best
+    stage2, residual2 = named_fit(rows2, values2, "stage 2")
+    return {"stage1": stage1, "stage1_residual": residual1, "stage1_rows": len(rows1),
+            "recovery_tau": recovery_tau, "recovery_slew": recovery_slew,
+            "stage2": stage2, "stage2_residual": residual2, "stage2_rows": len(rows2)}
+
+
+def settling(waves, slews, ranges):
+    """Time constant, slew rate and output range of each stage."""
+    tau1 = fit_time_constant(waves[0], "stage 1 settling")
+    tau2 = fit_time_constant(waves[1], "stage 2 settling")
+    return {"tau": (tau1, tau2), "slew": (1e6 * slews[0], 1e6 * slews[1]), "range": tuple(ranges)}
+
+
+def model_parameters(loops, noise, comparators, stages, timing, ratios):
+    """Parameters of the model's equations from the block figures."""
+    tau1, tau2 = timing["tau"]
+    slew1, slew2 = timing["slew"]
+    range1, range2 = timing["range"]
+    stage1, stage2 = stages["stage1"], stages["stage2"]
     parameters = {
-        "s1_gain": gain1, "s1_beta": beta1, "s1_tau_ns": 1e9 * tau1, "s1_slew_v_per_us": 1e-6 * slew1,
-        "s1_injection_offset_mv": 1e3 * charge["offset_v"], "s1_injection_gain": charge["gain"],
+        "s1_gain": loops["s1_gain"], "s1_beta": loops["s1_beta"],
+        "s1_tau_ns": 1e9 * tau1, "s1_slew_v_per_us": 1e-6 * slew1, "s1_tail": stage1["tail"],
+        "s1_range_v": range1, "s1_injection_gain": stage1["injection_gain"],
+        "s1_recovery_kick": stage1["recovery_kick"], "s1_recovery_slew": stage1["recovery_slew"],
+        "s1_recovery_tau_ns": 1e9 * stages["recovery_tau"],
+        "s1_recovery_slew_v_per_us": 1e-6 * stages["recovery_slew"],
+        "s1_recovery_over": stage1["recovery_over"],
         "s1_sample_noise_uv": noise["sample1_uvrms"], "s1_amplify_noise_uv": noise["amplify1_uvrms"],
-        "s2_gain": gain2, "s2_beta": beta2, "s2_tau_ns": 1e9 * tau2, "s2_slew_v_per_us": 1e-6 * slew2,
+        "s2_gain": loops["s2_gain"], "s2_beta": loops["s2_beta"],
+        "s2_tau_ns": 1e9 * tau2, "s2_slew_v_per_us": 1e-6 * slew2, "s2_tail": stage2["tail"],
+        "s2_range_v": range2, "s2_recovery_over": stage2["recovery_over"],
         "s2_storage_noise_uv": noise["storage2_uvrms"], "s2_amplify_noise_uv": noise["amplify2_uvrms"],
     }
     for bank in "AB":
         name = bank.lower()
-        vin, dac, offset, residue, dac1, dac2 = stages[bank]["stage1"]
-        parameters[f"s1_ratio_in_{name}"] = (vin - charge["gain"]) / (2 * factor1) - 1
-        parameters[f"s1_ratio_dac_{name}"] = -dac / factor1 - 1
-        parameters[f"s1_offset_{name}_mv"] = 1e3 * (offset - charge["offset_v"])
-        parameters[f"s1_memory_residue_{name}"] = residue
-        parameters[f"s1_memory_dac1_{name}"] = dac1
-        parameters[f"s1_memory_dac2_{name}"] = dac2
-        held, level, offset2, plate, coupled = stages[bank]["stage2"]
-        halves = -level / factor2
-        parameters[f"s2_ratio_{name}"] = halves - 1
-        parameters[f"s2_transfer_{name}"] = held / (factor2 * (1 + halves)) - 1
-        parameters[f"s2_offset_{name}_mv"] = 1e3 * offset2
-        parameters[f"s2_coupling_input_{name}"] = coupled
-        parameters[f"s2_coupling_dac1_{name}"] = plate
+        parameters[f"s1_ratio_in_{name}"] = ratios[name]["s1_ratio_in"]
+        parameters[f"s1_ratio_dac_{name}"] = ratios[name]["s1_ratio_dac"]
+        parameters[f"s1_offset_{name}_mv"] = 1e3 * stage1[f"offset_{bank}"]
+        parameters[f"s1_memory_residue_{name}"] = stage1.get(f"memory_residue_{bank}", 0.0)
+        parameters[f"s1_memory_dac2_{name}"] = stage1.get(f"memory_dac2_{bank}", 0.0)
+        parameters[f"s2_ratio_{name}"] = ratios[name]["s2_ratio"]
+        parameters[f"s2_transfer_{name}"] = ratios[name]["s2_transfer"]
+        parameters[f"s2_offset_{name}_mv"] = 1e3 * stage2[f"offset_{bank}"]
+        parameters[f"s2_coupling_input_{name}"] = stage2.get(f"coupling_input_{bank}", 0.0)
+        parameters[f"s2_coupling_dac1_{name}"] = stage2.get(f"coupling_dac1_{bank}", 0.0)
     for stage in ("sub1", "sub2"):
         parameters[f"{stage}_high_offset_mv"] = comparators["high_offset_mv"]
         parameters[f"{stage}_low_offset_mv"] = comparators["low_offset_mv"]
@@ -520,4 +728,5 @@ def read_stage_run(path, samples):
         raw = read_raw(path)
     except (RawFileError, OSError) as error:
         raise BlockError(f"stages: {error}") from None
-    return stage_readings(raw, samples), slew_rates(raw, samples)
+    readings = stage_readings(raw, samples)
+    return readings, slew_rates(raw, samples), raw

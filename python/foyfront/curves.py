@@ -12,6 +12,7 @@ STEP_COLUMNS = ["step", "vin_mv", "d1", "d2", "coarse", "bank", "residue_mv",
                 "ideal_mv", "error_mv", "code", "ideal_code"]
 SPECTRUM_COLUMNS = ["bin", "freq_hz", "power_dbfs"]
 LINEARITY_COLUMNS = ["code", "dnl_lsb", "inl_lsb"]
+SWEEP_COLUMNS = ["bin", "freq_hz", "sndr_db"]
 LOOP_COLUMNS = ["frequency", "gain_db", "gain_deg"]
 LOOP_FILE = "loop_gain.data"
 # bins each side of the carrier that hold its own leakage, not a spur
@@ -80,6 +81,16 @@ def read_linearity(path):
     table = _table(path, LINEARITY_COLUMNS)
     if np.any(np.diff(table["code"]) != 1):
         raise CurveError(f"{path}: codes are not consecutive")
+    return table
+
+
+def read_sweep(path):
+    """SNDR of the model at each bin of its sweep, model_sndr_frequency.csv."""
+    table = _table(path, SWEEP_COLUMNS)
+    if np.any(np.diff(table["freq_hz"]) <= 0):
+        raise CurveError(f"{path}: frequencies do not rise")
+    if np.any(table["sndr_db"] <= 0) or np.any(table["sndr_db"] > 200):
+        raise CurveError(f"{path}: an SNDR is not a figure in dB")
     return table
 
 

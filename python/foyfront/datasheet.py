@@ -18,6 +18,7 @@ from foyfront.report import (ReportError, ReportMissing, load_config, pending_re
 CONFIGS = ("foyfront", "mdac1_core", "crossed")
 SAMPLE_RATE_HZ = 10e6
 PLOTS = {"residue": "datasheet_residue.png", "spectrum": "datasheet_spectrum.png",
+         "sndr_frequency": "datasheet_sndr_frequency.png",
          "loop": "datasheet_loop.png", "linearity": "datasheet_linearity.png"}
 # What --accept-missing may name
 GAPS = {
@@ -26,7 +27,8 @@ GAPS = {
     "crossed": "the same of signoff/crossed.toml",
     "commit": "the commit that a run was made on, or a match of its recorded inputs with that commit",
     "ramp": "a ramp_steps.csv of the transistor ramp at a corner",
-    "model": "a file or figure of the model bench (steps, spectrum, linearity, parameters, SNDR)",
+    "model": "a file or figure of the model bench (steps, spectrum, SNDR against frequency, linearity, "
+             "parameters, SNDR)",
     "loop": "a loop_gain.data of the core_loop bench at a corner",
     "power": "the supply power at tt",
     "layout": "doc/layout.png",
@@ -325,7 +327,7 @@ def model_data(source, gaps):
     if worst is not None:
         folder = model_folder(source, worst)
         spectrum = read_or_gap(curves.read_spectrum, folder, "model_spectrum.csv", gaps, "model", worst)
-    linearity, params = {}, {}
+    linearity, params, sweeps = {}, {}, {}
     for corner in corners:
         folder = model_folder(source, corner) if run else None
         if run is None:
@@ -333,10 +335,13 @@ def model_data(source, gaps):
         table = read_or_gap(curves.read_linearity, folder, "model_linearity.csv", gaps, "model", corner)
         if table is not None:
             linearity[corner] = table
+        sweep = read_or_gap(curves.read_sweep, folder, "model_sndr_frequency.csv", gaps, "model", corner)
+        if sweep is not None:
+            sweeps[corner] = sweep
         found = read_or_gap(curves.read_params, folder, "model_params.json", gaps, "model", corner)
         if found is not None:
             params[corner] = found
-    return sndr, worst, spectrum, linearity, params
+    return sndr, worst, spectrum, linearity, params, sweeps
 
 
 def linearity_figure(source, corner, table, name):
@@ -467,17 +472,17 @@ def not_measured(foyfront, pending, params):
     else:
         lines.append("Mismatch is not simulated in CI.")
     lines.append("SNDR, SFDR, INL and DNL come from the model only. No sine or slow ramp was run on transistors.")
-    lines.append("The model does not carry the slow recovery of OTA1 after an input step of 0.6 V or more "
-                 "(design review M2). The sine's steps are half that, and the whole circuit across its zero "
-                 "crossings (`make sine`, outside CI) stays within 0.75 mV once the input network's lag is "
-                 "taken off.")
+    lines.append("The model carries the recovery of OTA1 after full-scale steps and over-range conversions as "
+                 "terms fitted on a stage bench of its own, and is held to the transistors on the `steps` "
+                 "pattern, which no fit uses. Near half the sample rate the whole circuit was checked on a "
+                 "segment of the sine only (`make sine`, outside CI).")
     lines.append("The sequencer's power is the flow's estimate at tt with a fixed switching activity on every "
                  "net, not a simulation of its waveforms.")
     return lines
 
 
-def figure_caption(text, source, origin):
-    return f"*{text} From {source.label()}; {origin}.*"
+def figure_caption(text, origin):
+    return f"*{text} From the {origin}.*"
 
 
 def provenance_text(sources):
@@ -552,7 +557,7 @@ def write(sources, pending, gaps, doc, scratch, root):
             origin = "the model; the transistor steps are missing"
         out += [f"![residue error]({path.name})", "",
                 figure_caption(f"Residue error at the back-end capacitor, referred to the input, at each step of "
-                               f"the {count}-step ramp and at each corner.", foyfront, origin), ""]
+                               f"the {count}-step ramp and at each corner.", origin), ""]
     else:
         out += ["The residue plot is missing: the run holds no ramp steps.", ""]
     out += ["| corner | transistors (mV) | model (mV) | difference (mV) |", "|---|---|---|---|"]
@@ -567,7 +572,8 @@ def write(sources, pending, gaps, doc, scratch, root):
         out += [""]
 
     # spectrum and figure of merit
-    sndr, worst, spectrum, linearity, params = model_data(foyfront, gaps) if foyfront.run else ({}, None, None, {}, {})
+    sndr, worst, spectrum, linearity, params, sweeps = (model_data(foyfront, gaps) if foyfront.run
+                                                         else ({}, None, None, {}, {}, {}))
     out += ["## Dynamic performance", ""]
     path = scratch / PLOTS["spectrum"]
     spur = None
@@ -578,11 +584,33 @@ def write(sources, pending, gaps, doc, scratch, root):
                 figure_caption(f"Output spectrum of the model at {worst}, the corner of least SNDR, for a -1 dBFS "
                                "sine near 1 MHz over 4096 points with an ideal 8-bit back end. SNDR is the model's "
                                f"printed figure, and SFDR is read from the spectrum with {curves.CARRIER_GUARD} bins "
-                               "each side of the carrier and the DC bin left out.", foyfront, "model"), ""]
+                               "each side of the carrier and the DC bin left out.", "model"), ""]
     else:
         out += ["The spectrum is missing: the run holds no model spectrum.", ""]
     out += ["| corner | SNDR (dB) |", "|---|---|"]
     out += [f"| {corner} | {number(sndr.get(corner))} |" for corner in foyfront.config.corners] + [""]
+
+    out += ["### SNDR against input frequency", ""]
+    path = scratch / PLOTS["sndr_frequency"]
+    if sweeps:
+        plots.sndr_frequency(sweeps, path)
+        top = max(float(table["freq_hz"][-1]) for table in sweeps.values())
+        out += ["The model converts the same -1 dBFS sine, with its noise and mismatch, at coherent bins up to "
+                f"{top / 1e6:.3f} MHz, just under half the sample rate. Near that rate every conversion steps by "
+                "almost the whole full scale, so the recovery of OTA1 and the settling of both stages set the "
+                "curve.", "",
+                f"![SNDR against input frequency]({path.name})", "",
+                figure_caption("SNDR of the model against input frequency, one curve per corner, 4096 points "
+                               "each.", "model"), ""]
+        bins = sorted({float(value) for table in sweeps.values() for value in table["freq_hz"]})
+        out += ["| corner | " + " | ".join(f"{value / 1e6:.3f} MHz" for value in bins) + " |",
+                "|---" * (len(bins) + 1) + "|"]
+        for corner, table in sweeps.items():
+            found = dict(zip((float(value) for value in table["freq_hz"]), table["sndr_db"]))
+            out.append(f"| {corner} | " + " | ".join(number(found.get(value)) for value in bins) + " |")
+        out += [""]
+    else:
+        out += ["The SNDR sweep is missing: the run holds no model sweep.", ""]
 
     supply = first(foyfront.run.per_corner("supply_power"), "tt") if foyfront.run else None
     if foyfront.run is not None and supply is None:
@@ -626,8 +654,7 @@ def write(sources, pending, gaps, doc, scratch, root):
         plots.linearity(corner, linearity[corner], path)
         out += [f"![model linearity]({path.name})", "",
                 figure_caption(f"Integral and differential nonlinearity of the 10-bit output over a slow ramp at "
-                               f"{corner}, the corner of largest INL, in LSB of the 10-bit code.", foyfront,
-                               "model"), ""]
+                               f"{corner}, the corner of largest INL, in LSB of the 10-bit code.", "model"), ""]
     else:
         out += ["The linearity plot is missing: the run holds no model linearity.", ""]
 
@@ -642,7 +669,7 @@ def write(sources, pending, gaps, doc, scratch, root):
                 "as its load.", "",
                 f"![stage-1 loop gain]({path.name})", "",
                 figure_caption("Loop gain and phase of stage 1 at each corner, with the crossover marked and "
-                               "the margin in the legend.", core, "extracted stage-1 core"), ""]
+                               "the margin in the legend.", "extracted stage-1 core"), ""]
     else:
         out += ["The loop plot is missing: the run holds no loop curves.", ""]
 
@@ -652,21 +679,17 @@ def write(sources, pending, gaps, doc, scratch, root):
     if layout.is_file():
         out += [f"![stage-1 core layout]({os.path.relpath(layout, doc)})", "",
                 f"*The drawn stage-1 core, from `make plot` of the GDS drawn by `layout/mdac1_core.py`; picture "
-                f"committed at {layout_commit(root)}. DRC and LVS of the layout are the checks of "
-                f"{core.label()}.*", ""]
+                f"committed at {layout_commit(root)}. DRC and LVS of the layout are the checks of the run of "
+                f"`signoff/mdac1_core.toml`.*", ""]
     else:
         gaps.add("layout", "doc/layout.png is missing")
         out += ["The layout picture is missing.", ""]
 
     # model parameters
     if params:
-        flat = {corner: flatten(found) for corner, found in params.items()}
-        names = list(dict.fromkeys(name for found in flat.values() for name in found))
         out += ["## Model parameters", "",
-                "The model takes these parameters from block benches at each corner.", "",
-                "| parameter | " + " | ".join(flat) + " |", "|---" * (len(flat) + 1) + "|"]
-        out += [f"| `{name}` | " + " | ".join(number(found.get(name)) for found in flat.values()) + " |"
-                for name in names] + [""]
+                "The model takes its parameters from block benches at each corner; the model document gives "
+                "them (Real-number model, Parameters) with the residue-error budget that they make.", ""]
 
     # not measured
     out += ["## Not measured", ""]

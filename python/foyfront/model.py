@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from foyfront import blocks, linearity, spectrum
+from foyfront import blocks, budget, capacitors, linearity, spectrum
 from foyfront.ramp import Step, ideal_code, output_code, write_table
+from foyfront.steps import PATTERN, in_range
 
 DISCARDED = 4
 RAMP_STEPS = 64
@@ -19,6 +20,8 @@ SINE_BIN = 409
 SINE_DBFS = -1.0
 RATE_HZ = 1e7
 SLOW_CONVERSIONS = 32768
+# coherent bins of the SNDR sweep, from about 1 MHz to just under half the rate
+SWEEP_BINS = (409, 819, 1229, 1639, 2047)
 MODEL_SEED = 1
 COLUMNS = ["conversion", "time_ns", "vin_v", "residue_v", "vref_v", "d1", "d2", "coarse", "code", "bank"]
 
@@ -55,6 +58,11 @@ def run_model(compiled, parameters, output, options):
     if parameters is not None:
         check_parameters(parameters, result.stdout)
     return read_run(output)
+
+
+def write_parameters(parameters, path):
+    Path(path).write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+    return path
 
 
 def check_parameters(path, log):
@@ -151,11 +159,15 @@ def measure(root, folder, header, netlist, vdd):
     mismatch_log = blocks.simulate(blocks.prepare_deck(decks / "model/comparators.sp", header, netlist),
                                    "model_comparators", folder)
     comparators = blocks.comparator_figures(threshold_log, mismatch_log, vref)
+    ratios = capacitors.cell_ratios(netlist, comparators["cap_unit_pf"])
 
     loops_log = blocks.simulate(blocks.prepare_deck(decks / "model/loops.sp", header, netlist),
                                 "model_loops", folder)
     loops = blocks.figures(loops_log, ["s1_gain", "s1_beta", "s1_unity_hz", "s1_loop_db",
                                        "s2_gain", "s2_beta", "s2_unity_hz", "s2_loop_db"], "loops")
+    ranges_log = blocks.simulate(blocks.prepare_deck(decks / "model/ranges.sp", header, netlist),
+                                 "model_ranges", folder)
+    ranges = blocks.output_ranges(ranges_log)
 
     noise_log = blocks.simulate(blocks.prepare_deck(decks / "noise.sp", header, netlist),
                                 "model_noise", folder)
@@ -167,20 +179,74 @@ def measure(root, folder, header, netlist, vdd):
     states = blocks.control_timeline(samples, folder, timeline)
     (folder / "schedule.inc").write_text(blocks.schedule_include(samples, states, vdd))
     blocks.simulate(blocks.prepare_deck(decks / "model/stages.sp", header, netlist), "model_stages", folder)
-    readings, slews = blocks.read_stage_run(folder / "stages.raw", samples)
-    timing = blocks.settling(loops, slews)
-    stages = blocks.fit_stages(readings, *timing["back"])
-    charge = blocks.injection(readings, loops["s1_beta"])
+    readings, slews, raw = blocks.read_stage_run(folder / "stages.raw", samples)
+    waves = blocks.settling_waves(raw, samples, readings, blocks.RESIDUE_LIMIT)
+    timing = blocks.settling(waves, slews, ranges)
+    stages = blocks.fit_stages(readings, loops, ratios, timing)
 
-    parameters = blocks.model_parameters(loops, noise, comparators, stages, charge, timing)
+    parameters = blocks.model_parameters(loops, noise, comparators, stages, timing, ratios)
     measured = {
         "loops": loops, "noise": noise, "comparators": comparators,
-        "injection": charge, "slew_v_per_us": list(slews),
-        "fit_residual_uv": {f"{stage}_{bank.lower()}": 1e6 * stages[bank][f"{stage}_residual"]
-                            for bank in "AB" for stage in ("stage1", "stage2")},
+        "slew_v_per_us": list(slews), "range_v": list(ranges),
+        "capacitors_ff": {bank: {name: 1e15 * value for name, value in found["farads"].items()}
+                          for bank, found in ratios.items()},
+        "fit_residual_uv": {"stage1": 1e6 * stages["stage1_residual"], "stage2": 1e6 * stages["stage2_residual"]},
+        "fit_rows": {"stage1": stages["stage1_rows"], "stage2": stages["stage2_rows"]},
         "readings": [reading.__dict__ for reading in readings],
     }
     return parameters, measured
+
+
+# the model's figures
+
+def steps_inputs(pattern):
+    """Inputs of every conversion of the steps pattern, the discarded ones on its first value."""
+    return [pattern[0]] * DISCARDED + list(pattern)
+
+
+def write_inputs(values, path):
+    Path(path).write_text("".join(f"{value:.9f}\n" for value in values))
+    return path
+
+
+def pattern_steps(records, pattern):
+    """Each conversion of a pattern run: input at one fall of be_sample, residue and digits at the next."""
+    if len(records) < DISCARDED + len(pattern) + 1:
+        raise ModelError(f"the run holds {len(records)} conversions, too few for {len(pattern)} inputs")
+    result = ramp_steps(records, len(pattern))
+    for step, expected in zip(result, pattern):
+        if abs(step.vin - expected) > 1e-6:
+            raise ModelError(f"conversion {step.index} took {step.vin:.6f} V where the pattern has {expected} V")
+    return result
+
+
+def step_error(steps, pattern):
+    """Worst residue error of an in-range conversion, referred to the input."""
+    kept = [step for step, vin in zip(steps, pattern) if in_range(vin)]
+    if not kept:
+        raise ModelError("the pattern has no in-range conversion")
+    return max(abs(step.error_mv) for step in kept)
+
+
+def sndr_sweep(compiled, parameters, folder, bins=SWEEP_BINS):
+    """SNDR of the -1 dBFS sine at each bin, with noise and mismatch as the SNDR row."""
+    result = []
+    for bin_number in bins:
+        records = run_model(compiled, parameters, folder / f"model_sine_{bin_number}.csv",
+                            [f"+sine={bin_number}", f"+points={SINE_POINTS}", f"+amplitude_dbfs={SINE_DBFS}",
+                             "+noise", "+mismatch", f"+seed={MODEL_SEED}"])
+        codes = codes_of(records, SINE_POINTS)
+        result.append((bin_number, bin_number * RATE_HZ / SINE_POINTS, spectrum.sndr_db(codes, bin_number)))
+        (folder / f"model_sine_{bin_number}.csv").unlink()
+    return result
+
+
+def write_sweep(sweep, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["bin", "freq_hz", "sndr_db"])
+        for bin_number, frequency, sndr in sweep:
+            writer.writerow([bin_number, f"{frequency:.1f}", f"{sndr:.4f}"])
 
 
 def main(argv=None):
@@ -194,8 +260,7 @@ def main(argv=None):
         with open(folder / "model_params.json", "w") as handle:
             json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": parameters,
                        "measured": measured}, handle, indent=1)
-        parameter_file = folder / "model_params.txt"
-        parameter_file.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+        parameter_file = write_parameters(parameters, folder / "model_params.txt")
 
         compiled = compile_model(root, MODEL_SOURCES, folder / "foyfront_model.vvp")
 
@@ -206,6 +271,22 @@ def main(argv=None):
         ramp_error = max(abs(step.error_mv) for step in steps)
         code_errors = sum(abs(step.code - step.ideal_code) > 1 for step in steps)
 
+        # budget: the ramp again with each effect off
+        without = {}
+        for effect in budget.EFFECTS:
+            path = write_parameters(budget.switched_off(parameters, effect), folder / f"model_params_{effect}.txt")
+            without[effect] = ramp_steps(run_model(compiled, path, folder / "model_budget_ramp.csv",
+                                                   [f"+ramp={RAMP_STEPS}"]), RAMP_STEPS)
+        shares = budget.shares(steps, without)
+        budget.write_budget(shares, folder / "model_budget.csv")
+
+        # steps pattern, which no fit has seen
+        inputs = write_inputs(steps_inputs(PATTERN), folder / "model_steps_inputs.txt")
+        records = run_model(compiled, parameter_file, folder / "model_steps.csv", [f"+inputs={inputs}"])
+        pattern = pattern_steps(records, PATTERN)
+        write_table(pattern, folder / "model_steps_table.csv")
+        pattern_error = step_error(pattern, PATTERN)
+
         # sine with noise and mismatch, fixed seed
         records = run_model(compiled, parameter_file, folder / "model_sine.csv",
                             [f"+sine={SINE_BIN}", f"+points={SINE_POINTS}", f"+amplitude_dbfs={SINE_DBFS}",
@@ -213,6 +294,8 @@ def main(argv=None):
         codes = codes_of(records, SINE_POINTS)
         spectrum.write_spectrum(codes, RATE_HZ, folder / "model_spectrum.csv")
         sndr = spectrum.sndr_db(codes, SINE_BIN)
+        sweep = sndr_sweep(compiled, parameter_file, folder)
+        write_sweep(sweep, folder / "model_sndr_frequency.csv")
 
         # slow ramp, no noise
         records = run_model(compiled, parameter_file, folder / "model_slow.csv",
@@ -220,8 +303,8 @@ def main(argv=None):
         codes, dnl, inl = linearity.code_density(codes_of(records, SLOW_CONVERSIONS),
                                                  ramp_density(records, SLOW_CONVERSIONS))
         linearity.write_linearity(codes, dnl, inl, folder / "model_linearity.csv")
-    except (ModelError, blocks.BlockError, spectrum.SpectrumError, linearity.LinearityError,
-            OSError, ValueError) as error:
+    except (ModelError, blocks.BlockError, capacitors.CapacitorError, budget.BudgetError,
+            spectrum.SpectrumError, linearity.LinearityError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -230,8 +313,13 @@ def main(argv=None):
     for name, value in measured["fit_residual_uv"].items():
         print(f"{name}_fit_uv = {value:.3g}")
     print(f"noise_uvrms = {measured['noise']['input_uvrms']:.6g}")
+    for line in budget.printed(shares):
+        print(line)
+    for bin_number, frequency, value in sweep:
+        print(f"sndr_{bin_number}_db = {value:.4f}")
     print(f"ramp_code_errors = {code_errors}")
     print(f"ramp_error_mv = {ramp_error:.6g}")
+    print(f"step_error_mv = {pattern_error:.6g}")
     print(f"sndr_db = {sndr:.4f}")
     print(f"inl_lsb = {np.max(np.abs(inl)):.4f}")
     print(f"dnl_lsb = {np.max(np.abs(dnl)):.4f}")

@@ -79,6 +79,21 @@ def spectrum(table, corner, sndr_db, spur, path):
     _save(figure, path)
 
 
+def sndr_frequency(sweeps, path):
+    """sweeps: corner to its table of freq_hz and sndr_db."""
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    for index, (corner, table) in enumerate(sweeps.items()):
+        axis.plot(table["freq_hz"] / 1e6, table["sndr_db"], "o-", color=_colour(corner, index), markersize=3.5,
+                  linewidth=0.9, label=corner)
+    axis.set_xlabel("input frequency (MHz)", fontsize=8)
+    axis.set_ylabel("SNDR (dB)", fontsize=8)
+    axis.set_xlim(0, 5)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.tick_params(labelsize=7)
+    _save(figure, path)
+
+
 def loop(curves, path):
     """curves: (corner, loop table, (unity Hz, phase deg, margin deg))."""
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)

@@ -1,4 +1,4 @@
-"""Residue errors of a sine segment, with the sampling network's lag taken off."""
+"""Residue errors of a sine segment, with the sampling network's lag taken off, and the model on the same inputs."""
 
 import argparse
 import csv
@@ -10,7 +10,21 @@ from pathlib import Path
 import numpy as np
 
 RATE_HZ = 10e6
-SINE_HZ = 409 * 10e6 / 4096
+POINTS = 4096
+SINE_BIN = 409
+SINE_HZ = SINE_BIN * RATE_HZ / POINTS
+# the segment deck's timing: first tick 0, conversion, tick, read instant before be_sample falls
+TZERO_S = 221.875e-9
+CONVERSION_S = 100e-9
+TICK_S = 6.25e-9
+READ_BEFORE_S = 1e-9
+AMPLITUDE_V = 0.6 * 10 ** (-1 / 20)
+DISCARDED = 4
+# conversion of the rising zero crossing's two sides: kept steps 6 and 7
+CROSSING = DISCARDED + 6.5
+# The table reads the input at the fall of be_sample, which the drivers put a
+# little after tick 6.5, so a table made with another bin is far further off.
+INPUT_TOLERANCE_MV = 20.0
 
 
 class SegmentError(ValueError):
@@ -37,17 +51,27 @@ def read_steps(path):
     return vin, d1, error
 
 
+def segment_inputs(bin_number, conversions):
+    """The input (V) that each conversion of the segment deck reads, discarded ones included."""
+    frequency = bin_number * RATE_HZ / POINTS
+    crossing = TZERO_S + CROSSING * CONVERSION_S + 6.5 * TICK_S - READ_BEFORE_S
+    times = TZERO_S + np.arange(conversions) * CONVERSION_S + 6.5 * TICK_S - READ_BEFORE_S
+    return AMPLITUDE_V * np.sin(2 * math.pi * frequency * (times - crossing))
+
+
 def slopes(vin, sine_hz, rate_hz):
     """Input slope at each inner step in mV/ns, from its neighbours.
 
     A central difference of a sampled sine reads its slope short by
     sin(wT)/(wT), which is put back."""
     turn = 2 * math.pi * sine_hz / rate_hz
+    if abs(math.sin(turn)) < 1e-6:
+        raise SegmentError("a sine at half the rate has no slope between its samples")
     difference = (vin[2:] - vin[:-2]) * rate_hz / 2
     return 1e-9 * difference * turn / math.sin(turn)
 
 
-def fit(vin, d1, error, sine_hz=SINE_HZ, rate_hz=RATE_HZ):
+def fit(vin, d1, error, sine_hz=SINE_HZ, rate_hz=RATE_HZ, offset=True):
     """Offset and lag fitted over the inner steps, and what is left at each.
 
     The residue of a moving input belongs to the input a little before the
@@ -57,15 +81,16 @@ def fit(vin, d1, error, sine_hz=SINE_HZ, rate_hz=RATE_HZ):
         raise SegmentError(f"{len(vin)} steps are too few to fit a lag")
     slope = slopes(vin, sine_hz, rate_hz)
     inner = error[1:-1]
-    matrix = np.column_stack([np.ones_like(slope), slope])
     if np.ptp(slope) < 1e-3:
         raise SegmentError("the input hardly moves, so no lag can be fitted")
-    (offset, lag), *_ = np.linalg.lstsq(matrix, inner, rcond=None)
-    residual = inner - matrix @ np.array([offset, lag])
+    columns = [np.ones_like(slope), slope] if offset else [slope]
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, inner, rcond=None)
+    residual = inner - matrix @ solution
     jumps = np.abs(np.diff(d1))[:-1] == 2
     return {
-        "lag_ns": float(-lag),
-        "offset_mv": float(offset),
+        "lag_ns": float(-solution[-1]),
+        "offset_mv": float(solution[0]) if offset else 0.0,
         "residual_mv": residual,
         "worst_residual_mv": float(np.max(np.abs(residual))),
         "jump_residual_mv": float(np.max(np.abs(residual[jumps]))) if np.any(jumps) else math.nan,
@@ -73,19 +98,69 @@ def fit(vin, d1, error, sine_hz=SINE_HZ, rate_hz=RATE_HZ):
     }
 
 
+def against_model(vin, d1, error, model_error, sine_hz=SINE_HZ, rate_hz=RATE_HZ):
+    """The transistors against the model, step by step, with only the lag taken off.
+
+    The model reads its input at the instant of sampling, so what separates
+    the two once the lag is off is what the model leaves out."""
+    if len(model_error) != len(error):
+        raise SegmentError(f"the model has {len(model_error)} steps, the transistors {len(error)}")
+    return fit(vin, d1, np.asarray(error) - np.asarray(model_error), sine_hz, rate_hz, offset=False)
+
+
+def model_errors(parameters, bin_number, vin_mv, folder):
+    """The model's residue error at each kept step of the segment, from its parameter file.
+
+    The kept steps take the inputs that the transistor table read, and the
+    discarded conversions the sine's own values."""
+    from foyfront import model
+
+    root = Path(__file__).resolve().parents[2]
+    kept = list(1e-3 * np.asarray(vin_mv))
+    inputs = list(segment_inputs(bin_number, DISCARDED)) + kept
+    path = model.write_inputs(inputs, Path(folder) / "segment_inputs.txt")
+    compiled = model.compile_model(root, model.MODEL_SOURCES, Path(folder) / "segment_model.vvp")
+    records = model.run_model(compiled, parameters, Path(folder) / "segment_model.csv", [f"+inputs={path}"])
+    return model.pattern_steps(records, kept)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="residue errors of a sine segment, lag taken off")
     parser.add_argument("steps", nargs="?", help="ramp_steps.csv (default: in $SIGNOFF_DIR)")
-    parser.add_argument("--sine-hz", type=float, default=SINE_HZ)
+    # signoff sets SIGNOFF_BIN when the deck runs with --at bin=N
+    default_bin = int(float(os.environ.get("SIGNOFF_BIN", SINE_BIN)))
+    parser.add_argument("--bin", type=int, default=default_bin,
+                        help="bin of 4096 at 10 MS/s (default $SIGNOFF_BIN, else 409)")
+    parser.add_argument("--model-params", help="the model's parameter file at the same corner, to compare with")
     args = parser.parse_args(argv)
     path = Path(args.steps or Path(os.environ.get("SIGNOFF_DIR", ".")) / "ramp_steps.csv")
+    sine_hz = args.bin * RATE_HZ / POINTS
     try:
-        result = fit(*read_steps(path), sine_hz=args.sine_hz)
+        vin, d1, error = read_steps(path)
+        result = fit(vin, d1, error, sine_hz=sine_hz)
+        if args.model_params:
+            from foyfront.model import ModelError
+
+            sine = 1e3 * segment_inputs(args.bin, DISCARDED + len(vin))[DISCARDED:]
+            if np.max(np.abs(sine - vin)) > INPUT_TOLERANCE_MV:
+                raise SegmentError(f"{path} was not made with bin {args.bin}: its inputs differ from the sine's")
+            try:
+                steps = model_errors(args.model_params, args.bin, vin, path.parent)
+            except ModelError as failure:
+                raise SegmentError(f"model: {failure}") from None
+            compared = against_model(vin, d1, error, [step.error_mv for step in steps], sine_hz=sine_hz)
     except SegmentError as error:
         print(f"sine_segment: {error}", file=sys.stderr)
         return 1
     for name in ("lag_ns", "offset_mv", "worst_residual_mv", "jump_residual_mv", "jumps"):
         print(f"{name} = {result[name]:.4g}")
+    if args.model_params:
+        print(" step   vin_mV  transistors_mV  model_mV  difference_mV")
+        for index, residual in enumerate(compared["residual_mv"], start=1):
+            print(f"{index:5d} {vin[index]:8.1f} {error[index]:15.4f} {steps[index].error_mv:9.4f}"
+                  f" {residual:14.4f}")
+        print(f"model_lag_ns = {compared['lag_ns']:.4g}")
+        print(f"model_difference_mv = {compared['worst_residual_mv']:.4g}")
     return 0
 
 
