@@ -18,19 +18,27 @@ The model in `model/` describes the front end in SystemVerilog with real-valued 
 
 ## Blocks
 
-**Stage 1** (`mdac1_model.sv`). At the fall of `phi1e` the summing node is released and the input Vs = Vinp - Vinn is taken. When the DAC1 selects rise with `phi2`, the bank X that sits across OTA1 (A or B, from `a1b` and `b1b`) gets the target
+**Stage 1** (`mdac1_model.sv`). Sampling starts when `phi1` rises. The Cs1 bottom plates then step from the DAC1 level of the conversion before (half a) and vcm (half b) to the input, a kick of 2 Vs - D1' Vref (in the input's volts), which OTA1 takes back in unity feedback until the summing node is released at the fall of `phi1e`. There the input Vs = Vinp - Vinn is taken, and what OTA1 has not yet taken back joins the charge:
 
-    T1 = g1 [2 (1 + eps_in,X) Vs - (1 + eps_dac,X) D1 Vref] + q0 + q1 Vs + o1,X
-         + mu_res,X R1' + mu_dac1,X D1' Vref + mu_dac2,X D2' Vref,    g1 = (1 + 1/A1) / (1 + 1/(beta1 A1))
+    r = k_kick kick + k_slew settle(kick -> 0, t_sample; tau_r, SR_r) + k_over over1'
 
-where the primed terms belong to the conversion before: its stage-1 residue, its DAC1 level, and the DAC2 level that stage 2 applies while stage 1 samples. The factor g1 is that of a bank that holds charge, so the gain error passed on is (Cs1 + Cp)/(Cb A1). The bank holds R1 = settle(T1) when its top plate leaves the summing node (`a1t` or `b1t` falls), with settle() a single pole of time constant tau1 and a slew limit SR1, from zero over the time since `phi2` rose (`model/settling.svh`). A bank's residue is cleared when its reset (`ar`, `br`) rises.
+with kick = 2 Vs - D1' Vref, t_sample from the rise of `phi1` to the fall of `phi1e`, and over1' the amount by which OTA1 was driven past its range in the conversion before. When the DAC1 selects rise with `phi2`, the bank X that sits across OTA1 (A or B, from `a1b` and `b1b`) gets the target
+
+    T1 = g1 [2 (1 + eps_in,X) Vs - (1 + eps_dac,X) D1 Vref] + r + k_inj Vs + o1,X
+         + mu_res,X R1' + mu_dac2,X D2' Vref,    g1 = (1 + 1/A1) / (1 + 1/(beta1 A1))
+
+where the primed terms belong to the conversion before: its stage-1 residue, and the DAC2 level that stage 2 applies while stage 1 samples. The factor g1 is that of a bank that holds charge, so the gain error passed on is (Cs1 + Cp)/(Cb A1). The eps terms are the ratios of the bank's capacitors, k_inj is the autozero switch's charge against the input, and o1,X the bank's offset. OTA1's output then moves toward (1 - s1) T1, where s1 is the slow tail of the step that the amplifier still owes at the release, as a single pole of time constant tau1 with a slew limit SR1 from zero over the time since `phi2` rose (`model/settling.svh`). When the bank's top plate leaves the summing node (`a1t` or `b1t` falls), the bank holds that value V, unless it lies past OTA1's range L1. The output then stops at L1, the summing node takes the rest through the feedback factor, and the bank holds
+
+    R1 = sign(V) [(1 - beta1) L1 + beta1 |V|],    over1 = V - sign(V) L1.
+
+The stage-2 comparators read OTA1's output, stopped at L1. A bank's residue is cleared when its reset (`ar`, `br`) rises.
 
 **Stage 2** (`mdac2_model.sv`). When bank X unfolds (`a2` or `b2`), its f half closes across OTA2 and its d half takes the DAC2 level:
 
-    T2 = g2 [(2 + rho_X) (1 + eta_X) R1 - (1 + rho_X) D2 Vref] + o2,X + lambda_in,X Vb + lambda_dac1,X D1 Vref,
-         g2 = 1 / (1 + 1/(beta2 A2))
+    T2 = g2 [(2 + rho_X) (1 + eta_X) R1 - (1 + rho_X) D2 Vref] + o2,X + lambda_in,X Vb + lambda_dac1,X D1 Vref
+         + k2_over over2',    g2 = 1 / (1 + 1/(beta2 A2))
 
-with rho_X = Cd/Cf - 1 of the bank, eta_X the share of the bank's charge lost on the way, Vb the Cs1 bottom plates (tracking the next sample's input while stage 2 amplifies) and D1 Vref the level they held when the bank left stage 1. The output at the fall of `be_sample` is settle(T2) with tau2 and SR2 over the time since the bank arrived.
+with rho_X = Cd/Cf - 1 and eta_X the charge of the bank that reaches the feedback node, both from the capacitors, Vb the Cs1 bottom plates (tracking the next sample's input while stage 2 amplifies), D1 Vref the level they held when the bank left stage 1, and over2' the amount by which OTA2 was driven past its range in the conversion before. The output at the fall of `be_sample` is (1 - s2) T2 settled with tau2 and SR2 over the time since the bank arrived, and stops at the range L2.
 
 **Comparators** (`subadc_model.sv`). Each sub-ADC decides on the rise of its `lat` against +Vref/4 and -Vref/4 plus an offset of each comparator, and holds its outputs low while `lat` is low, as the buffered StrongARMs do.
 
@@ -40,25 +48,33 @@ with rho_X = Cd/Cf - 1 of the bank, eta_X the share of the bank's charge lost on
 
 ## Parameters
 
-The bench writes the parameters into its run folder as `model_params.json` (with the block figures behind them) and as `model_params.txt`, one `name value` a line, which the model reads with `+params=FILE`. The model prints every name that it reads, and the bench fails on a name in the file that the model never read. Values below are from the run at tt and the span over the five corners.
+The bench writes the parameters into its run folder as `model_params.json` (with the block figures behind them) and as `model_params.txt`, one `name value` a line, which the model reads with `+params=FILE`. The model prints every name that it reads, and the bench fails on a name in the file that the model never read. A range of 0 means no limit, and a time constant of 0 means no settling.
 
-| name | meaning | from | tt | five corners |
-|---|---|---|---|---|
-| `s1_gain`, `s2_gain` | OTA gain from its own input at 100 kHz | `loops` | 5307, 7068 | 3725 to 9009 |
-| `s1_beta`, `s2_beta` | feedback factor in the amplify phase | `loops` | 0.270, 0.290 | 0.257 to 0.317 |
-| `s1_tau_ns`, `s2_tau_ns` | 1/(2 pi f) at the loop's unity crossing | `loops` | 4.99, 4.10 | 3.28 to 6.63 |
-| `s1_slew_v_per_us`, `s2_slew_v_per_us` | differential slew rate on a step past the output range | `stages` | 74.6, 94.5 | 46 to 147 |
-| `s1_injection_offset_mv`, `s1_injection_gain` | charge of the autozero switch on the residue, offset and share of Vs | `stages` | 0.038, 2.2e-5 | -0.08 to 0.09, -1.8e-3 to 1.1e-3 |
-| `s1_ratio_in_X`, `s1_ratio_dac_X` | eps_in and eps_dac of bank X | `stages` | -4.5e-4, -9.1e-5 (A) | -9e-4 to 3.8e-3 |
-| `s1_offset_X_mv` | offset o1 of bank X | `stages` | -0.018 (A) | -0.05 to 0.12 |
-| `s1_memory_residue_X`, `_dac1_X`, `_dac2_X` | terms of the conversion before | `stages` | 8e-5, 4.6e-4, -4.4e-4 (A) | -1e-3 to 5e-4 |
-| `s2_ratio_X`, `s2_transfer_X` | rho and eta of bank X | `stages` | 1.5e-4, 2.4e-4 (A) | 2e-5 to 4.8e-4 |
-| `s2_offset_X_mv` | offset o2 of bank X | `stages` | -0.013 (A) | -0.017 to 0.006 |
-| `s2_coupling_input_X`, `_dac1_X` | lambda_in and lambda_dac1 of bank X | `stages` | -2.4e-4, 1.1e-4 (A) | -2.6e-4 to 1.5e-4 |
-| `s1_sample_noise_uv`, `s1_amplify_noise_uv`, `s2_storage_noise_uv`, `s2_amplify_noise_uv` | input-referred noise terms at the corner's temperature | `noise` | 83, 94, 65, 82 | total 142 to 201 uV rms |
-| `sub1_high_offset_mv` and the like | systematic threshold offset of each comparator | `subadc` | -0.17 (high), +0.17 (low) | up to 2.67 in size (ff_cold) |
-| `comparator_sigma_mv` | comparator and ladder offset sigma | `comparators` | 8.0 | 8.0 to 8.2 |
-| `cap_unit_sigma` | relative sigma of one 22 um unit | `comparators` | 2.0e-4 | 2.0e-4 |
+| name | meaning | from |
+|---|---|---|
+| `s1_gain`, `s2_gain` | OTA gain from its own input at 100 kHz | `loops` |
+| `s1_beta`, `s2_beta` | feedback factor in the amplify phase | `loops` |
+| `s1_tau_ns`, `s2_tau_ns` | time constant of the late half of each stage's step | `stages`, waveforms |
+| `s1_slew_v_per_us`, `s2_slew_v_per_us` | differential slew rate on a step past the output range | `stages`, slew sample |
+| `s1_tail`, `s2_tail` | share of the step still owed at the release (s1, s2) | `stages`, fit |
+| `s1_range_v`, `s2_range_v` | differential output at which the OTA's gain from its own input falls to a tenth (L1, L2) | `ranges` |
+| `s1_ratio_in_X`, `s1_ratio_dac_X` | eps_in and eps_dac of bank X | capacitances of the netlist |
+| `s2_ratio_X`, `s2_transfer_X` | rho and eta of bank X | capacitances of the netlist |
+| `s1_injection_gain` | k_inj, the autozero switch's charge against the input | `stages`, fit |
+| `s1_recovery_kick`, `s1_recovery_slew`, `s1_recovery_over` | k_kick, k_slew and k_over | `stages`, fit |
+| `s1_recovery_tau_ns`, `s1_recovery_slew_v_per_us` | tau_r and SR_r of OTA1's recovery, searched on a grid | `stages`, fit |
+| `s2_recovery_over` | k2_over | `stages`, fit |
+| `s1_offset_X_mv`, `s2_offset_X_mv` | offsets o1 and o2 of bank X, the switch charge's constant part included | `stages`, fit |
+| `s1_memory_residue_X`, `s1_memory_dac2_X` | mu_res and mu_dac2 of bank X | `stages`, fit |
+| `s2_coupling_input_X`, `s2_coupling_dac1_X` | lambda_in and lambda_dac1 of bank X | `stages`, fit |
+| `s1_sample_noise_uv`, `s1_amplify_noise_uv`, `s2_storage_noise_uv`, `s2_amplify_noise_uv` | input-referred noise terms at the corner's temperature | `noise` |
+| `sub1_high_offset_mv` and the like | systematic threshold offset of each comparator | `subadc` |
+| `comparator_sigma_mv` | comparator and ladder offset sigma | `comparators` |
+| `cap_unit_sigma` | relative sigma of one 22 um unit | `comparators` |
+
+The values at each corner, from the runs named under Results:
+
+PARAMETER_TABLE
 
 ## The model bench
 
@@ -69,34 +85,52 @@ The bench writes the parameters into its run folder as `model_params.json` (with
 | `benches/subadc.sp` | the sub-ADC thresholds at the corner, whose offsets from +-150 mV are the systematic comparator offsets |
 | `benches/model/comparators.sp` | 16 sub-ADC copies, each with its own ladder, and 32 unit capacitors, with mismatch switched on and a seed of its own (7); a binary search finds every threshold to 0.125 mV in ten decisions, and a charging current gives every unit |
 | `benches/model/loops.sp` | both amplify-phase loops opened at the OTA outputs as in the stability bench: loop gain and its unity crossing, OTA gain and feedback factor |
+| `benches/model/ranges.sp` | both OTAs in their amplify loops, each output walked from zero to +-1.7 V by a source between the OTA and its network, with the OTA's input read at every level |
 | `benches/noise.sp` | the noise terms, at the corner's own temperature |
-| `benches/model/stages.sp` | both stages, their banks, the stage-2 comparators and the back end, converting 37 samples with forced digits |
+| `benches/model/stages.sp` | both stages, their banks, the stage-2 comparators and the back end, converting 52 samples with forced digits |
 
-The stage bench drives the `drivers` cell from PWL sources with the bridges' 30 ps delay and 0.1 ns edges, and the sources follow the sequencer itself: `benches/model/timeline_tb.sv` runs `sequencer_cosim` in Icarus with its comparator inputs forced to each sample's digits and prints every change of the controls. After three warm-up samples, 32 samples walk at random with a fixed seed, keeping both residues within 0.58 V and moving the input by at most 0.3 V and D1 by at most one from the sample before. The last sample drives stage 1 past its range, and the conversion after it, in which that sample unfolds, drives stage 2 past its range, for the slew rates. The bench reads each bank's residue 0.3 ns before its top plate leaves and the back end's residue 0.3 ns before the fall of `be_sample`, takes each back through the model's own settling to its target, and fits the terms of T1 and T2 for each bank by least squares. The switch charge comes from the step of the summing node when it is released, times 1/beta1. The fits leave 8 to 13 uV rms at tt and up to 96 uV rms at ss_cold. The note on memory between conversions explains the terms of the conversion before and after.
+The capacitor ratios need no simulation. The bench reads every capacitor of `mdac1_core` and `mdac2` from `$SIGNOFF_NETLIST` (the extracted wiring with its MIM overlap capacitors, and each MIM unit at the corner's unit value from the `comparators` bench) and forms, for each bank, the differential capacitance (pp - pn - np + nn)/2 from the summing node and the bank's top plate to each net that moves. In stage 1 these are the two Cs1 halves and the output side (the OTA output, `out1` and the bank's bottom plates); in stage 2 the output side and the DAC2 side, against the bank's own units, which carry the charge. A coupling crossed between p and n counts against the ratio.
 
-The bench then runs the model three times:
+The stage bench drives the `drivers` cell from PWL sources with the bridges' 30 ps delay and 0.1 ns edges, and the sources follow the sequencer itself: `benches/model/timeline_tb.sv` runs `sequencer_cosim` in Icarus with its comparator inputs forced to each sample's digits and prints every change of the controls. After three warm-up samples, 32 samples walk at random with a fixed seed, keeping both residues within 0.58 V and moving the input by at most 0.3 V and D1 by at most one from the sample before. Then 15 samples of a pattern of its own take full-scale steps and four over-range inputs (0.95, -0.85, 0.75 and -1.0 V), each followed by an in-range input of the opposite digit, on both banks. The last sample drives stage 1 past its range with the wrong digit, and the conversion after it drives stage 2 past its range, for the slew rates.
+
+The bench reads each bank's residue 0.3 ns before its top plate leaves and the back end's residue 0.3 ns before the fall of `be_sample`. It fits one time constant to the late half of every in-range step of each stage (a single pole with each step's own start and end), takes each held residue back through that pole and the slew rate to its target, and fits the terms of T1 and T2 by least squares, those of OTA1 and OTA2 common to both banks and the offsets and couplings bank by bank. The recovery's time constant and slew rate are searched on a grid (0.5 to 20 ns, 2 to 300 V/us) for the least residual. At corners where OTA1 does not slew while it samples, the search ends at an edge of the grid and the slewing term's share is a few microvolts. The note on settling and recovery in the model explains why the terms are split this way.
+
+The bench then runs the model:
 
 | run | conditions | figures | file |
 |---|---|---|---|
 | the ramp bench's 64 steps, timing and four discarded conversions | no noise, no mismatch | `ramp_error_mv`, the worst residue error referred to input, as `foyfront.ramp` computes it | `model_ramp_steps.csv` |
+| the same ramp once for each effect switched off | no noise, no mismatch | `budget_*` | `model_budget.csv` |
+| the `steps` pattern of `python/foyfront/steps.py` after four conversions on its first value | no noise, no mismatch | `step_error_mv`, the worst residue error of an in-range conversion | `model_steps_table.csv` |
 | -1 dBFS sine in bin 409 of 4096 (0.99854 MHz at 10 MS/s), no window | noise and mismatch, seed 1 | `sndr_db` | `model_spectrum.csv` (bin, freq_hz, power_dbfs) |
+| the same sine in bins 409, 819, 1229, 1639 and 2047 (up to 4.998 MHz) | noise and mismatch, seed 1 | `sndr_BIN_db` | `model_sndr_frequency.csv` (bin, freq_hz, sndr_db) |
 | linear ramp 10 mV past both ends, 32768 conversions | no noise, no mismatch | `inl_lsb`, `dnl_lsb` (not judged) | `model_linearity.csv` (code, dnl_lsb, inl_lsb) |
+
+No fit sees the `steps` pattern, so the goals that hold it within 0.25 mV of the transistors' `steps` bench test the model on conversions it was not fitted to.
 
 INL and DNL come from the code density of the slow ramp, about 31.5 hits a code. DNL is each code's hits over the ramp's own density (its slope over one LSB), less one, for codes 1 to 1022, so a transfer that stops short of an end shows its unreached codes as missing (DNL of -1) rather than stretching the others. INL is the running sum of DNL with the straight line through its end points taken off.
 
+## Residue-error budget
+
+Effects of opposite sign cancel in a worst value, so the budget is taken at one step: the worst step of the model's ramp, with its signed error, and the slope of the error against the input over each stage-1 segment (D1 = -1, 0 and +1, in percent). Each effect's share is what the error or the slope loses when that effect's parameters take their ideal values and the ramp is run again. The shares add up to the whole within 2 uV, since the terms are nearly linear.
+
+| effect | parameters switched off |
+|---|---|
+| OTA1 gain | `s1_gain` |
+| OTA2 gain | `s2_gain` |
+| settling | `s1_tau_ns`, `s1_tail`, `s2_tau_ns`, `s2_tail` |
+| ratio | `s1_ratio_*`, `s2_ratio_*`, `s2_transfer_*` |
+| memory and coupling | `s1_memory_*`, `s2_coupling_*` |
+| switch charge | `s1_injection_gain` |
+| recovery | `s1_recovery_*`, `s2_recovery_over` |
+| offsets | `s1_offset_*`, `s2_offset_*` |
+| comparators and range | `sub*_offset_mv`; `s1_range_v`, `s2_range_v` (no share on the ramp) |
+
+BUDGET_TABLE
+
 ## Results
 
-The model bench ran at each corner through `signoff sim signoff/foyfront.toml model --corner C` on commit eee5264, and the transistor figures are the 64-step `ramp` bench of the same circuit at the same corner (extracted stage-1 core). Differences are in mV, referred to input, and CPU time is user plus sys of the whole command.
-
-| corner | transistors (mV) | model (mV) | difference | worst difference at one step | SNDR (dB) | INL (LSB) | DNL (LSB) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.468 | 0.469 | 0.000 | 0.016 | 59.63 | 0.32 | 0.33 | 1.8 |
-| ss_cold | 0.353 | 0.392 | 0.039 | 0.091 | 59.95 | 0.28 | 0.14 | 1.9 |
-| ss_hot | 0.590 | 0.542 | 0.048 | 0.101 | 59.43 | 0.36 | 0.30 | 2.1 |
-| ff_cold | 0.388 | 0.383 | 0.005 | 0.017 | 59.85 | 0.24 | 0.30 | 2.2 |
-| ff_hot | 0.372 | 0.356 | 0.016 | 0.024 | 59.27 | 0.26 | 0.27 | 2.5 |
-
-Every corner meets the agreement goal of 0.25 mV and the SNDR row of 55 dB, and the stretch of 58 dB. Scratch runs of the model with the same parameters but without noise and mismatch (not part of the bench) gave 60.4 to 60.6 dB, against 60.96 dB for an ideal 10-bit converter at -1 dBFS, so noise and mismatch take 0.6 to 1.3 dB.
+RESULTS_TABLE
 
 ## Running it
 
@@ -109,13 +143,16 @@ Every corner meets the agreement goal of 0.25 mV and the SNDR row of 55 dB, and 
 | `+ramp=N` | the ramp bench's N-step staircase |
 | `+sine=BIN`, `+points=N`, `+amplitude_dbfs=A` | coherent sine of BIN cycles in N samples (default 4096, -1 dBFS) |
 | `+slow=N`, `+margin=V` | linear ramp over N conversions, V past each end (default 0.01 V) |
+| `+inputs=FILE` | one input a line for every conversion from the first, each held from tick 9 of the conversion before (the `steps` pattern and the sine segment) |
 | `+params=FILE` | parameter file; without it every parameter is ideal |
 | `+noise`, `+mismatch`, `+seed=N` | draws, off by default, seed 1 |
 | `+out=FILE` | one line a conversion: input, held residue, Vref, digits, coarse, code and the unfolded bank |
 
 ## What the model leaves out
 
-- The model's transfer is linear in each term. At ss_cold a conversion whose D1 jumps from -1 to +1 with a large input step leaves stage 1 up to 7 mV short, which no term carries (see the note on memory between conversions). The ramp never makes such a step, and the sine's steps of up to 0.34 V left no such error on transistors (`doc/sine_segment.md`).
-- Comparator noise, kickback and metastability, and the clipping of an OTA at its rails, are not modelled.
-- Reference drops are inside the fitted DAC terms, at the bench's 10 ohm and 1 nF per reference.
+- OTA1 and OTA2 stop hard at their ranges, where the transistors go on moving, slowly, toward their rails. An over-range conversion of the `steps` pattern (+-0.9 V) therefore leaves the model's stage 2 at its range, 0.12 to 0.14 V short of the transistors' residue at the input, and the conversion after it carries the recovery terms fitted to that. The in-range conversions, which the goals judge, do not see the difference directly.
+- The recovery is a single pole with a slew limit fitted to the stage bench's pattern. At ss_cold the conversions after the `steps` pattern's largest kicks are 4 to 5 mV off on transistors, and the model meets each within 0.47 mV and the worst within 0.08 mV.
+- The stage-2 terms leave 79 to 155 uV rms of the stage bench's residues (20 to 40 uV at the input), more than the stage-1 terms at tt, because its ratios now come from the capacitors and only a common tail is fitted.
+- Comparator noise, kickback and metastability are not modelled.
+- Reference drops are inside the fitted offsets and tails, at the bench's 10 ohm and 1 nF per reference.
 - The parameters are measured at the five corners only, and the noise terms at the corner's own temperature, where the `noise` row takes 125 C.
