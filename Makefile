@@ -113,10 +113,12 @@ datasheet: deps
 
 # the whole circuit across zero crossings of a -1 dBFS sine in bin BIN of 4096, against the model at the
 # same inputs (outside CI); the model's parameters come from MODEL_RUNS/CORNER/model_params.txt, or from a
-# model bench run first at that corner
+# model bench run first at that corner. Near half the rate every sample sits at a peak, where the lag
+# cannot be fitted: give LAG_NS from a segment in bin 409 at the same corner.
 BIN ?= 409
 SINE_CORNERS ?= $(CORNERS)
 MODEL_RUNS ?=
+LAG_NS ?=
 sine: deps rtl extract
 	rm -rf build/sine && mkdir -p build/sine
 	for corner in $(SINE_CORNERS); do \
@@ -129,7 +131,7 @@ sine: deps rtl extract
 	      > build/sine/model-$$corner.log 2>&1 || echo "$$corner model exit $$?"; \
 	  fi; \
 	  steps=$$(ls build/sine/$$corner/spec/sine_segment/*/ramp_steps.csv); \
-	  python3 -m foyfront.sine_segment $$steps --bin $(BIN) --model-params $$params; \
+	  python3 -m foyfront.sine_segment $$steps --bin $(BIN) --model-params $$params $(if $(LAG_NS),--lag-ns $(LAG_NS)); \
 	done | tee build/sine/summary.txt
 
 pytest: deps

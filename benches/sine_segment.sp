@@ -42,10 +42,8 @@ save vinpsrc vinnsrc refpsrc refnsrc refp refn vcm betp bebp betn bebn resp resn
 + d1_1 d1_0 d2_1 d2_0 coarse_2 coarse_1 coarse_0 xdut.cha
 + xdut.xmdac1.bka_fp xdut.xmdac1.bka_fn
 + xdut.xmdac1.bkb_fp xdut.xmdac1.bkb_fn
-+ xdut.xmdac1.hap xdut.xmdac1.han xdut.xmdac1.hbp xdut.xmdac1.hbn
 run
-* every time point is kept: the residue is read 0.3 ns before an edge, and
-* the Cs1 bottom plates at the release give the input that each conversion took
+* every time point is kept: the residue is read 0.3 ns before an edge
 set filetype=binary
 write ramp.raw
 .endc

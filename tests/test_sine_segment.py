@@ -1,12 +1,7 @@
 import math
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
-
-sys.path.insert(0, str(Path(__file__).parent))
 
 from foyfront.sine_segment import RATE_HZ, SINE_HZ, SegmentError, fit, main, read_steps
 
@@ -82,30 +77,20 @@ def test_segment_crosses_zero_between_steps_6_and_7():
     assert np.min(np.abs(fast)) > 0.99 * amplitude
 
 
-def test_errors_against_the_held_input():
-    from foyfront.sine_segment import sampled_errors
-    # Cs1 held 0.2501 V with D1 = 0 and D2 = +1: the ideal residue is 0.4004, the residue 0.4010 V
-    assert sampled_errors([401.0], [0], [1], [0.2501]) == pytest.approx([0.15])
-    assert sampled_errors([-401.0], [0], [-1], [-0.2501]) == pytest.approx([-0.15])
-
-
-def test_bottom_plates_are_read_at_each_release(tmp_path):
-    from synthetic import write_raw
-    from foyfront.rawfile import read_raw
-    from foyfront.sine_segment import sampled_inputs
-    time = np.arange(0.0, 700e-9, 0.1e-9)
-    falls = 221.875e-9 + np.arange(5) * 100e-9 + 6.5 * 6.25e-9
-    be = np.where(np.any([(time > fall - 40e-9) & (time < fall) for fall in falls], axis=0), 1.8, 0.0)
-    held = np.array([0.1, -0.2, 0.3, -0.4, 0.5])
-    # each input is held until 5 ns after its release, as the input gates open at tick 7
-    level = held[np.clip(np.searchsorted(falls + 5e-9, time), 0, 4)]
-    path = tmp_path / "ramp.raw"
-    write_raw(path, {"time": time, "v(be_sample)": be,
-                     "v(xdut.xmdac1.hap)": 0.9 + level / 2, "v(xdut.xmdac1.han)": 0.9 - level / 2,
-                     "v(xdut.xmdac1.hbp)": 0.9 + level / 2 + 1e-3, "v(xdut.xmdac1.hbn)": 0.9 - level / 2 + 1e-3})
-    assert sampled_inputs(read_raw(path), 5) == pytest.approx(held, abs=2e-4)
+def test_against_the_model_takes_only_the_lag_off():
+    from foyfront.sine_segment import against_model
+    vin, d1, error = segment(lag_ns=2.0, offset_mv=0.0)
+    model = np.zeros(len(error))
+    model[9] = 0.2
+    compared = against_model(vin, d1, error, model)
+    # a step that the model gets wrong stays in the difference, at its own place
+    assert compared["lag_ns"] == pytest.approx(2.0, abs=0.1)
+    assert np.argmax(np.abs(compared["residual_mv"])) == 8
+    assert compared["worst_residual_mv"] == pytest.approx(0.2, abs=0.05)
+    given = against_model(vin, d1, error, model, lag_ns=2.0)
+    assert given["worst_residual_mv"] == pytest.approx(0.2, abs=1e-6)
     with pytest.raises(SegmentError):
-        sampled_inputs(read_raw(path), 7)
+        against_model(vin, d1, error, model[:-1])
 
 
 def test_half_the_rate_has_no_slope():

@@ -1,4 +1,4 @@
-"""Residue errors of a sine segment, with the sampling network's lag taken off, and the model at the inputs that Cs1 held."""
+"""Residue errors of a sine segment, with the sampling network's lag taken off, and the model on the same inputs."""
 
 import argparse
 import csv
@@ -134,39 +134,30 @@ def fit(vin, d1, error, sine_hz=SINE_HZ, rate_hz=RATE_HZ, offset=True, lag_ns=No
     }
 
 
-def sampled_inputs(raw, count):
-    """The input that each conversion took: the Cs1 bottom plates at the fall of be_sample, which
-    falls with the release of the summing node, differential and averaged over both halves (V)."""
-    from foyfront.ramp import falling_edges
-    from foyfront.rawfile import vector
+def against_model(vin, d1, error, model_error, sine_hz=SINE_HZ, rate_hz=RATE_HZ, lag_ns=None):
+    """The transistors against the model, step by step, with only the lag taken off.
 
-    time = vector(raw, "time")
-    sample = vector(raw, "be_sample")
-    falls = falling_edges(time, sample, float(np.max(sample)) / 2)
-    if len(falls) < count:
-        raise SegmentError(f"be_sample falls {len(falls)} times, fewer than the {count} conversions")
-
-    def at(name):
-        return np.interp(falls[:count], time, vector(raw, f"xdut.xmdac1.{name}"))
-
-    return 0.5 * ((at("hap") - at("han")) + (at("hbp") - at("hbn")))
+    The model takes its input at the instant of sampling, so what separates
+    the two once the lag is off is what the model leaves out."""
+    if len(model_error) != len(error):
+        raise SegmentError(f"the model has {len(model_error)} steps, the transistors {len(error)}")
+    return fit(vin, d1, np.asarray(error) - np.asarray(model_error), sine_hz, rate_hz, offset=False, lag_ns=lag_ns)
 
 
-def sampled_errors(residue_mv, d1, d2, sampled_v, vref=0.6):
-    """Residue error of each step against the input that Cs1 held, referred to the input (mV)."""
-    ideal = 4e3 * np.asarray(sampled_v) - 1e3 * vref * (2 * np.asarray(d1) + np.asarray(d2))
-    return (np.asarray(residue_mv) - ideal) / 4
+def model_errors(parameters, bin_number, vin_mv, folder):
+    """The model's residue error at each kept step of the segment, from its parameter file.
 
-
-def model_errors(parameters, inputs, folder):
-    """The model's residue error at each kept step, each conversion from the first taking its input."""
+    The kept steps take the inputs that the transistor table read, and the
+    discarded conversions the sine's own values."""
     from foyfront import model
 
     root = Path(__file__).resolve().parents[2]
+    kept = list(1e-3 * np.asarray(vin_mv))
+    inputs = list(segment_inputs(bin_number, DISCARDED)) + kept
     path = model.write_inputs(inputs, Path(folder) / "segment_inputs.txt")
     compiled = model.compile_model(root, model.MODEL_SOURCES, Path(folder) / "segment_model.vvp")
     records = model.run_model(compiled, parameters, Path(folder) / "segment_model.csv", [f"+inputs={path}"])
-    return model.pattern_steps(records, list(inputs[DISCARDED:]))
+    return model.pattern_steps(records, kept)
 
 
 def main(argv=None):
@@ -177,8 +168,7 @@ def main(argv=None):
     parser.add_argument("--bin", type=int, default=default_bin,
                         help="bin of 4096 at 10 MS/s (default $SIGNOFF_BIN, else 409)")
     parser.add_argument("--lag-ns", type=float, help="the input network's lag, where the segment cannot give it")
-    parser.add_argument("--model-params", help="the model's parameter file at the same corner: compare each "
-                        "step with the model at the input that Cs1 held (needs ramp.raw beside the table)")
+    parser.add_argument("--model-params", help="the model's parameter file at the same corner, to compare with")
     args = parser.parse_args(argv)
     path = Path(args.steps or Path(os.environ.get("SIGNOFF_DIR", ".")) / "ramp_steps.csv")
     sine_hz = args.bin * RATE_HZ / POINTS
@@ -191,26 +181,24 @@ def main(argv=None):
         result = fit(vin, d1, table["error_mv"], sine_hz=sine_hz, lag_ns=args.lag_ns)
         if args.model_params:
             from foyfront.model import ModelError
-            from foyfront.rawfile import RawFileError, read_raw
 
             try:
-                sampled = sampled_inputs(read_raw(path.with_name("ramp.raw")), DISCARDED + len(vin))
-                held = sampled_errors(table["residue_mv"], d1, table["d2"], sampled[DISCARDED:])
-                steps = model_errors(args.model_params, sampled, path.parent)
-            except (ModelError, RawFileError, OSError, KeyError) as failure:
-                raise SegmentError(f"model comparison: {failure}") from None
-            difference = held - np.array([step.error_mv for step in steps])
+                steps = model_errors(args.model_params, args.bin, vin, path.parent)
+            except ModelError as failure:
+                raise SegmentError(f"model: {failure}") from None
+            compared = against_model(vin, d1, table["error_mv"], [step.error_mv for step in steps],
+                                     sine_hz=sine_hz, lag_ns=args.lag_ns if args.lag_ns is not None else result["lag_ns"])
     except SegmentError as error:
         print(f"sine_segment: {error}", file=sys.stderr)
         return 1
     for name in ("lag_ns", "offset_mv", "worst_residual_mv", "jump_residual_mv", "jumps"):
         print(f"{name} = {result[name]:.4g}")
     if args.model_params:
-        print(" step   vin_mV  held_mV  transistors_mV  model_mV  difference_mV")
-        for index, step in enumerate(steps):
-            print(f"{index:5d} {vin[index]:8.1f} {1e3 * sampled[DISCARDED + index]:8.1f} {held[index]:15.4f}"
-                  f" {step.error_mv:9.4f} {difference[index]:14.4f}")
-        print(f"model_difference_mv = {np.max(np.abs(difference)):.4g}")
+        print(" step   vin_mV  transistors_mV  model_mV  difference_mV")
+        for index, residual in enumerate(compared["residual_mv"], start=1):
+            print(f"{index:5d} {vin[index]:8.1f} {table['error_mv'][index]:15.4f} {steps[index].error_mv:9.4f}"
+                  f" {residual:14.4f}")
+        print(f"model_difference_mv = {compared['worst_residual_mv']:.4g}")
     return 0
 
 
