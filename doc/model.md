@@ -27,7 +27,7 @@ with kick = 2 Vs - D1' Vref, t_sample from the rise of `phi1` to the fall of `ph
     T1 = g1 [2 (1 + eps_in,X) Vs - (1 + eps_dac,X) D1 Vref] + r + k_inj Vs + o1,X
          + mu_res,X R1' + mu_dac2,X D2' Vref,    g1 = (1 + 1/A1) / (1 + 1/(beta1 A1))
 
-where the primed terms belong to the conversion before: its stage-1 residue, and the DAC2 level that stage 2 applies while stage 1 samples. The factor g1 is that of a bank that holds charge, so the gain error passed on is (Cs1 + Cp)/(Cb A1). The eps terms are the ratios of the bank's capacitors, k_inj is the autozero switch's charge against the input, and o1,X the bank's offset. OTA1's output then moves toward (1 - s1) T1, where s1 is the slow tail of the step that the amplifier still owes at the release, as a single pole of time constant tau1 with a slew limit SR1 from zero over the time since `phi2` rose (`model/settling.svh`). When the bank's top plate leaves the summing node (`a1t` or `b1t` falls), the bank holds that value V, unless it lies past OTA1's range L1. The output then stops at L1, the summing node takes the rest through the feedback factor, and the bank holds
+where the primed terms belong to the conversion before: its stage-1 residue, and the DAC2 level that stage 2 applies while stage 1 samples. The factor g1 is that of a bank that holds charge, so the gain error passed on is (Cs1 + Cp)/(Cb A1). The eps terms are the ratios of the bank's capacitors, k_inj is the autozero switch's charge against the input, and o1,X the bank's offset. OTA1's output then moves toward (1 - tail1) T1, where tail1 is the slow tail of the step that the amplifier still owes at the release, as a single pole of time constant tau1 with a slew limit SR1 from zero over the time since `phi2` rose (`model/settling.svh`). When the bank's top plate leaves the summing node (`a1t` or `b1t` falls), the bank holds that value V, unless it lies past OTA1's range L1. The output then stops at L1, the summing node takes the rest through the feedback factor, and the bank holds
 
     R1 = sign(V) [(1 - beta1) L1 + beta1 |V|],    over1 = V - sign(V) L1.
 
@@ -38,7 +38,7 @@ The stage-2 comparators read OTA1's output, stopped at L1. A bank's residue is c
     T2 = g2 [(2 + rho_X) (1 + eta_X) R1 - (1 + rho_X) D2 Vref] + o2,X + lambda_in,X Vb + lambda_dac1,X D1 Vref
          + k2_over over2',    g2 = 1 / (1 + 1/(beta2 A2))
 
-with rho_X = Cd/Cf - 1 and eta_X the charge of the bank that reaches the feedback node, both from the capacitors, Vb the Cs1 bottom plates (tracking the next sample's input while stage 2 amplifies), D1 Vref the level they held when the bank left stage 1, and over2' the amount by which OTA2 was driven past its range in the conversion before. The output at the fall of `be_sample` is (1 - s2) T2 settled with tau2 and SR2 over the time since the bank arrived, and stops at the range L2.
+with rho_X = Cd/Cf - 1 and eta_X the charge of the bank that reaches the feedback node, both from the capacitors, Vb the Cs1 bottom plates (tracking the next sample's input while stage 2 amplifies), D1 Vref the level they held when the bank left stage 1, and over2' the amount by which OTA2 was driven past its range in the conversion before. The output at the fall of `be_sample` is (1 - tail2) T2 settled with tau2 and SR2 over the time since the bank arrived, and stops at the range L2.
 
 **Comparators** (`subadc_model.sv`). Each sub-ADC decides on the rise of its `lat` against +Vref/4 and -Vref/4 plus an offset of each comparator, and holds its outputs low while `lat` is low, as the buffered StrongARMs do.
 
@@ -56,7 +56,7 @@ The bench writes the parameters into its run folder as `model_params.json` (with
 | `s1_beta`, `s2_beta` | feedback factor in the amplify phase | `loops` |
 | `s1_tau_ns`, `s2_tau_ns` | time constant of the late half of each stage's step | `stages`, waveforms |
 | `s1_slew_v_per_us`, `s2_slew_v_per_us` | differential slew rate on a step past the output range | `stages`, slew sample |
-| `s1_tail`, `s2_tail` | share of the step still owed at the release (s1, s2) | `stages`, fit |
+| `s1_tail`, `s2_tail` | share of the step still owed at the release (tail1, tail2) | `stages`, fit |
 | `s1_range_v`, `s2_range_v` | differential output at which the OTA's gain from its own input falls to a tenth (L1, L2) | `ranges` |
 | `s1_ratio_in_X`, `s1_ratio_dac_X` | eps_in and eps_dac of bank X | capacitances of the netlist |
 | `s2_ratio_X`, `s2_transfer_X` | rho and eta of bank X | capacitances of the netlist |
@@ -74,7 +74,57 @@ The bench writes the parameters into its run folder as `model_params.json` (with
 
 The values at each corner, from the runs named under Results:
 
-PARAMETER_TABLE
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `s1_gain` | 5307 | 3728 | 4165 | 6678 | 6544 |
+| `s1_beta` | 0.27 | 0.279 | 0.276 | 0.262 | 0.259 |
+| `s1_tau_ns` | 2.95 | 5.17 | 4.66 | 2.75 | 1.61 |
+| `s1_slew_v_per_us` | 74.1 | 47.5 | 68 | 83.8 | 124 |
+| `s1_tail` | 0.00033 | -0.00016 | 0.00034 | 0.00028 | 0.0002 |
+| `s1_range_v` | 1.05 | 1.09 | 0.7 | 1.17 | 0.824 |
+| `s1_injection_gain` | 0.0002 | 0.00027 | 0.00029 | 0.00012 | 0.00027 |
+| `s1_recovery_kick` | -0.00049 | 0.00054 | -0.00049 | -9.6e-05 | -0.00021 |
+| `s1_recovery_slew` | 0.0003 | -0.146 | 0.00093 | -0.00048 | -0.0001 |
+| `s1_recovery_tau_ns` | 0.5 | 4.23 | 0.5 | 20 | 0.5 |
+| `s1_recovery_slew_v_per_us` | 34 | 42.2 | 34 | 17.7 | 7.39 |
+| `s1_recovery_over` | -0.0018 | -0.0024 | 0.00017 | -0.0032 | -0.0035 |
+| `s1_sample_noise_uv` | 83.3 | 72.5 | 93.1 | 76.9 | 101 |
+| `s1_amplify_noise_uv` | 93.8 | 83.8 | 105 | 87.1 | 115 |
+| `s2_gain` | 7081 | 4856 | 5514 | 9025 | 8521 |
+| `s2_beta` | 0.29 | 0.317 | 0.311 | 0.267 | 0.257 |
+| `s2_tau_ns` | 3.54 | 4.81 | 4.81 | 2.94 | 2.57 |
+| `s2_slew_v_per_us` | 90.2 | 51.6 | 80.6 | 105 | 144 |
+| `s2_tail` | -0.00028 | -0.00036 | -0.00031 | -0.00021 | -0.00021 |
+| `s2_range_v` | 1.05 | 1.08 | 0.694 | 1.24 | 0.835 |
+| `s2_recovery_over` | -0.00031 | -0.00017 | -0.00061 | -0.00011 | -0.00023 |
+| `s2_storage_noise_uv` | 65.2 | 54 | 72.3 | 60.7 | 81.1 |
+| `s2_amplify_noise_uv` | 82.2 | 70.2 | 89.3 | 76.8 | 102 |
+| `s1_ratio_in_a` | -5.1e-05 | -4.5e-05 | -4.5e-05 | -5.7e-05 | -5.7e-05 |
+| `s1_ratio_dac_a` | -4.8e-05 | -4.3e-05 | -4.3e-05 | -5.5e-05 | -5.5e-05 |
+| `s1_offset_a_mv` | 0.0145 | 0.0216 | -0.0282 | 0.0703 | -0.0684 |
+| `s1_memory_residue_a` | 6.6e-05 | 2.5e-05 | 0.00014 | 4.3e-05 | 0.00052 |
+| `s1_memory_dac2_a` | -0.00041 | -0.00032 | -0.00037 | -0.00046 | -0.00065 |
+| `s2_ratio_a` | 7.8e-06 | 7e-06 | 7e-06 | 8.8e-06 | 8.8e-06 |
+| `s2_transfer_a` | 1.7e-07 | 1.5e-07 | 1.5e-07 | 1.9e-07 | 1.9e-07 |
+| `s2_offset_a_mv` | -0.0032 | 0.0025 | 0.0074 | -0.0037 | -0.005 |
+| `s2_coupling_input_a` | -0.00014 | -8.6e-05 | -5.4e-05 | -0.00016 | -0.00016 |
+| `s2_coupling_dac1_a` | 0.00014 | 0.0002 | 0.00018 | 0.00016 | 0.00015 |
+| `s1_ratio_in_b` | 5.8e-05 | 5.1e-05 | 5.1e-05 | 6.5e-05 | 6.5e-05 |
+| `s1_ratio_dac_b` | 3.1e-06 | 2.8e-06 | 2.8e-06 | 3.5e-06 | 3.5e-06 |
+| `s1_offset_b_mv` | 0.0091 | 0.0646 | -0.0534 | 0.0669 | -0.0875 |
+| `s1_memory_residue_b` | -0.0008 | -0.0007 | -0.00046 | -0.00094 | -0.00094 |
+| `s1_memory_dac2_b` | 0.00044 | 0.00044 | 0.0003 | 0.00052 | 0.00056 |
+| `s2_ratio_b` | 0.00028 | 0.00025 | 0.00025 | 0.00032 | 0.00032 |
+| `s2_transfer_b` | 0.00014 | 0.00013 | 0.00013 | 0.00016 | 0.00016 |
+| `s2_offset_b_mv` | 0.0065 | 0.0095 | 0.0284 | 0.0022 | 0.0185 |
+| `s2_coupling_input_b` | -0.00025 | -0.00027 | -0.00026 | -0.00027 | -0.00028 |
+| `s2_coupling_dac1_b` | -6.4e-06 | 1e-06 | 4.4e-07 | -4.8e-06 | -7.9e-06 |
+| `sub1_high_offset_mv` | -0.169 | -0.169 | -0.169 | -2.67 | -0.169 |
+| `sub1_low_offset_mv` | 0.169 | 0.169 | 0.169 | 2.67 | 0.169 |
+| `sub2_high_offset_mv` | -0.169 | -0.169 | -0.169 | -2.67 | -0.169 |
+| `sub2_low_offset_mv` | 0.169 | 0.169 | 0.169 | 2.67 | 0.169 |
+| `comparator_sigma_mv` | 8.03 | 8.24 | 8.11 | 8.13 | 8.1 |
+| `cap_unit_sigma` | 0.0002 | 0.0002 | 0.0002 | 0.0002 | 0.0002 |
 
 ## The model bench
 
@@ -93,7 +143,7 @@ The capacitor ratios need no simulation. The bench reads every capacitor of `mda
 
 The stage bench drives the `drivers` cell from PWL sources with the bridges' 30 ps delay and 0.1 ns edges, and the sources follow the sequencer itself: `benches/model/timeline_tb.sv` runs `sequencer_cosim` in Icarus with its comparator inputs forced to each sample's digits and prints every change of the controls. After three warm-up samples, 32 samples walk at random with a fixed seed, keeping both residues within 0.58 V and moving the input by at most 0.3 V and D1 by at most one from the sample before. Then 15 samples of a pattern of its own take full-scale steps and four over-range inputs (0.95, -0.85, 0.75 and -1.0 V), each followed by an in-range input of the opposite digit, on both banks. The last sample drives stage 1 past its range with the wrong digit, and the conversion after it drives stage 2 past its range, for the slew rates.
 
-The bench reads each bank's residue 0.3 ns before its top plate leaves and the back end's residue 0.3 ns before the fall of `be_sample`. It fits one time constant to the late half of every in-range step of each stage (a single pole with each step's own start and end), takes each held residue back through that pole and the slew rate to its target, and fits the terms of T1 and T2 by least squares, those of OTA1 and OTA2 common to both banks and the offsets and couplings bank by bank. The recovery's time constant and slew rate are searched on a grid (0.5 to 20 ns, 2 to 300 V/us) for the least residual. At corners where OTA1 does not slew while it samples, the search ends at an edge of the grid and the slewing term's share is a few microvolts. The note on settling and recovery in the model explains why the terms are split this way.
+The bench reads each bank's residue 0.3 ns before its top plate leaves and the back end's residue 0.3 ns before the fall of `be_sample`. It fits one time constant to the late half of every in-range step of each stage (a single pole with each step's own start and end), takes each held residue back through that pole and the slew rate to its target, and fits the terms of T1 and T2 by least squares, those of OTA1 and OTA2 common to both banks and the offsets and couplings bank by bank. The recovery's time constant and slew rate are searched on a grid (0.5 to 20 ns, 2 to 300 V/us) for the least residual. At corners where OTA1 does not slew much while it samples, the search ends at an edge of the grid and the slewing term's coefficient stays at 1e-3 or less (against -0.15 at ss_cold), so it only shapes the largest kicks. The note on settling and recovery in the model explains why the terms are split this way.
 
 The bench then runs the model:
 
@@ -112,7 +162,7 @@ INL and DNL come from the code density of the slow ramp, about 31.5 hits a code.
 
 ## Residue-error budget
 
-Effects of opposite sign cancel in a worst value, so the budget is taken at one step: the worst step of the model's ramp, with its signed error, and the slope of the error against the input over each stage-1 segment (D1 = -1, 0 and +1, in percent). Each effect's share is what the error or the slope loses when that effect's parameters take their ideal values and the ramp is run again. The shares add up to the whole within 2 uV, since the terms are nearly linear.
+Effects of opposite sign cancel in a worst value, so the budget is taken at one step: the worst step of the model's ramp, with its signed error, and the slope of the error against the input over each stage-1 segment (D1 = -1, 0 and +1, in percent). Each effect's share is what the error or the slope loses when that effect's parameters take their ideal values and the ramp is run again. The shares add up to the whole within 1 uV, since the terms are nearly linear.
 
 | effect | parameters switched off |
 |---|---|
@@ -126,11 +176,71 @@ Effects of opposite sign cancel in a worst value, so the budget is taken at one 
 | offsets | `s1_offset_*`, `s2_offset_*` |
 | comparators and range | `sub*_offset_mv`; `s1_range_v`, `s2_range_v` (no share on the ramp) |
 
-BUDGET_TABLE
+The budget from the runs named under Results, in mV referred to the input at the worst step of the model's ramp (its input in the first row):
+
+| effect | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst step, input (mV) | 590.6 | 159.4 | 590.6 | -571.9 | -159.4 |
+| OTA1 gain | -0.148 | +0.097 | -0.182 | +0.114 | -0.062 |
+| OTA2 gain | -0.068 | -0.006 | -0.082 | +0.050 | +0.004 |
+| settling | -0.058 | +0.034 | -0.146 | +0.052 | -0.030 |
+| ratio | -0.015 | +0.010 | -0.014 | +0.016 | -0.008 |
+| memory and coupling | -0.106 | +0.022 | -0.053 | +0.123 | -0.150 |
+| switch charge | +0.060 | +0.022 | +0.085 | -0.033 | -0.021 |
+| recovery | -0.142 | +0.084 | -0.143 | +0.045 | -0.029 |
+| offsets | +0.006 | +0.035 | -0.012 | +0.034 | -0.035 |
+| comparators | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
+| range | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
+| sum | -0.472 | +0.297 | -0.548 | +0.402 | -0.331 |
+| left over | -0.000 | +0.000 | -0.001 | +0.000 | -0.000 |
+| model, worst ramp step | -0.472 | +0.297 | -0.548 | +0.402 | -0.331 |
+
+The slope of the error against the input over each stage-1 segment, low/middle/high (D1 = -1/0/+1), in percent, from the same runs:
+
+| effect | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| OTA1 gain | -0.051/-0.051/-0.051 | -0.069/-0.069/-0.069 | -0.063/-0.063/-0.063 | -0.042/-0.042/-0.042 | -0.044/-0.044/-0.044 |
+| OTA2 gain | -0.011/+0.006/-0.011 | -0.014/+0.008/-0.014 | -0.013/+0.008/-0.013 | -0.009/+0.005/-0.009 | -0.010/+0.006/-0.010 |
+| settling | -0.027/-0.036/-0.027 | -0.032/-0.025/-0.032 | -0.050/-0.051/-0.050 | -0.024/-0.031/-0.024 | -0.015/-0.023/-0.015 |
+| ratio | +0.004/-0.002/+0.003 | +0.004/-0.001/+0.002 | +0.004/-0.001/+0.002 | +0.005/-0.002/+0.003 | +0.005/-0.002/+0.003 |
+| memory and coupling | -0.045/-0.044/-0.036 | -0.035/-0.034/-0.027 | -0.029/-0.034/-0.024 | -0.052/-0.050/-0.042 | -0.041/-0.048/-0.031 |
+| switch charge | +0.010/+0.010/+0.010 | +0.014/+0.014/+0.014 | +0.014/+0.014/+0.014 | +0.006/+0.006/+0.006 | +0.013/+0.013/+0.013 |
+| recovery | -0.049/-0.032/-0.041 | +0.052/+0.034/+0.044 | -0.049/-0.032/-0.041 | -0.016/-0.010/-0.014 | -0.024/-0.013/-0.020 |
+| offsets | +0.000/+0.000/+0.000 | -0.001/-0.001/-0.001 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 |
+| comparators | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 |
+| range | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 |
+| sum | -0.168/-0.148/-0.153 | -0.081/-0.075/-0.083 | -0.185/-0.159/-0.173 | -0.132/-0.125/-0.122 | -0.115/-0.110/-0.104 |
+| left over | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 |
+| model | -0.168/-0.148/-0.153 | -0.081/-0.075/-0.083 | -0.185/-0.159/-0.174 | -0.132/-0.125/-0.122 | -0.115/-0.110/-0.104 |
+
+At tt the worst step is the top of the ramp, and its -0.47 mV is OTA1's finite gain (-0.15), OTA1's recovery from the sampling kick (-0.14), the banks' coupling to the conversion before (-0.11), OTA2's gain (-0.07) and settling (-0.06), less the switch charge (+0.06). Every corner has a slope of -0.08 to -0.19% a segment, of which OTA1's gain is -0.04 to -0.07%, settling -0.015 to -0.05%, the couplings -0.02 to -0.05% and the recovery -0.05 to +0.05% (positive at ss_cold, where OTA1's recovery overshoots its kick). The capacitor ratios give less than 0.02 mV at any corner.
 
 ## Results
 
-RESULTS_TABLE
+The model bench ran at each corner through `signoff sim signoff/foyfront.toml model --corner C --samples 0` on commit 0ada185, whose circuit is that of commit a6e9988. The transistor figures of the ramp are the `ramp` rows of the clean-clone CI run of commit a6e9988, and the steps pattern on transistors is the `steps` bench, which the goals compare at each corner. Differences are in mV, referred to input, and CPU time is user plus sys of the whole command, on a machine shared with other runs.
+
+| corner | ramp, transistors (mV) | ramp, model (mV) | difference | steps, model (mV) | SNDR (dB) | INL (LSB) | DNL (LSB) | fit left, stage 1 and 2 (uV rms) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.462 | 0.472 | 0.010 | 0.477 | 59.61 | 0.34 | 0.36 | 23, 79 | 6.2 |
+| ss_cold | 0.344 | 0.297 | 0.047 | 5.252 | 59.83 | 0.23 | 0.17 | 136, 146 | 6.6 |
+| ss_hot | 0.580 | 0.548 | 0.032 | 0.578 | 59.34 | 0.40 | 0.36 | 62, 155 | 6.7 |
+| ff_cold | 0.386 | 0.402 | 0.016 | 0.402 | 59.80 | 0.27 | 0.33 | 18, 88 | 7.0 |
+| ff_hot | 0.371 | 0.331 | 0.040 | 0.629 | 59.30 | 0.26 | 0.27 | 67, 86 | 5.9 |
+
+Every corner meets the agreement goal of 0.25 mV on the ramp and the SNDR row of 55 dB, and the stretch of 58 dB. The block benches that this work added (the ranges bench, and 15 more conversions in the stage bench) cost about 1.3 CPU-minutes a corner.
+
+SNDR of the -1 dBFS sine against its frequency, in dB, from the same runs:
+
+| corner | 0.999 MHz | 2.000 MHz | 3.000 MHz | 4.001 MHz | 4.998 MHz |
+|---|---|---|---|---|---|
+| tt | 59.61 | 59.78 | 59.46 | 59.79 | 59.76 |
+| ss_cold | 59.83 | 59.48 | 51.71 | 51.03 | 51.78 |
+| ss_hot | 59.34 | 59.53 | 59.33 | 59.60 | 59.58 |
+| ff_cold | 59.80 | 59.94 | 59.54 | 59.67 | 59.85 |
+| ff_hot | 59.30 | 59.58 | 59.31 | 59.36 | 59.39 |
+
+At ss_cold the sine's steps reach the kicks at which OTA1 slews through most of its sampling phase from about 3 MHz on, and SNDR falls by 8 dB. At the other corners the model finds no loss up to 5 MHz. On transistors, a segment of the sine at 4.998 MHz was run at tt only (the sine segment document); its conversions came out 2 to 2.7 mV further from the ideal than the model's, with the input network's lag taken off as a delay, which the model does not carry and which this table therefore does not show.
+
 
 ## Running it
 
@@ -150,8 +260,9 @@ RESULTS_TABLE
 
 ## What the model leaves out
 
-- OTA1 and OTA2 stop hard at their ranges, where the transistors go on moving, slowly, toward their rails. An over-range conversion of the `steps` pattern (+-0.9 V) therefore leaves the model's stage 2 at its range, 0.12 to 0.14 V short of the transistors' residue at the input, and the conversion after it carries the recovery terms fitted to that. The in-range conversions, which the goals judge, do not see the difference directly.
-- The recovery is a single pole with a slew limit fitted to the stage bench's pattern. At ss_cold the conversions after the `steps` pattern's largest kicks are 4 to 5 mV off on transistors, and the model meets each within 0.47 mV and the worst within 0.08 mV.
+- OTA1 and OTA2 stop hard at their ranges, where the transistors go on moving, slowly, toward their rails. An over-range conversion of the `steps` pattern (+-0.9 V) therefore leaves the model's stage 2 at its range, 0.08 to 0.14 V short of the transistors' residue at the input (the `steps` bench on the circuit of commit f5d8487), and the conversion after it carries the recovery terms fitted to that. The in-range conversions, which the goals judge, do not see the difference directly.
+- The recovery is a single pole with a slew limit fitted to the stage bench's pattern. At ss_cold the conversions after the `steps` pattern's largest kicks are 4 to 5 mV off on transistors (the same `steps` bench), and the model meets each within 0.47 mV and the worst within 0.08 mV.
+- Near half the rate the transistors lose 2 to 2.7 mV more than the model at tt (the sine segment document), partly the input network's lag, which the model does not carry, and partly an error that grows through the segment.
 - The stage-2 terms leave 79 to 155 uV rms of the stage bench's residues (20 to 40 uV at the input), more than the stage-1 terms at tt, because its ratios now come from the capacitors and only a common tail is fitted.
 - Comparator noise, kickback and metastability are not modelled.
 - Reference drops are inside the fitted offsets and tails, at the bench's 10 ohm and 1 nF per reference.

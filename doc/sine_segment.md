@@ -1,8 +1,14 @@
 # Sine segment on transistors
 
-The model's SNDR comes from a -1 dBFS sine at 0.99853 MHz (bin 409 of 4096). No transistor run holds that sine whole, so `make sine` runs the whole front end (extracted stage-1 core) over 18 conversions of it, placed so that the kept steps cross zero three times, and reads each step's residue error with the ramp's own analysis. The sine moves by up to 0.34 V between samples at a zero crossing, where the ramp moves by 18.75 mV, so this is the case the ramp never makes: a first digit that goes from +1 to -1 or back in one conversion (design review M2).
+The model's SNDR comes from -1 dBFS sines of 4096 points. No transistor run holds such a sine whole, so `make sine` runs the whole front end (extracted stage-1 core) over 18 conversions of one, in any bin (`BIN`, default 409, 0.99853 MHz), and reads each step's residue error with the ramp's own analysis. A rising zero crossing of the sine is placed halfway between the read instants of kept steps 6 and 7. In bin 409 the input then moves by up to 0.33 V between samples and takes D1 from -1 to +1 at the crossing, the case the ramp never makes (design review M2). In bin 2047 (4.998 MHz) the sine crosses zero between every two conversions, each sample sits near a peak, and every conversion steps by almost the whole full scale.
 
-A residue of a moving input belongs to the input a little before the instant at which the analysis reads it, 1 ns before the fall of `be_sample`, because the input network lags the source. That lag is a timing offset and no conversion error, so `python3 -m foyfront.sine_segment` fits an offset and a lag over the inner steps and prints what is left. The lag grows with the switches' on-resistance, from 1.5 ns at ff to 4.2 ns at ss_cold, which is 0.5 to 3.2 ns after the read instant.
+A residue of a moving input belongs to the input a little before the instant at which the analysis reads it, 1 ns before the fall of `be_sample`, because the input network and OTA1's tracking lag the source. That lag is a timing offset and no conversion error, so `python3 -m foyfront.sine_segment` takes it off as an exact delay of the sine, fitted with an offset over the inner steps, and prints what is left. At the peaks a lag only shrinks the input, as a gain error does, so a segment whose samples all sit near its peaks cannot give its own lag: `LAG_NS` (or `--lag-ns`) then gives it, from a segment in bin 409 at the same corner.
+
+With `--model-params` the same command runs the model on the inputs that the transistor table read (the discarded conversions on the sine's own values) and prints, for every step, the transistors' error less the lag's share and less the model's error. `make sine` takes the model's parameters from `MODEL_RUNS/CORNER/model_params.txt`, or runs the model bench at that corner first.
+
+## Results
+
+Bin 409, five corners, at commit 60a26d6 (the crossing then placed so that step 6 read -160 mV):
 
 | corner | error as read (mV) | lag (ns) | worst step left (mV) | step after a digit jump (mV) |
 |---|---|---|---|---|
@@ -12,6 +18,13 @@ A residue of a moving input belongs to the input a little before the instant at 
 | ff_cold | 4.96 | 1.53 | 0.37 | no jump in the segment |
 | ff_hot | 5.07 | 1.55 | 0.32 | 0.06 |
 
-Once the lag is off, no step is more than 0.75 mV from its ideal residue, referred to the input, and the conversion after a digit jump is no worse than its neighbours. The ramp of the same corners gives 0.34 to 0.58 mV with no lag to take off, so the steps left here are the same static errors seen on a moving input. The slow recovery of OTA1 that the model's stage bench met at ss_cold came from input steps of 0.6 to 0.8 V, twice what this sine makes.
+At tt with the crossing halfway between steps 6 and 7 and the model compared, on the circuit of commit f5d8487 (`signoff sim benches/records.toml sine_segment --corner tt --samples 0 --at bin=N`, then the comparison with the model parameters of `signoff sim signoff/foyfront.toml model --corner tt` on commit 6984ef7):
 
-Figures: `make sine` at commit 60a26d6, five corners, each conversion counted as in the ramp (four discarded, then 14 kept). The "error as read" column is the `error_mv` that the ramp analysis prints, with the lag in it. At ff_cold the digits of this segment happen to change by one at a time, so it has no jump.
+| bin | frequency (MHz) | lag (ns) | worst step left (mV) | worst step against the model (mV) |
+|---|---|---|---|---|
+| 409 | 0.999 | 2.50 (fitted) | 0.42 | 0.16 |
+| 2047 | 4.998 | 2.50 (given, from bin 409) | 2.99 | 2.69 |
+
+In bin 409 the model meets every step within 0.16 mV once the lag is off. In bin 2047 the transistors are 3.8 to 4.6 mV short of the ideal residue at every step as read, growing by about 0.06 mV a conversion through the segment, and 2.0 to 2.7 mV short of the model once a pure delay of 2.50 ns is taken off; the model, fitted on the stage bench, is 0.39 mV short there. Part of this may still be lag. A pure delay of 2.5 ns takes 1.6 mV off a 535 mV peak at 5 MHz, but a first-order low-pass of the same delay takes twice that, and samples at the peaks cannot tell the two apart, nor either from a gain error. The growth through the segment is no lag. A segment whose samples stay off the peaks near half the rate, or the input network's response from a bench of its own, would settle it; neither was run.
+
+The slow recovery of OTA1 that the model's stage bench met at ss_cold came from input steps of 0.6 to 0.8 V, twice what the 1 MHz sine makes; the model now carries it, fitted on full-scale steps of its stage bench.

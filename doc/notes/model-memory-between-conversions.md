@@ -9,3 +9,5 @@ Fix: the model carries these terms for each bank (`s1_memory_*`, `s2_coupling_*`
 A second failure came with the first draw at ss_cold. Its conversions jumped freely, and two of them went from D1 = -1 to D1 = +1 with the input rising by 0.6 to 0.8 V. Their stage-1 residues were 2.1 and 7.1 mV short, where every other conversion was within 0.6 mV, and the fit residual rose to 1.2 mV rms. The Cs1 bottom plates swing by up to 0.57 V a side when such a conversion starts sampling, and OTA1 at ss_cold does not recover fully within the sampling phase. This is not linear in any term, so the draw is now a walk: the input moves by at most 0.3 V and D1 by at most one from the conversion before, as a 1 MHz full-scale sine does. The ramp never makes such a jump, and the model does not represent it. The sine's largest step, 0.34 V at a zero crossing, can still take D1 from -1 to +1, so the SNDR of the model at ss_cold could read high by that effect. The whole circuit across three zero crossings of that sine (`make sine`, `doc/sine_segment.md`) later showed no such error: the step after the jump was 0.27 mV off at ss_cold once the input lag was taken off.
 
 Figures: the stage bench through `signoff sim signoff/foyfront.toml model` at tt and ss_cold, scratch copies of its deck on the ramp's levels and on 40 random conversions (not committed), and the transistor ramps of the same commit for comparison.
+
+The model later took this recovery on at its cause, with full-scale steps and over-range conversions added to its stage bench (the note on settling and recovery in the model).
