@@ -58,6 +58,10 @@ def tg_l(a, b, gate, gate_bar):
     return switch(a, b, gate, gate_bar, 20, 40, 4, 8)
 
 
+# a guard gap in a list of switches, in both rows of a pair
+GUARD = (None, None)
+
+
 def cmsw(a, b, gate, gate_bar):
     return switch(a, b, gate, gate_bar, 1, 2, 1, 1)
 
@@ -89,13 +93,15 @@ tee_shunt = [device("vcm", "phi1eb", middle, 2, 0.35, lvt=True) for middle in ("
 
 # The input switches read the same from either end with p and n swapped,
 # so a net meets its neighbour at a segment edge exactly where its mirror
-# meets the mirror net.
-inputs = [tg_l("hbn", "vcm", "phi2", "phi2b"), tg_l("han", "refp", "seln", "selnb"),
+# meets the mirror net. Guard gaps part the two Cs1 halves, and the vcm
+# switches of the b halves turn vcm outwards, so no plate of one half faces
+# a plate of the other.
+inputs = [tg_l("vcm", "hbn", "phi2", "phi2b"), GUARD, tg_l("han", "refp", "seln", "selnb"),
           tg_l("han", "vcm", "sel0", "sel0b"), tg_l("han", "refn", "selp", "selpb"),
-          tg_l("vinn", "han", "phi1", "phi1b"), tg_l("vinn", "hbn", "phi1", "phi1b"),
-          tg_l("vinp", "hbp", "phi1", "phi1b"), tg_l("vinp", "hap", "phi1", "phi1b"),
+          tg_l("vinn", "han", "phi1", "phi1b"), GUARD, tg_l("vinn", "hbn", "phi1", "phi1b"),
+          tg_l("vinp", "hbp", "phi1", "phi1b"), GUARD, tg_l("vinp", "hap", "phi1", "phi1b"),
           tg_l("hap", "refp", "selp", "selpb"), tg_l("hap", "vcm", "sel0", "sel0b"),
-          tg_l("hap", "refn", "seln", "selnb"), tg_l("hbp", "vcm", "phi2", "phi2b")]
+          tg_l("hap", "refn", "seln", "selnb"), GUARD, tg_l("vcm", "hbp", "phi2", "phi2b")]
 
 cmfb = [cmsw("ctrl", "level", "pre", "preb"),
         cmsw("bp", "ctrl", "phi2", "phi2b"), cmsw("bn", "ctrl", "phi2", "phi2b"),
@@ -117,8 +123,9 @@ OPPOSITE = {**dict(zip(SIDES[::2], SIDES[1::2])), **dict(zip(SIDES[1::2], SIDES[
 def mirrored(switches):
     """Each switch in the place of its mirror, for the second row of a pair
     of rows, so every segment edge of one row is mirrored in the other."""
-    place = {frozenset(switch[0].strips): switch for switch in switches}
-    return [place[frozenset(OPPOSITE.get(net, net) for net in switch[0].strips)] for switch in switches]
+    place = {frozenset(switch[0].strips): switch for switch in switches if switch is not GUARD}
+    return [switch if switch is GUARD else place[frozenset(OPPOSITE.get(net, net) for net in switch[0].strips)]
+            for switch in switches]
 
 
 # boosters, split over the rows by device kind and length
@@ -220,7 +227,13 @@ fold_row = [
     device("bnn_tail", "vbp", "vdd", 10, 1),
 ]
 output_switches = bank_a[1] + bank_b[1] + tee_output
-summing_switches = tee_summing + bank_a[0] + bank_b[0] + bank_a[2] + bank_b[2] + bank_a[3] + bank_b[3]
+# Each group edge in the summing row shows up crossed in the mirrored row
+# (a_tn beside b_tp there puts a_tp beside b_tn here), so the groups meet
+# only their own bank, vcm or a guard gap, and the two edges between the
+# banks' top plates come in opposite kinds (a_tn by b_tp, a_tn by b_tn) and
+# cancel.
+summing_switches = (tee_summing + [GUARD] + bank_a[0] + [GUARD] + bank_b[0] + bank_b[3] + [GUARD]
+                    + bank_a[3][::-1] + bank_a[2][::-1] + bank_b[2])
 
 # bottom up, the switches next to the MIM array; the channel above a row
 # carries its sources and drains, the one below its gates, so no channel
@@ -250,17 +263,33 @@ SMALL_MIMS = [
 ]
 CMFB_MIMS = [(5, "bp", "ap"), (5, "bn", "an"), (7, "ctrl", "amp1n"), (7, "ctrl", "amp1p")]
 
-# signal units in the two middle rows of the MIM array: (top, bottom). Each
-# net's two units mirror through the centre, and the array read from the
-# right with p and n swapped is the same, so a unit and its mirror have
-# mirrored neighbours.
+# signal units in the two middle rows of the MIM array: (top, bottom).
+# Every n unit sits opposite its p unit through the centre of the array, so
+# a linear gradient cancels in the differential ratios. Columns pair up in
+# rings of equal distance from the centre (0 and 7, 1 and 6, ...): both
+# banks' f units share a ring, so do both banks' d units, and each Cs1 half
+# has a unit in the inner and the outer ring, so a gradient that grows with
+# the distance from the centre leaves the two banks alike. The p units fill
+# the left half and the n units the right half.
 ARRAY = [
-    [("s1p", "hap"), ("a_tp", "a_fp"), ("s1p", "hbp"), ("b_tp", "b_fp"),
-     ("b_tn", "b_fn"), ("s1n", "hbn"), ("a_tn", "a_fn"), ("s1n", "han")],
-    [("s1n", "han"), ("a_tn", "a_dn"), ("s1n", "hbn"), ("b_tn", "b_dn"),
-     ("b_tp", "b_dp"), ("s1p", "hbp"), ("a_tp", "a_dp"), ("s1p", "hap")],
+    [("s1p", "hap"), ("a_tp", "a_fp"), ("a_tp", "a_dp"), ("s1p", "hbp"),
+     ("s1n", "han"), ("b_tn", "b_dn"), ("b_tn", "b_fn"), ("s1n", "hbn")],
+    [("s1p", "hbp"), ("b_tp", "b_fp"), ("b_tp", "b_dp"), ("s1p", "hap"),
+     ("s1n", "hbn"), ("a_tn", "a_dn"), ("a_tn", "a_fn"), ("s1n", "han")],
 ]
 UNIT = 22
+# room between units for a ground strip 1.34 um clear of the next capm
+# (Magic capm.11)
+UNIT_GAP = 2.2
+STRIP = 0.4
+# middle channel of the array, from row 0 up. It reads the same from the
+# top with p and n swapped, like the array, so every net meets there what
+# its mirror meets. The bottom plates of each row lie next to it, each
+# with an empty track after it, and the top-plate lines in the middle,
+# bank B's around bank A's.
+LOWER = ["vss", None, "a_fp", None, "a_dp", None, "b_dn", None, "b_fn", None,
+         "vss", "vss", "b_tp", "vss", "vss", "vss", "a_tp"]
+MIDDLE = LOWER + ["vss"] + [OPPOSITE.get(net, net) for net in reversed(LOWER)]
 
 # spines, left to right; the summing nodes sit between ground spines at the
 # inner edge of the left bus, the other charge nets next to them, each pair
@@ -274,11 +303,13 @@ bnn_tail bnn_mir tail
 phi1 phi1e phi1eb phi2 vinp vinn refp refn vcm out2p out2n dac2p dac2n azp_m azn_m
 a_fp a_dp out1p b_dp b_fp a_fn a_dn out1n b_dn b_fn
 vss s2p vss s2n vss vss a_tp vss a_tn vss vss b_tp vss b_tn vss vss hap vss han vss
-vss hbp vss hbn vss vss s1n vss s1p vss""".split()
+vss hbp vss hbn vss vss vss s1n vss s1p vss""".split()
 RIGHT_BUS = "amp1p amp1n ap an bp bn".split()
 SHIELDED = ("s1n", "s1p")
 # the other nets that hold the signal charge, with their mirrors
-CHARGE = (("s2p", "s2n"), ("a_tp", "a_tn"), ("b_tp", "b_tn"), ("hap", "han"), ("hbp", "hbn"))
+CHARGE = (("a_tp", "a_tn"), ("s2p", "s2n"), ("b_tp", "b_tn"), ("hap", "han"), ("hbp", "hbn"))
+# pairs that may lie next in a channel: a switch joins each bank to s2
+NEIGHBOURS = ({"a_tp", "s2p"}, {"s2p", "b_tp"})
 PAIRS = CHARGE + (("s1p", "s1n"),)
 MIRROR = {**dict(PAIRS), **{negative: positive for positive, negative in PAIRS}}
 # stage-1 output nets by side, in track order; out1 and amp1 part the two
@@ -362,11 +393,13 @@ def shield(nets):
     track (None) and with a second one between the two sides, because
     every fF on them loads the stage-1 loop. Then the other charge nets,
     each pair side by side with ground on both sides of each, so a net and
-    its mirror see the same neighbours. Two ground tracks part one pair
-    from the next, because a single one still lets the n net of a pair
-    couple to the p net of the next, and not the other way round."""
+    its mirror see the same neighbours. Over a long run the n net of one
+    pair still couples to the p net of the next through two ground tracks,
+    and not the other way round, so three part two pairs whose coupling
+    counts, and the charge nets from the rest."""
     shielded = [net for net in SHIELDED if net in nets]
-    charged = [net for pair in CHARGE if set(pair) & set(nets) for net in pair]
+    pairs = [pair for pair in CHARGE if set(pair) & set(nets)]
+    charged = [net for pair in pairs for net in pair]
     rest = [net for net in nets if net not in shielded and net not in charged]
     positive = [net for net in LOADED_ORDER[0] if net in rest]
     negative = [net for net in LOADED_ORDER[1] if net in rest]
@@ -377,9 +410,14 @@ def shield(nets):
     rest += [None] if positive and negative else []
     rest += [slot for net in negative for slot in (net, None)]
     rest = rest if others or charged else rest[:-1]
-    if charged:
-        for net, other in zip(charged[::2], charged[1::2]):
-            rest += ["vss", net, "vss", other, "vss"]
+    for index, (net, other) in enumerate(pairs):
+        if index == 0:
+            rest += ["vss", "vss"]
+        else:
+            rest += ["vss", "vss"] if {pairs[index - 1][0], net} in NEIGHBOURS else ["vss", "vss", "vss"]
+        rest += [net, "vss", other]
+    if pairs:
+        rest += ["vss", "vss", "vss"] if others else ["vss", "vss"]
     rest += others
     if not shielded:
         return rest
@@ -611,11 +649,11 @@ class Layout:
 
     def draw_array(self, y0):
         """The signal units in the two middle rows, ringed by dummies on vss.
-        Summing-node and dummy plates tab into the outer channels, every other
-        plate into the middle one, so no bank or Cs1 bottom-plate tab crosses
-        a summing-node line."""
+        Cs1 and dummy units tab into the outer channels, the bank units into
+        the middle one, so no bottom-plate tab of a bank crosses a summing-node
+        line and the two outer channels hold the same nets."""
         plate = UNIT + 2 * PLATE_MARGIN
-        pitch_x = plate + 1.5
+        pitch_x = plate + UNIT_GAP
         x0 = self.origin + 1.6
         columns = len(ARRAY[0]) + 2
         grid = [[("vss", "vss")] * columns for _ in range(4)]
@@ -623,23 +661,24 @@ class Layout:
             for c, unit in enumerate(line):
                 grid[r + 1][c + 1] = unit
 
-        def route(r, net):
-            """Channel (by the row below it) and whether the tab goes up."""
-            outer = net in SHIELDED or net == "vss"
+        def route(r, unit):
+            """Channel (by the row below it) and whether the tabs go up."""
+            outer = unit[0] in SHIELDED or unit[0] == "vss"
             if r == 0 or (r == 1 and outer):
                 return 0, r == 0
             if r == 3 or (r == 2 and outer):
                 return 2, r == 2
             return 1, r == 1
 
-        channels = {0: [], 1: [], 2: []}
-        for r in range(4):
+        # The upper outer channel is the lower one turned through the
+        # centre, so each net meets in it what its mirror meets below.
+        lower = []
+        for r in (0, 1):
             for unit in grid[r]:
-                for net in unit:
-                    channel = route(r, net)[0]
-                    if net not in channels[channel]:
-                        channels[channel].append(net)
-        channels = {key: shield(nets) for key, nets in channels.items()}
+                lower += [net for net in unit if route(r, unit)[0] == 0 and net not in lower]
+        lower = shield(lower)
+        upper = [MIRROR.get(net, net) for net in reversed(lower)]
+        channels = {0: lower, 1: MIDDLE, 2: upper}
 
         y = y0
         row_y, channel_y = [], {}
@@ -650,33 +689,45 @@ class Layout:
                 channel_y[r] = y
                 y += 2 * ARRAY_MARGIN + (len(channels[r]) - 1) * TRACK_PITCH
 
-        lines = {}
         for r in range(4):
             for c in range(columns):
                 ux, uy = x0 + c * pitch_x, row_y[r]
                 mim(self.canvas, ux, uy, UNIT)
+                channel, up = route(r, grid[r][c])
                 for net, layer in zip(grid[r][c], ("met4", "met3")):
-                    channel, up = route(r, net)
                     nets = channels[channel]
-                    offset = (3.0 if up else 12.0) + (4.0 if layer == "met4" else 0.0)
+                    # tabs going up sit where those going down would after
+                    # a half turn of the array
+                    offset = 12.0 + (4.0 if layer == "met4" else 0.0)
                     inset = (0.8 if layer == "met4" else 0.3)
                     start = uy + plate - inset if up else uy + inset
-                    x = ux + offset
-                    self.tab(x, start, channel_y[channel] + ARRAY_MARGIN + nets.index(net) * TRACK_PITCH, layer)
-                    lines.setdefault((channel, net), []).append(x)
+                    x = ux + plate - offset if up else ux + offset
+                    # a dummy tabs to the nearest ground line
+                    index = nets.index(net) if up else len(nets) - 1 - nets[::-1].index(net)
+                    self.tab(x, start, channel_y[channel] + ARRAY_MARGIN + index * TRACK_PITCH, layer)
 
+        # Every line runs across the whole array, so a tab that crosses one
+        # net of a pair crosses the other as well and the two ends of the
+        # array look alike, and a charge net's line starts at its mirror's
+        # spine if that lies further out.
         far = x0 + (columns - 1) * pitch_x + plate
         for channel, nets in channels.items():
             base = channel_y[channel] + ARRAY_MARGIN
             for index, net in enumerate(nets):
-                if net is None:
-                    continue
-                if index == nets.index(net) and (channel, net) in lines:
-                    places = [(x, other) for (where, other), xs in lines.items() if where == channel for x in xs]
-                    self.track(net, base + index * TRACK_PITCH, self.reach(net, places), False)
-                else:
-                    # ground lines across the whole array
-                    self.track(net, base + index * TRACK_PITCH, [far], False)
+                if net is not None:
+                    xs = [far] + self.left_x.get(MIRROR.get(net), [])
+                    self.track(net, base + index * TRACK_PITCH, xs, False)
+
+        # A ground strip between every two columns takes the coupling of
+        # side-by-side plates, which no order of the units could balance.
+        grounds = [channel_y[channel] + ARRAY_MARGIN + index * TRACK_PITCH
+                   for channel, nets in channels.items() for index, net in enumerate(nets) if net == "vss"]
+        low, high = row_y[0], row_y[3] + plate
+        for c in range(columns - 1):
+            x = x0 + c * pitch_x + plate + UNIT_GAP / 2
+            self.canvas.rect(MET3, x - STRIP / 2, low, x + STRIP / 2, high)
+            for y_ground in grounds:
+                self.canvas.via2(x, y_ground)
         return y
 
     def draw_spines(self):
@@ -684,6 +735,9 @@ class Layout:
         for net, ys in self.taps.items():
             if net in SHIELDED:
                 continue
+            # a charge spine spans its mirror's taps too, so both are as long
+            if net in MIRROR:
+                ys = ys + self.taps[MIRROR[net]]
             for x in self.left_x.get(net, []) + self.right_x.get(net, []):
                 low, high = min(ys) - 0.2, max(ys) + 0.2
                 if high - low < 0.8:
