@@ -6,7 +6,7 @@ CONFIG := signoff/foyfront.toml
 CORE_SCHEMATIC := circuits/tg.spice circuits/boost.spice circuits/sccmfb.spice circuits/ota1.spice circuits/mdac1_core.spice
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all deps rtl model sequencer flow typ corners mc coupling crossed sine test pytest signoff layout extract plot datasheet clean
+.PHONY: all deps rtl model sequencer flow typ corners mc coupling crossed sine gradient test pytest signoff layout extract plot datasheet clean
 
 all: rtl
 
@@ -120,6 +120,35 @@ sine: deps rtl extract
 	  echo "$$corner exit $$?"; grep -h -E "^(lag_ns|offset_mv|worst_residual_mv|jump_residual_mv|jumps|error_mv) " \
 	    build/sine/$$corner/spec/sine_segment/$$corner/*.log; \
 	done | tee build/sine/summary.txt
+
+# the ramp at tt with MIM gradients applied by array position to the extracted
+# core, for the array of commit $(GRADIENT_OLD) and this one, into doc/gradient.md
+# (outside CI); two runs at a time
+GRADIENT_OLD := f5d8487
+GRADIENT_STEPS ?= 20
+GRADIENT_KINDS := none linear bowl
+gradient: deps rtl extract
+	rm -rf build/gradient && mkdir -p build/gradient/old
+	git show $(GRADIENT_OLD):layout/mdac1_core.py > build/gradient/old/mdac1_core.py
+	git show $(GRADIENT_OLD):layout/primitives.py > build/gradient/old/primitives.py
+	python3 build/gradient/old/mdac1_core.py build/gradient/old/mdac1_core.gds
+	sed 's#build/layout/mdac1_core.gds#build/gradient/old/mdac1_core.gds#' signoff/mdac1_core.toml > build/gradient/old/core.toml
+	signoff extract build/gradient/old/core.toml mdac1_core --out build/gradient/old/log --to build/gradient/old
+	python3 -m foyfront.fingers build/gradient/old/mdac1_core.spice build/gradient/old/joined.spice
+	for kind in $(GRADIENT_KINDS); do \
+	  for array in old new; do \
+	    run=build/gradient/$$array-$$kind; mkdir -p $$run; \
+	    if [ $$array = old ]; then script=build/gradient/old/mdac1_core.py; netlist=build/gradient/old/joined.spice; \
+	    else script=layout/mdac1_core.py; netlist=build/extracted/mdac1_core.joined.spice; fi; \
+	    python3 -m foyfront.gradient apply $$netlist $$run/mdac1_core.joined.spice --layout $$script --kind $$kind || exit 1; \
+	    sed "s#build/extracted/mdac1_core.joined.spice#$$run/mdac1_core.joined.spice#" $(CONFIG) > $$run/foyfront.toml; \
+	    signoff sim $$run/foyfront.toml ramp --corner tt --samples 0 --at nsteps=$(GRADIENT_STEPS) --out $$run/sim \
+	      > $$run/sim.log 2>&1 & \
+	  done; wait; \
+	done
+	python3 -m foyfront.gradient report --out doc/gradient.md \
+	  --source "the $(GRADIENT_STEPS)-step ramp at tt on the extracted core, the array of commit $(GRADIENT_OLD) (old) and of commit $$(git rev-parse --short HEAD) (new)" \
+	  $(foreach array,old new,$(foreach kind,$(GRADIENT_KINDS),$(array):$(kind):build/gradient/$(array)-$(kind)/sim/spec/ramp/tt_nsteps_$(GRADIENT_STEPS).0/ramp_steps.csv))
 
 pytest: deps
 	python3 -m pytest -q tests
