@@ -228,12 +228,15 @@ fold_row = [
 ]
 output_switches = bank_a[1] + bank_b[1] + tee_output
 # Each group edge in the summing row shows up crossed in the mirrored row
-# (a_tn beside b_tp there puts a_tp beside b_tn here), so the groups meet
-# only their own bank, vcm or a guard gap, and the two edges between the
-# banks' top plates come in opposite kinds (a_tn by b_tp, a_tn by b_tn) and
-# cancel.
-summing_switches = (tee_summing + [GUARD] + bank_a[0] + [GUARD] + bank_b[0] + bank_b[3] + [GUARD]
-                    + bank_a[3][::-1] + bank_a[2][::-1] + bank_b[2])
+# (a_tn beside b_tp there puts a_tp beside b_tn here). So no top plate of
+# one bank meets a bottom plate of the other, the two edges between the
+# banks' top plates come in opposite kinds (a_tn by b_tp, a_tp by b_tp) and
+# cancel, and each bank's top plates meet its own d plates once, across a
+# guard gap and alike in both banks, so the banks' ratios stay alike.
+summing_switches = (tee_summing + [GUARD] + bank_a[0] + [GUARD] + bank_b[0] + [GUARD]
+                    + [bank_b[2][index] for index in (5, 4, 6, 7, 0, 1, 2, 3)]
+                    + [bank_a[2][index] for index in (0, 1, 2, 3, 6, 4, 7, 5)] + [GUARD]
+                    + bank_a[3][::-1] + [GUARD] + bank_b[3])
 
 # bottom up, the switches next to the MIM array; the channel above a row
 # carries its sources and drains, the one below its gates, so no channel
