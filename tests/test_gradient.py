@@ -27,8 +27,10 @@ def test_linear_and_bowl_known_answers():
     assert linear[0, 0] == pytest.approx(-0.004)
     assert linear[1, 7] == pytest.approx(0.004)
     assert linear[1, 2] == pytest.approx(-0.001)
-    assert bowl[0, 0] == pytest.approx(0.0125)
-    assert bowl[1, 4] == pytest.approx(0.0005)
+    # 0.1% times the squared distance, less its mean of 5.5
+    assert bowl[0, 0] == pytest.approx(0.007)
+    assert bowl[1, 4] == pytest.approx(-0.005)
+    assert sum(bowl.values()) == pytest.approx(0.0, abs=1e-12)
     assert offsets(array, "none")[0, 3] == 0.0
 
 

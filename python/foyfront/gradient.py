@@ -49,7 +49,10 @@ def offsets(array, kind):
     """Relative size change of each unit, by (row, column), in units of the row and column pitch.
 
     linear: STEP a row and STEP a column about the centre.
-    bowl: STEP times the squared distance from the centre."""
+    bowl: STEP times the squared distance from the centre, less its mean over
+    the units. That leaves every ratio as it was and keeps each unit within
+    the 1% in which signoff still takes the netlist for an extraction of the
+    cell."""
     rows, columns = len(array), len(array[0])
     result = {}
     for row in range(rows):
@@ -63,7 +66,8 @@ def offsets(array, kind):
                 result[row, column] = STEP * (dy * dy + dx * dx)
             else:
                 raise GradientError(f"no gradient kind {kind}")
-    return result
+    mean = sum(result.values()) / len(result)
+    return {place: change - mean for place, change in result.items()}
 
 
 def apply(text, array, change):
@@ -149,8 +153,11 @@ def report(runs, source):
              "Each signal unit of the MIM array is made larger by its share of a gradient, by its place in the "
              f"array, in a copy of the extracted core. The linear gradient adds {100 * STEP:g}% a row and "
              f"{100 * STEP:g}% a column about the centre of the array. The bowl adds {100 * STEP:g}% times the "
-             "squared distance from the centre, counted in row pitches up and column pitches across. The dummies "
-             "and the wiring capacitors stay as extracted.", "",
+             "squared distance from the centre, counted in row pitches up and column pitches across, less its "
+             "mean over the sixteen units (5.5 pitches squared), so no unit moves by more than the 1% in which "
+             "signoff takes a netlist for an extraction of the cell. The dummies and the wiring capacitors stay "
+             "as extracted, and the capacitor that Magic adds across each unit (about 4.5% of it) does not "
+             "follow the gradient.", "",
              "The residue error of each bank's steps is fitted as an offset, a gain error times the ideal residue "
              "and a step at each DAC2 level. A difference between the banks' gains repeats every other "
              "conversion and makes a spur at fs/2 - fin.", "",
