@@ -232,7 +232,9 @@ output_switches = bank_a[1] + bank_b[1] + tee_output
 # one bank meets a bottom plate of the other, the two edges between the
 # banks' top plates come in opposite kinds (a_tn by b_tp, a_tp by b_tp) and
 # cancel, and each bank's top plates meet its own d plates once, across a
-# guard gap and alike in both banks, so the banks' ratios stay alike.
+# guard gap and alike in both banks, so the banks' ratios stay alike. The
+# bottom-plate groups are reordered so the dp switch to vcm (index 5) is the
+# one that meets the top plates.
 summing_switches = (tee_summing + [GUARD] + bank_a[0] + [GUARD] + bank_b[0] + [GUARD]
                     + [bank_b[2][index] for index in (5, 4, 6, 7, 0, 1, 2, 3)]
                     + [bank_a[2][index] for index in (0, 1, 2, 3, 6, 4, 7, 5)] + [GUARD]
