@@ -91,6 +91,14 @@ def test_gain_difference_follows_the_banks():
     assert summary(steps)["gain_difference"] == pytest.approx(-3e-3, rel=1e-3)
 
 
+def test_code_errors_count_steps_more_than_one_code_off():
+    steps = read_steps(CASES / "steps.csv")
+    steps[3]["code_error"] = 1
+    steps[5]["code_error"] = 2
+    steps[9]["code_error"] = 4
+    assert summary(steps)["code_errors"] == 2
+
+
 @pytest.mark.parametrize("first", [-0.4, -0.1])
 def test_worst_error_in_both_orders(first):
     steps = read_steps(CASES / "steps.csv")
@@ -108,7 +116,7 @@ def test_bad_steps_fail(case):
 
 def test_report_needs_the_run_without_gradient():
     values = summary(read_steps(CASES / "steps.csv"))
-    assert "| new | linear | 0.280 | 2000, -1000 | 3000 | 0 |" in report({("new", "none"): values,
+    assert "| new | linear | 0.280 | 0 | 2000, -1000 | 3000 | 0 |" in report({("new", "none"): values,
                                                                          ("new", "linear"): values}, "")
     with pytest.raises(GradientError):
         report({("new", "linear"): values}, "")

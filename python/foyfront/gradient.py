@@ -112,7 +112,7 @@ def read_steps(path):
     for number, row in enumerate(rows, start=2):
         try:
             steps.append({"bank": row["bank"], "d2": int(row["d2"]), "ideal": float(row["ideal_mv"]),
-                          "error": float(row["error_mv"])})
+                          "error": float(row["error_mv"]), "code_error": abs(int(row["code"]) - int(row["ideal_code"]))})
         except (KeyError, TypeError, ValueError) as error:
             raise GradientError(f"{path}: line {number}: {error}") from error
         if steps[-1]["bank"] not in ("A", "B"):
@@ -140,6 +140,7 @@ def summary(steps):
     banks = fit(steps)
     return {
         "worst_mv": max(abs(step["error"]) for step in steps),
+        "code_errors": sum(step["code_error"] > 1 for step in steps),
         "gain_a": banks["A"]["gain"], "gain_b": banks["B"]["gain"],
         "gain_difference": banks["A"]["gain"] - banks["B"]["gain"],
         "dac2_a_mv": banks["A"]["dac2_mv"], "dac2_b_mv": banks["B"]["dac2_mv"],
@@ -160,16 +161,16 @@ def report(runs, source):
              "follow the gradient.", "",
              "The residue error of each bank's steps is fitted as an offset, a gain error times the ideal residue "
              "and a step at each DAC2 level. A difference between the banks' gains repeats every other "
-             "conversion and makes a spur at fs/2 - fin.", "",
-             "| array | gradient | worst residue error (mV) | gain error A, B (ppm) | A - B (ppm) "
+             "conversion and makes a spur at fs/2 - fin. A code error is a step more than 1 LSB off.", "",
+             "| array | gradient | worst residue error (mV) | code errors | gain error A, B (ppm) | A - B (ppm) "
              "| A - B against no gradient (ppm) | DAC2 step A, B (uV) |",
-             "|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|"]
     for (array, kind), values in runs.items():
         base = runs.get((array, "none"))
         if base is None:
             raise GradientError(f"no run of the {array} array without a gradient")
         change = values["gain_difference"] - base["gain_difference"]
-        lines.append(f"| {array} | {kind} | {values['worst_mv']:.3f} "
+        lines.append(f"| {array} | {kind} | {values['worst_mv']:.3f} | {values['code_errors']} "
                      f"| {1e6 * values['gain_a']:.0f}, {1e6 * values['gain_b']:.0f} "
                      f"| {1e6 * values['gain_difference']:.0f} | {1e6 * change:.0f} "
                      f"| {1e3 * values['dac2_a_mv']:.1f}, {1e3 * values['dac2_b_mv']:.1f} |")

@@ -32,4 +32,6 @@ What is left of the differential row is the crossing of tabs over the lines of t
 
 The ground near the charge nets and the strips in the array cost capacitance. The wiring of the core went from 10.78 to 11.72 pF, a summing node to ground from 293 to 324 fF, a Cs1 plate to ground from 213 to 316 fF, and one side of the stage-1 output from 355 to 406 fF to 383 to 430 fF.
 
-Figures: `signoff extract signoff/mdac1_core.toml mdac1_core` and `python3 -m foyfront.extracted build/extracted/mdac1_core.spice --list 20` at each step.
+On the extracted core of commit 0d70dfb the 64-step ramp at tt gave a worst residue error of 0.392 mV and no code error (0.462 mV at commit a6e9988), and the stage-1 margin of the core alone read 79.1 to 83.1 degrees over the five corners, as before.
+
+Figures: `signoff extract signoff/mdac1_core.toml mdac1_core` and `python3 -m foyfront.extracted build/extracted/mdac1_core.spice --list 20` at each step, `signoff sim signoff/foyfront.toml ramp --corner tt --samples 0` after `make extract`, and `signoff run signoff/mdac1_core.toml`, which ended SIGNOFF PASS.
