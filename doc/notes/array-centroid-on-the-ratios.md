@@ -15,6 +15,6 @@ The p units fill the left half and the n units the right half. Dummy units ring 
 
 `make gradient` applies a linear gradient (0.1% a row and 0.1% a column) and a bowl (0.1% times the squared distance from the centre in row and column pitches) to the units of a copy of the extracted core, by their places in the array, and runs the 20-step ramp at tt on it, for the array of commit f5d8487 and for the present one. It fits each bank's residue error with a gain and a DAC2 step and writes the record to `doc/gradient.md`.
 
-In the record of commit 2ee260b, the linear gradient moved the old array's DAC2 step by -71 uV and its residue gain by 480 ppm, in both banks alike, and moved the new array's by less than 1 uV and 6 ppm. The bowl made the old array's two banks differ in gain by 5690 ppm more than without it and in DAC2 step by 855 uV, for a worst residue error of 1.90 mV and 4 code errors. It moved the new array's difference between the banks by 1 ppm and left its residue gain alone, but moved its DAC2 step by 570 uV in both banks, as the rings of f and d units predict, for a worst residue error of 0.62 mV. Of the ways to share the four rings out, this one leaves the smallest errors under such a bowl: putting d in the ring next to f's on the inside halves the DAC2 error but moves Cs1/Cf by 7 pitches squared times the step.
+In the record of commit 2ee260b, the linear gradient moved the old array's DAC2 step by -71 uV and its residue gain by 480 ppm, in both banks alike, and moved the new array's by less than 1 uV and 5 ppm. The bowl made the old array's two banks differ in gain by 5690 ppm more than without it and in DAC2 step by 855 uV, for a worst residue error of 1.90 mV and 4 code errors. It moved the new array's difference between the banks by 1 ppm and left its residue gain alone, but moved its DAC2 step by 570 uV in both banks, as the rings of f and d units predict, for a worst residue error of 0.62 mV. Of the ways to share the four rings out, this one leaves the smallest errors under such a bowl. Moving f and d one ring inwards (f in columns 2 and 5, d in 3 and 4) would halve the DAC2 error but move Cs1/Cf by 7 pitches squared times the step.
 
 Without a gradient the banks' residue gains differ by -232 ppm on the present core and -1162 ppm on the core of commit f5d8487, and their DAC2 steps by 36 and 1 uV. These come from the wiring, not from the units, and we have not traced them.
