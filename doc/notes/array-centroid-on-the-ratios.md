@@ -17,4 +17,4 @@ The p units fill the left half and the n units the right half. Dummy units ring 
 
 In the record of commit 2ee260b, the linear gradient moved the old array's DAC2 step by -71 uV and its residue gain by 480 ppm, in both banks alike, and moved the new array's by less than 1 uV and 5 ppm. The bowl made the old array's two banks differ in gain by 5690 ppm more than without it and in DAC2 step by 855 uV, for a worst residue error of 1.90 mV and 4 code errors. It moved the new array's difference between the banks by 1 ppm and left its residue gain alone, but moved its DAC2 step by 570 uV in both banks, as the rings of f and d units predict, for a worst residue error of 0.62 mV. Of the ways to share the four rings out, this one leaves the smallest errors under such a bowl. Moving f and d one ring inwards (f in columns 2 and 5, d in 3 and 4) would halve the DAC2 error but move Cs1/Cf by 7 pitches squared times the step.
 
-Without a gradient the banks' residue gains differ by -232 ppm on the present core and -1162 ppm on the core of commit f5d8487, and their DAC2 steps by 36 and 1 uV. These come from the wiring, not from the units, and we have not traced them.
+Without a gradient the banks' residue gains differ by -232 ppm on the present core and -1162 ppm on the core of commit f5d8487, and their DAC2 steps by 36 and 1 uV. The units are all alike in these runs, so the differences come from elsewhere in the extracted core or the circuit, and we have not traced them.
