@@ -32,13 +32,16 @@ def digit(value):
 
 
 def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25e-9,
-                 repeats=(), quiet_banks=(), first_cm_v=0.9):
+                 repeats=(), quiet_banks=(), first_cm_v=0.9, levels=None):
     """A ramp run of an ideal front end, with errors_mv (input referred) added to the residues.
 
     Steps in repeats are unfolded from the same bank as the step before, steps in
     quiet_banks leave both banks' plates together, and first_cm_v is the residue's
-    common mode in the first kept conversion."""
+    common mode in the first kept conversion. Levels, when given, replace the
+    ramp's inputs (V differential, one a step)."""
     errors_mv = errors_mv or {}
+    if levels is not None:
+        steps = len(levels)
     conversions = steps + 5
     stop = START + conversions * CONVERSION + 10e-9
     time = np.arange(0.0, stop, step_s)
@@ -53,7 +56,8 @@ def ramp_vectors(steps=8, errors_mv=None, swap_edge=False, vref=0.6, step_s=0.25
         high = running & (tick >= 6.5) & (tick < 13)
     sample = np.where(high, VDD, 0.0)
 
-    levels = -0.6 + (np.arange(steps) + 0.5) * 1.2 / steps
+    if levels is None:
+        levels = -0.6 + (np.arange(steps) + 0.5) * 1.2 / steps
     vin = np.full_like(time, levels[0])
     residue = np.zeros_like(time)
     common = np.full_like(time, 0.9)
