@@ -7,6 +7,8 @@ module logic_tb;
     localparam real TICK = 6.25;
     localparam real HALF_TICK = TICK / 2;
     localparam real SLACK = 0.001;
+    // OTA1's settling after the summing-node clamp lets go
+    localparam real CLAMP_SETTLE = 3 * TICK;
     localparam real VCM = 0.9;
     localparam real REFP = 1.2;
     localparam real REFN = 0.6;
@@ -124,6 +126,28 @@ module logic_tb;
                            $realtime - SLACK - first_fell, names(first)));
     endtask
 
+    // A bank's reset may stay on after the bank has joined stage 1, holding
+    // the summing node on vcm early in sampling. It must never start on a
+    // connected bank (that would clear a held residue), never last into
+    // amplification, and must be off CLAMP_SETTLE before phi1e falls.
+    task automatic clamps(input int reset, input logic [CONTROLS-1:0] connection,
+                          input logic [CONTROLS-1:0] up, input logic [CONTROLS-1:0] down);
+        realtime connection_fell = -1.0e9;
+        for (int index = 0; index < CONTROLS; index++)
+            if (connection[index] && fell[index] > connection_fell) connection_fell = fell[index];
+        if (up[reset] && ((now_on & connection) != 0 || $realtime - SLACK - connection_fell < HALF_TICK - SLACK))
+            fail($sformatf("%s rises on a bank connected to stage 1", label(reset)));
+        if (now_on[reset] && (now_on & connection) != 0 && (!now_on[PHI1E] || now_on[PHI2]))
+            fail($sformatf("%s overlaps %s outside sampling", label(reset), names(now_on & connection)));
+        if (down[PHI1E] && (now_on & connection) != 0) begin
+            if (now_on[reset])
+                fail($sformatf("%s is on when phi1e falls", label(reset)));
+            else if ($realtime - SLACK - fell[reset] < CLAMP_SETTLE - SLACK)
+                fail($sformatf("%s falls %0.3f ns before phi1e, less than %0.2f ns", label(reset),
+                               $realtime - SLACK - fell[reset], CLAMP_SETTLE));
+        end
+    endtask
+
     // An early control must fall at least half a tick before its own control,
     // within the same high period of that control.
     task automatic leads(input int early, input int late, input logic [CONTROLS-1:0] down);
@@ -168,9 +192,13 @@ module logic_tb;
             // input and amplify phases, a tick apart
             exclusive(bits(PHI1), bits(PHI2), TICK, up);
 
-            // no bank reset with a connection of its own bank
-            exclusive(bits(AR), bits(A1T, A1B, A2), HALF_TICK, up);
-            exclusive(bits(BR), bits(B1T, B1B, B2), HALF_TICK, up);
+            // no bank reset with the bank in stage 2
+            exclusive(bits(AR), bits(A2), HALF_TICK, up);
+            exclusive(bits(BR), bits(B2), HALF_TICK, up);
+
+            // the reset runs on into stage 1 only as the clamp of sampling
+            clamps(AR, bits(A1T, A1B), up, down);
+            clamps(BR, bits(B1T, B1B), up, down);
 
             // stage 2 idles only once the unfolded bank has left
             exclusive(bits(AZ2, RS2), bits(A2, B2), HALF_TICK, up);

@@ -48,8 +48,9 @@ module sequencer (
     assign run = rst_sync[1];
 
     // tick counter
-    // Reset parks the counter at 14, so the reset switches drop at tick 15,
-    // a whole tick before any bank or input switch closes.
+    // Reset parks the counter at 14, so bank A's reset switches drop at tick
+    // 15, a whole tick before any bank or input switch closes, and bank B's
+    // run on as the clamp of the first sampling phase.
     logic [3:0] tick;
     logic [3:0] next;
 
@@ -97,8 +98,14 @@ module sequencer (
             b1b <= !cha && next < 4'd15;
             a2 <= !cha && next < 4'd7;
             b2 <= cha && next < 4'd7;
-            ar <= !cha && next >= 4'd8 && next < 4'd15;
-            br <= cha && next >= 4'd8 && next < 4'd15;
+
+            // Bank Y's reset runs from tick 8 on into ticks 0 to 3, after the
+            // bank has joined stage 1 as bank X. Through its stage-1 switches
+            // it holds the summing node and out1 on vcm while Cs1 leaves its
+            // DAC levels for the new input, so vcm and not OTA1 supplies that
+            // charge, and OTA1 has 3.5 ticks to settle before phi1e falls.
+            ar <= (!cha && next >= 4'd8) || (cha && next < 4'd3);
+            br <= (cha && next >= 4'd8) || (!cha && next < 4'd3);
 
             // stage 2 idle: summing-node reset, falling at tick 15
             rs2_rise <= next >= 4'd7 && next < 4'd15;
