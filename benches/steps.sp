@@ -18,7 +18,7 @@ foyfront steps: the whole front end after full-scale steps and over-range conver
 
 * input pattern, 25 ohm a side with 0.5 ns edges
 * Each value is held from tick 9 of the conversion before the one that
-* samples it; the four discarded conversions take the first value.
+* samples it, and the four discarded conversions take the first value.
 .include benches/steps_pattern.inc
 .param tstop={tzero + (nsteps + 4)*tconv + 60n}
 
