@@ -58,8 +58,10 @@ run is not built yet, the row says so and the item is on ``signoff/pending``.
        would pulse the reset of the bank that has just taken the residue.
      - serious
      - Every switch control leaves its own register (or the AND of a rising and a
-       falling-edge register of the same phase), the selects swap at tick 15.5,
-       and no bank reset overlaps a connection of that bank.
+       falling-edge register of the same phase), and the selects swap at tick
+       15.5. A bank reset never overlaps the bank's stage-2 connection and never
+       rises on a bank that is connected. It overlaps the stage-1 connection
+       only as the clamp of sampling (M2), and falls three ticks before phi1e.
      - The ramp at every corner (``bank_alternation`` and the residue rows), and
        row ``logic_bench``, which checks every bank reset against that bank's
        connections around the model.
@@ -250,18 +252,21 @@ drawn and extracted after it.
      - Goals ``model_agreement_*`` at every corner (the model's ramp against
        the transistor ramp, within 0.25 mV).
    * - M2
-     - At ss_cold a conversion whose D1 goes from -1 to +1 with an input step
-       of 0.6 to 0.8 V left the stage-1 residue 2.1 to 7.1 mV short, because
-       OTA1 does not recover within the sampling phase from the 0.57 V swing of
-       the Cs1 bottom plates. A 1 MHz full-scale sine steps by up to 0.34 V at
-       its zero crossings and can make the same digit jump.
-     - minor
-     - None in the circuit. The model does not carry this recovery, and its
-       stage bench walks the input by at most 0.3 V so that its fits hold.
-     - ``make sine`` (``doc/sine_segment.md``): the whole circuit across three
-       zero crossings of the sine at every corner. With the input network's
-       lag taken off, no step is more than 0.75 mV off and the conversion after
-       a digit jump is no worse than its neighbours (0.27 mV at ss_cold).
+     - At ss_cold a conversion whose D1 goes between -1 and +1 (a step of 1.1 V
+       or more, over-range included) came out 3.7 to 5.2 mV short, with 8
+       conversions of the ``steps`` pattern more than 1 LSB off. OTA1 slews the
+       kick of the Cs1 bottom plates off the summing node through its autozero
+       tee at ss_cold's 130 uA tail until tick 4 and is still 2.1 mV off when
+       phi1e falls. A 1 MHz full-scale sine steps by up to 0.34 V at its zero
+       crossings, and a motor drive meets full-scale steps at every PWM edge.
+     - serious
+     - The reset of the bank that has just joined stage 1 runs on through tick
+       3 of sampling, so its reset and stage-1 switches hold the summing node
+       and ``out1`` on vcm while Cs1 leaves its DAC levels. The charge comes
+       from vcm, and OTA1 has 3.5 ticks left for its offset (the note on the
+       step recovery). The logic bench checks the overlap rule of R5.
+     - ``steps`` bench at every corner (rows ``step_error`` and
+       ``step_code_errors``) and its planted fault ``sampling_clamp_dropped``.
    * - B1
      - The booster loops close inside each OTA, so no port drive opens them and
        their margin row had no figure.
@@ -300,3 +305,58 @@ drawn and extracted after it.
        (ff_hot) to 88.7 degrees over the five corners.
      - ``stability`` (row ``booster_margin``, every corner); the note on loops
        inside the cells.
+   * - D2
+     - Every figure came from a slow ramp, and no bench gave the circuit a
+       full-scale step or an over-range input (M2's case).
+     - serious
+     - The ``steps`` bench converts a fixed pattern of 22 conversions on the
+       same cells and back end as the ramp: every D1 transition with
+       full-scale steps in both directions on both banks, and conversions at
+       +-0.9 V each followed by an in-range one on both banks. The fix is M2's.
+     - Rows ``step_error`` (0.9 mV, the specification's residue limit) and
+       ``step_code_errors`` at every corner.
+   * - D3
+     - The banks coupled into each other across p and n: ``bka_tp`` saw
+       1.445 fF of ``bkb_dn`` but 0.518 fF of ``bkb_dp``, -0.84 fF
+       differentially, which left about 1e-3 of the previous residue in bank
+       B. The balance row compares a net only with its mirror, so a crossed
+       coupling passed it.
+     - serious
+     - The summing row, input switches and channels were reordered so that no
+       bank top plate meets the other bank's bottom plates and the edges
+       between the banks cancel, with ground tracks between the pairs that
+       count (the note on the crossed coupling between the banks).
+     - Row ``differential_coupling`` of the drawn core (0.25 fF), which reads
+       every charge pair against every differential pair that moves apart
+       from it, and its planted fault ``layout_bank_tracks_adjacent``.
+   * - D4
+     - The MIM array was centred for f and d together, not on the ratios that
+       set the gains, so a gradient of 0.1% a row entered Cd/Cf whole and a
+       bowl-shaped one made the two banks' gains differ every other conversion.
+     - serious
+     - The array is a differential common centroid: every n unit sits
+       opposite its p unit through the centre, the two banks' f units share
+       one ring and their d units another, and each Cs1 half has a unit in the
+       outer and the inner ring (the note on the array's centroid).
+     - ``make gradient`` (``doc/gradient.md``), outside CI: the bowl moved the
+       banks' gain difference by -5690 ppm on the old array and 1 ppm on the
+       new one.
+   * - D5
+     - The model took its settling time constant from the AC crossover and let
+       free ratio terms absorb the rest, had no term that depends on the step
+       between samples, and no output range.
+     - serious
+     - Settling and slew are fitted on the stage transient, each OTA's output
+       range comes from a block bench and clips the model, a recovery term is
+       fitted on full-scale and over-range steps of the stage bench's own
+       pattern, and the ratios come from the cell's capacitances.
+     - Goals ``model_steps_agreement_*``: the model within 0.25 mV of the
+       transistors on the ``steps`` pattern, which no fit uses, at every corner.
+   * - D6
+     - The extracted core's residue error is a sum of several effects, some of
+       opposite sign, and no run showed their shares.
+     - for margin
+     - The ``model`` bench prints the budget at the worst ramp step and the
+       slope of each stage-1 segment, each effect found by switching it off.
+     - ``model`` bench at every corner; the budget table in the model's
+       document.
