@@ -14,8 +14,11 @@ XMP2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58
 XR1 res vss vss sky130_fd_pr__res_high_po w=1.41 l=38.5
 
 * outputs
-* copies of MP2: 10 uA at tt, 7.0 at ss_cold, 15.5 at ff_hot
-XMO1 ib1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* copies of MP2
+* OTA1 takes 1.5 times MP2, 15 uA at tt: its amplify settling and finite gain
+* set the residue error at ss_hot, and 10 uA left 0.50 mV there.
+XMO1 ib1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=2 as=4.35 ad=4.35 ps=30.58 pd=30.58
+* 10 uA at tt, 7.0 at ss_cold, 15.5 at ff_hot
 XMO2 ib2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * start-up

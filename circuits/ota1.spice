@@ -20,22 +20,22 @@ Xcmfb vdd vss outp outn ctrl level vcm p2 p2b p1 p1b pre preb sccmfb
 
 .subckt ota1_amp vdd vss inp inn outp outn ibias ctrl gpp gpn gnp gnn fp fn xp xn refp refn vbp
 
-* bias from the 10 uA input
-* 10 uA diode, ibias pin near 0.75 V
+* bias from the 15 uA input
+* ibias diode
 XBN ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* 10 uA into the pmos diode
+* the same current into the pmos diode
 XBPN vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * pmos diode at the density of the fold sources
 XBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * vbp start-up
-* The 10 uA diode alone takes hundreds of ns to pull the fold-source gates
+* The ibias diode alone takes hundreds of ns to pull the fold-source gates
 * down at power-up, while the tail empties the fold nodes and rails the
 * boosters. XK pulls vbp down until a half-width copy of XBP outruns its
-* 2.5 uA sink, then sense sits at vdd and XK is off.
-* 5 uA at the level of XBP
+* sink, then sense sits at vdd and XK is off.
+* half of XBP
 XKS sense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-* 2.5 uA
+* a quarter of ibias
 XKN sense ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * inverter, off with sense at vdd
 XKIP kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -44,14 +44,14 @@ XKIN kick sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.5
 XK vbp kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair and tail
-* 220 uA tail in 2 um units, shared with the level replica
+* 330 uA tail (22 times ibias) in 2 um units, shared with the level replica
 X0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=44 mult=44 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * lvt pair near weak inversion, gm for tau; 2.5 um units as in the replica
 X1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=52 mult=52 as=0.725 ad=0.725 ps=5.58 pd=5.58
 X2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 m=52 mult=52 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
 * fold sources and pmos cascodes
-* 264 uA, 1.2 times the tail, so a fully steered pair never empties a fold node
+* 396 uA, 1.2 times the tail, so a fully steered pair never empties a fold node
 X3 fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=22 mult=22 as=3.48 ad=3.48 ps=24.58 pd=24.58
 X4 fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=22 mult=22 as=3.48 ad=3.48 ps=24.58 pd=24.58
 * wide lvt cascode: low saturation voltage for an output at 1.25 V with vdd at 1.71 V
@@ -62,7 +62,7 @@ X6 outp gpp fp vdd sky130_fd_pr__pfet_01v8_lvt w=260 l=0.5 as=75.4 ad=75.4 ps=52
 * wide lvt cascode, low gate for the pmos-input booster, room for an output at 0.55 V
 X7 outn gnn xn vss sky130_fd_pr__nfet_01v8_lvt w=78 l=0.5 as=22.62 ad=22.62 ps=156.58 pd=156.58
 X8 outp gnp xp vss sky130_fd_pr__nfet_01v8_lvt w=78 l=0.5 as=22.62 ad=22.62 ps=156.58 pd=156.58
-* fixed half of the sink, 77 uA
+* fixed half of the sink, 115 uA
 X9A xn ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=22 mult=22 as=0.406 ad=0.406 ps=3.38 pd=3.38
 X10A xp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 m=22 mult=22 as=0.406 ad=0.406 ps=3.38 pd=3.38
 * common-mode half, balanced when ctrl equals the replica level
@@ -81,19 +81,19 @@ XCGNN gnn vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 * refn sits about 0.15 V above the sink saturation voltage, refp as far below vdd
 * high-density diode
 XRA ra ra vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* 5 uA
+* half of ibias
 XRAS ra vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * low-density follower, refn = Vgs(RA) - Vgs(RB)
 XRB vdd ra refn vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* 5 uA
+* half of ibias
 XRBS refn ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * high-density diode
 XRC rc rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.2 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* 5 uA
+* half of ibias
 XRCS rc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * low-density follower, vdd - refp = Vsg(RC) - Vsg(RD)
 XRD vss rc refp vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-* 5 uA
+* half of ibias
 XRDS refp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 .ends ota1_amp
 
