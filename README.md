@@ -82,37 +82,39 @@ Other records, outside CI: the ramp over ten mismatch seeds at tt (`make mc`), w
 
 ## Stage-1 core layout
 
-The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, in eight hand-placed rows of transistors under the MIM array, the switch rows next to the array. Sources and drains go up and gates go down on met1 to met2 tracks in the channels between the rows, and the tracks run sideways to met3 spines at the two edges. The 16 signal units of Cs1 and the banks (22 um, as in the schematic) sit in two rows in common centroid, ringed by dummy units of the same size on vss, and the input pair, the fold sources and the sinks are interdigitated with dummies at the row ends. The summing nodes rise on met4 over a grounded met3 plate and have ground tracks beside them in every channel. The OTA outputs `amp1p/amp1n` and the network side `out1p/out1n` stay separate nets inside the core. So do the four booster outputs (`bopp bopn bonp bonn`) and the cascode gates that they drive (`gpp gpn gnp gnn`), each on a spine and a port of its own, joined at the top level, so that a bench can open the booster loops.
+The stage-1 core (`mdac1_core`) is drawn with gdstk by `layout/mdac1_core.py`, in eight hand-placed rows of transistors under the MIM array, the switch rows next to the array. Sources and drains go up and gates go down on met1 to met2 tracks in the channels between the rows, and the tracks run sideways to met3 spines at the two edges. The 16 signal units of Cs1 and the banks (22 um, as in the schematic) sit in two rows as a differential common centroid, each n unit opposite its p unit through the centre of the array, with a grounded met3 strip between every two columns, ringed by dummy units of the same size on vss, and the input pair, the fold sources and the sinks are interdigitated with dummies at the row ends. The summing nodes rise on met4 over a grounded met3 plate and have ground tracks beside them in every channel. The OTA outputs `amp1p/amp1n` and the network side `out1p/out1n` stay separate nets inside the core. So do the four booster outputs (`bopp bopn bonp bonn`) and the cascode gates that they drive (`gpp gpn gnp gnn`), each on a spine and a port of its own, joined at the top level, so that a bench can open the booster loops.
 
-Every charge net must see the same neighbours as its mirror, because an unbalanced coupling to a moving net leaves a differential charge on the network. The charge nets are the two pairs of summing nodes (`s1`, `s2`), the Cs1 bottom plates and the bank top plates. Each has a ground spine and a ground track on both sides, with its mirror next in line and two ground tracks before the next pair, and a track runs exactly as far as its mirror's. The MIM array reads the same from the right with p and n swapped, the second row of the summing-node switches holds each switch where the first holds its mirror, and the input switches read the same from either end with p and n swapped. Where the edges of two switch groups would not be mirrored, a 4 um guard gap without a tap tie parts them. The stubs of the nearer track of a pair run on as far as the mirror's track, so both cross the same tracks. The note on charge-net balance gives the steps.
+The array is centred on the ratios that set the gains. A linear gradient moves each ratio on the p side one way and on the n side the other, so the differential ratios keep their values. The columns pair up in rings of equal distance from the centre. Both banks' f units share one ring and both banks' d units another, so a gradient that depends on the distance alone leaves the two banks alike, and each Cs1 half has one unit in the inner and one in the outer ring (the note on the array's centroid, and `make gradient` in `doc/gradient.md`).
+
+Every charge net must see the same neighbours as its mirror, because an unbalanced coupling to a moving net leaves a differential charge on the network. That is not enough on its own: a bank's top plate that sees more of the other bank's n plate than of its p plate takes a share of whatever the other bank does, and the mirror comparison misses it. So every charge pair must also see every pair that moves apart from it alike on p and n. The charge nets are the two pairs of summing nodes (`s1`, `s2`), the Cs1 bottom plates and the bank top plates. Each has a ground spine and a ground track on both sides, with its mirror next in line and three ground tracks before the next pair whose coupling counts, and a track runs exactly as far as its mirror's. Every array line runs the full width and starts from its mirror's spine. In the summing-node row no bank top plate meets the other bank's bottom plates, and the input switches read the same from either end with p and n swapped. Where the edges of two switch groups would not be mirrored, a 4 um guard gap without a tap tie parts them. The stubs of the nearer track of a pair run on as far as the mirror's track, so both cross the same tracks. The notes on charge-net balance and on the crossed coupling between the banks give the steps.
 
 The stage-1 output is kept short because its wiring loads the stage-1 loop. The bank switches sit at the left ends of the switch rows, next to the spines of `out1` and the bank bottom plates, which run beside the summing-node spines at a wider pitch. Everything on `amp1` (both cascodes, the CMFB switches and capacitors) sits at the right ends of its rows, next to a short right bus of its own, so the n cascodes share the row of the output switches. In every channel the output tracks come in a fixed order with an empty track after each, and `out1` and `amp1` lie between the tracks of the two banks.
 
 ![stage-1 core layout](doc/layout.png)
 
-The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract signoff/mdac1_core.toml mdac1_core` on commit 79625b0, and from the 3-step ramp at tt (`signoff sim signoff/foyfront.toml ramp --corner tt --samples 0 --at nsteps=3`) after `make extract`. The capacitances are sums over the wiring capacitors of the extracted netlist.
+The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract signoff/mdac1_core.toml mdac1_core` on commit 4ec1897, whose layout is the one drawn now. The capacitances are sums over the wiring capacitors of the extracted netlist, and the figures before the array was redrawn are those of commit a6e9988.
 
 | item | result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
-| LVS | 273 devices and 56 ports match (commit a6e9988); the `m=N mult=N` devices compare as N copies |
-| planted fault (a bank unit on the wrong bottom net) | caught by LVS |
-| bounding box | 325.3 x 387.5 um, 126,041 um2 (commit a6e9988) |
-| wiring capacitance | 10.78 pF (commit a6e9988) |
-| one side of the stage-1 output to other nets, bank A in stage 1 | 355 fF (p), 390 fF (n) |
-| the same, bank B in stage 1 | 362 fF (p), 406 fF (n) |
-| one side of the stage-1 output to the other side | 26 fF (bank A), 30 fF (bank B) |
+| LVS | 221 devices and 56 ports match |
+| planted faults (a bank unit on the wrong bottom net; the two banks' top-plate lines side by side) | caught by LVS and by `differential_coupling` (30.7 fF) |
+| bounding box | 332.3 x 403.3 um, 134,017 um2 (126,041 um2 before) |
+| wiring capacitance | 11.72 pF (10.78 pF before) |
+| one side of the stage-1 output to other nets, bank A in stage 1 | 398 fF (p), 428 fF (n) (355 and 390 fF before) |
+| the same, bank B in stage 1 | 383 fF (p), 430 fF (n) (362 and 406 fF before) |
+| one side of the stage-1 output to the other side | 28 fF (bank A), 28 fF (bank B) |
 | summing node to its own output (`s1p` to `out1p` or `amp1p`) | no capacitor extracted |
-| summing node to the bottom plates of one bank on its own side | 0.08 to 0.24 fF |
-| worst p/n difference in the coupling of a charge net (`pn_imbalance_ff`) | 0.37 fF (`hbn` and `hbp` to vss, 201.82 and 201.45 fF) |
+| summing node to the bottom plates of one bank on its own side | 0.06 to 0.14 fF |
+| worst p/n difference in the coupling of a charge net (`pn_imbalance_ff`) | 0.33 fF (`s1p` and `s1n` to vss, 324.37 and 324.04 fF) |
+| worst differential coupling of a charge pair to a pair that moves apart from it (`differential_coupling_ff`) | 0.10 fF (bank B's top plates to bank A's f plates), 2.50 fF before |
 | controls to `s2p` and to `s2n` | 1.83 fF each, all from the gates of their own switches |
-| summing node to ground | 293 fF on each side |
-| stage-1 phase margin on the extracted core (`core_loop`) | 79.0 to 83.2 degrees over the five corners |
-| residue error, 3-step ramp at tt, on the extracted core | -0.035, -0.036 and -0.210 mV (schematic -0.08, 0.006 and +0.08 mV) |
+| summing node to ground | 324 fF on each side (293 fF before) |
+| stage-1 phase margin on the extracted core (`core_loop`) | 79.1 to 83.1 degrees over the five corners |
 
-The rows `summing_node_coupling` and `charge_net_balance` of `signoff/mdac1_core.toml` read these two figures from the extracted netlist with `python3 -m foyfront.extracted`, once, because no corner changes them.
+The rows `summing_node_coupling`, `charge_net_balance` and `differential_coupling` of `signoff/mdac1_core.toml` read these three figures from the extracted netlist with `python3 -m foyfront.extracted`, once, because no corner changes them.
 
-One side of the stage-1 output is `amp1`, `out1` and the two bottom plates of the bank in stage 1 on that side. Its figure leaves out the capacitor that Magic adds between met4 and met3 across each MIM unit (about 43 fF on a 22 um unit), which sits in parallel with the bank's own units and moves absolute values such as the feedback factor but not the ratios. On the p side of bank A, 132 fF goes to ground (95 fF of it on the two bottom-plate nets), 27 fF from `amp1p` to the cascodes' source `fp`, 25 fF to the middle of the autozero switch and 43 fF to the bottom plates of bank B. The note on the stage-1 output wiring gives the steps. The ground beside the charge nets added 21 to 29 fF to each side, 27 to 30 fF to each summing node and 85 to 88 fF to each of `s2p` and `s2n`, against commit f672826. The first layout of the core, at commit b4b0f86 with 19.2 um units, gave 408 to 481 fF per side and 36 to 40 fF across the sides, and the same layout scaled to the current schematic (commit 45faf02) gave 441 to 516 fF and 49 to 52 fF, where the estimated wire loads of the schematic gave 70 fF. Magic extracts each finger as a transistor, so the extracted core holds 965 transistors against 221 devices in the schematic. The whole circuit simulates the extracted core, with its parallel fingers joined into 204 devices (`make extract`).
+One side of the stage-1 output is `amp1`, `out1` and the two bottom plates of the bank in stage 1 on that side. Its figure leaves out the capacitor that Magic adds between met4 and met3 across each MIM unit (about 43 fF on a 22 um unit), which sits in parallel with the bank's own units and moves absolute values such as the feedback factor but not the ratios. In the core of commit a6e9988, before the array was redrawn, 132 fF of the p side of bank A went to ground (95 fF of it on the two bottom-plate nets), 27 fF ran from `amp1p` to the cascodes' source `fp`, 25 fF to the middle of the autozero switch and 43 fF to the bottom plates of bank B. The note on the stage-1 output wiring gives the steps. The ground beside the charge nets added 21 to 29 fF to each side, 27 to 30 fF to each summing node and 85 to 88 fF to each of `s2p` and `s2n`, against commit f672826. The first layout of the core, at commit b4b0f86 with 19.2 um units, gave 408 to 481 fF per side and 36 to 40 fF across the sides, and the same layout scaled to the current schematic (commit 45faf02) gave 441 to 516 fF and 49 to 52 fF, where the estimated wire loads of the schematic gave 70 fF. Magic extracts each finger as a transistor, so the extracted core holds 965 transistors against 221 devices in the schematic. The whole circuit simulates the extracted core, with its parallel fingers joined into 204 devices (`make extract`).
 
 ## Running it
 
@@ -124,7 +126,8 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 | `make test` | the Python tests, then `signoff run` on each configuration in `signoff/` |
 | `make corners`, `make mc` | the ramp at the five corners, and at tt over ten mismatch seeds with its statistics in `doc/mc.md` |
 | `make crossed` | every short bench at the crossed corners of `signoff/crossed.toml` |
-| `make sine` | the whole front end across zero crossings of the model's SNDR sine at every corner, with the input lag fitted off |
+| `make sine BIN=409` | the whole front end across zero crossings of a -1 dBFS sine in bin `BIN` of 4096 at every corner (`SINE_CORNERS`), each step against the model at the same input once the input lag is taken off |
+| `make gradient` | the ramp at tt with the MIM units sized by a linear and a bowl-shaped gradient, by their places in the array, for the present array and that of commit f5d8487, into `doc/gradient.md` |
 | `make coupling` | the ramp with 5 fF from each stage-1 summing node to its own output, on a patched copy |
 | `make model` | builds the real-number model and its bench into `build/model/` |
 | `make sequencer` | the logic's reset test, then the self-checking bench around the model, in Icarus |
