@@ -70,7 +70,7 @@ Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit
 | worst p/n imbalance of a charge net's coupling, extracted | 0.5 fF | 0.37 | | | | | met |
 | planted faults (bias start-up, OTA2 tail digit, bank reset overlap, layout bank plate) | caught | 4 of 4 | | | | | met |
 
-The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 182.1 to 199.1 uV rms. The booster row stays open in `signoff/pending` after three attempts: the booster outputs and cascode gates are now ports of both stages with a Tian probe in each join, and 14 of the 16 loop conditions read 67.6 degrees or more, but OTA2's differential booster loops in its unity-feedback idle read a return ratio of -1 at every frequency, which is no loop gain (the note on loops inside the cells). So the verdict of `signoff/foyfront.toml` is SIGNOFF OPEN, not a sign-off.
+The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 182.1 to 199.1 uV rms. All 16 gain-booster loops, both kinds of booster in both OTAs in both phases, differential and in common mode, cross 0 dB cleanly at every corner (the note on loops inside the cells). Two of them once read a return ratio of -1, because a probe source of the stability bench stayed driven into the runs after its own (design review D1).
 
 The model (`doc/model.md`) takes every parameter from block benches that its `model` bench runs on the cells at the same corner, and its worst ramp error comes within 0.05 mV of the transistors' at every corner. Its SNDR is the specification's figure and its INL and DNL are records; no sine or slow ramp was run on transistors. The model does not carry the slow recovery of OTA1 after an input step of 0.6 V or more (design review M2); the sine's own steps are half that, and the whole circuit across three of its zero crossings stays within 0.75 mV at every corner once the input network's lag is taken off (`make sine`, `doc/sine_segment.md`).
 

@@ -27,4 +27,12 @@ At tt with the crossing halfway between steps 6 and 7 and the model compared, on
 
 In bin 409 the model meets every step within 0.16 mV once the lag is off. In bin 2047 the transistors are 3.8 to 4.6 mV short of the ideal residue at every step as read, growing by about 0.06 mV a conversion through the segment, and 2.0 to 2.7 mV short of the model once a pure delay of 2.50 ns is taken off; the model, fitted on the stage bench, is 0.39 mV short there. Part of this may still be lag. A pure delay of 2.5 ns takes 1.6 mV off a 535 mV peak at 5 MHz, but a first-order low-pass of the same delay takes twice that, and samples at the peaks cannot tell the two apart, nor either from a gain error. The growth through the segment is no lag. A segment whose samples stay off the peaks near half the rate, or the input network's response from a bench of its own, would settle it; neither was run.
 
+After the sampling clamp (design review M2) and the OTA1 bias of 15 uA, we ran the segment once near half the rate with its samples off the peaks, so that its own lag can be fitted: bin 1999 (4.880 MHz) at tt, `make sine BIN=1999 SINE_CORNERS=tt` on commit 347e615, with the model's parameters from the model bench at tt of the same commit. The samples drift from the peaks by 4.3 degrees a conversion.
+
+| bin | frequency (MHz) | lag (ns) | worst step left (mV) | worst step against the model (mV) |
+|---|---|---|---|---|
+| 1999 | 4.880 | 1.80 (fitted) | 1.74 | 1.70 |
+
+The check near half the rate misses its 0.25 mV. The steps left against the model alternate in sign with the input, -1.70 mV after a positive sample and +1.57 mV after a negative one, and shrink steadily through the segment to 0.76 mV. That is the shape of a gain error on the held input that fades as the samples leave the peaks, so most of it is probably still the input network's response, which a pure delay does not describe. The model carries no input network. The `steps` bench takes the same full-scale alternation with a settled input, and there the transistors stay within the residue limit at every corner, which points the same way. A bench of the input network's own response at 5 MHz was not run.
+
 The slow recovery of OTA1 that the model's stage bench met at ss_cold came from input steps of 0.6 to 0.8 V, twice what the 1 MHz sine makes; the model now carries it, fitted on full-scale steps of its stage bench.
