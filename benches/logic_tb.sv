@@ -126,10 +126,11 @@ module logic_tb;
                            $realtime - SLACK - first_fell, names(first)));
     endtask
 
-    // A bank's reset may stay on after the bank has joined stage 1, holding
-    // the summing node on vcm early in sampling. It must never start on a
-    // connected bank (that would clear a held residue), never last into
-    // amplification, and must be off CLAMP_SETTLE before phi1e falls.
+    // A bank's reset stays on after the bank has joined stage 1, holding the
+    // summing node on vcm early in sampling, so it must be on when phi1 rises.
+    // It must never start on a connected bank (that would clear a held
+    // residue), never last into amplification, and must be off CLAMP_SETTLE
+    // before phi1e falls.
     task automatic clamps(input int reset, input logic [CONTROLS-1:0] connection,
                           input logic [CONTROLS-1:0] up, input logic [CONTROLS-1:0] down);
         realtime connection_fell = -1.0e9;
@@ -137,6 +138,8 @@ module logic_tb;
             if (connection[index] && fell[index] > connection_fell) connection_fell = fell[index];
         if (up[reset] && ((now_on & connection) != 0 || $realtime - SLACK - connection_fell < HALF_TICK - SLACK))
             fail($sformatf("%s rises on a bank connected to stage 1", label(reset)));
+        if (up[PHI1] && (now_on & connection) != 0 && !now_on[reset])
+            fail($sformatf("%s is off when phi1 rises on its bank, so nothing clamps the summing node", label(reset)));
         if (now_on[reset] && (now_on & connection) != 0 && (!now_on[PHI1E] || now_on[PHI2]))
             fail($sformatf("%s overlaps %s outside sampling", label(reset), names(now_on & connection)));
         if (down[PHI1E] && (now_on & connection) != 0) begin

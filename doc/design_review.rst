@@ -358,5 +358,9 @@ drawn and extracted after it.
      - for margin
      - The ``model`` bench prints the budget at the worst ramp step and the
        slope of each stage-1 segment, each effect found by switching it off.
+       The budget pointed at OTA1's finite gain and settling, so OTA1's bias
+       is now 15 uA (the note on the residue margin and OTA1's bias). The
+       ramp's worst error fell to 0.14 to 0.33 mV over the corners, short of
+       0.30 mV at ss_cold and ss_hot.
      - ``model`` bench at every corner; the budget table in the model's
        document.

@@ -39,42 +39,47 @@ The stage-1 feedback capacitor is a compound network of two banks, A and B, each
 
 ## Results
 
-Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit a6e9988 with an empty HOME, whose `signoff run` ended SIGNOFF PASS for `signoff/mdac1_core.toml` and `signoff/crossed.toml` and SIGNOFF OPEN for `signoff/foyfront.toml`, open only on the booster row of `signoff/pending`. The stage-1 core is the extracted layout (Magic's capacitances, its parallel fingers joined by `make extract`) in every whole-circuit, stability, noise and model block bench; every other block is its schematic. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner. `doc/datasheet.md` holds the same run with its plots.
+Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit facd361 with an empty HOME. Its `signoff run` ended SIGNOFF PASS for `signoff/mdac1_core.toml` and `signoff/crossed.toml`, and for `signoff/foyfront.toml` it failed only on the goal that holds the model to the transistors on the `steps` pattern at ff_hot, which now stands in `signoff/pending`, so the verdict of that configuration is SIGNOFF OPEN. The stage-1 core is the extracted layout (Magic's capacitances, its parallel fingers joined by `make extract`) in every whole-circuit, stability, noise and model block bench, and every other block is its schematic. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner. `doc/datasheet.md` holds the same run with its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
 | ramp steps more than 1 LSB off (`ramp`, 64 steps) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| worst residue error, referred to input (`ramp`) | 0.9 mV | 0.462 | 0.344 | 0.580 | 0.386 | 0.371 | met |
-| the same with mismatch, three fixed seeds at tt | 1.2 mV | 0.862, 0.828, 0.801 | | | | | met |
-| input-referred noise at 125 C (`noise`, estimate) | 230 uV rms | 191.3 | 181.3 | 181.3 | 200.6 | 200.6 | met |
-| stage-1 amplify phase margin (`stability`) | 55 deg | 81.1 | 83.1 | 81.7 | 81.0 | 79.0 | met |
-| stage-2 amplify phase margin | 55 deg | 86.4 | 89.0 | 87.8 | 85.9 | 84.5 | met |
-| common-mode loop margins, stage 1 and 2 (estimates) | 55 deg | 97.5, 93.5 | 98.5, 97.0 | 98.7, 95.6 | 96.8, 92.3 | 98.7, 93.7 | met |
-| unity-feedback margins, OTA1 and OTA2 | 55 deg | 80.9, 87.0 | 84.0, 93.7 | 82.0, 89.9 | 80.4, 84.7 | 78.3, 82.8 | met |
-| gain-booster loops, 14 of 16 that read | 55 deg | 69.9 | 73.3 | 71.6 | 67.7 | 67.6 | open |
-| supply power (`power`, two conversions) | 3.5 mW | 2.10 | | | | | met |
-| bias start-up (`startup`) | 5 us | 0.020 | 0.137 | 0.027 | 0.014 | 0.000 | met |
+| worst residue error, referred to input (`ramp`) | 0.9 mV | 0.210 | 0.333 | 0.305 | 0.143 | 0.187 | met |
+| the same with mismatch, three fixed seeds at tt | 1.2 mV | 0.450, 0.358, 0.388 | | | | | met |
+| worst residue error of an in-range conversion after full-scale steps and over-range inputs (`steps`) | 0.9 mV | 0.213 | 0.288 | 0.312 | 0.138 | 0.447 | met |
+| conversions of the `steps` pattern more than 1 LSB off | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| input-referred noise at 125 C (`noise`, estimate) | 230 uV rms | 187.6 | 177.7 | 177.7 | 197.0 | 197.0 | met |
+| stage-1 amplify phase margin (`stability`) | 55 deg | 80.5 | 82.7 | 81.0 | 80.6 | 78.3 | met |
+| stage-2 amplify phase margin | 55 deg | 86.5 | 88.9 | 87.8 | 86.0 | 84.7 | met |
+| common-mode loop margins, stage 1 and 2 (estimates) | 55 deg | 98.4, 93.5 | 100.2, 97.0 | 99.9, 95.5 | 97.5, 92.3 | 99.3, 93.7 | met |
+| unity-feedback margins, OTA1 and OTA2 | 55 deg | 80.8, 86.9 | 84.7, 93.4 | 81.9, 89.7 | 80.3, 84.7 | 77.8, 82.7 | met |
+| gain-booster loops, worst of 16 | 55 deg | 70.1 | 73.1 | 72.6 | 67.4 | 68.3 | met |
+| supply power (`power`, two conversions) | 3.5 mW | 2.64 | | | | | met |
+| bias start-up (`startup`) | 5 us | 0.035 | 0.143 | 0.032 | 0.000 | 0.000 | met |
 | worst switch on-resistance times load (`switches`) | 1 ns | 0.49 | 0.90 | 0.67 | 0.35 | 0.41 | met |
 | CMFB precharge switch on-resistance times load | 20 ns | 2.17 | 4.30 | 3.03 | 1.49 | 1.70 | met |
 | sub-ADC threshold error (`subadc`) | 50 mV | 0.17 | 0.17 | 0.17 | 2.67 | 0.17 | met |
 | banks alternate on their plates, coarse sum correct (`ramp`) | 0 steps | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| common mode of the first kept conversion | 0.85 to 0.95 V | 0.904 | 0.892 | 0.900 | 0.909 | 0.901 | met |
-| SNDR, -1 dBFS near 1 MHz, 4096 points (`model`) | 55 dB (58 stretch) | 59.64 | 59.96 | 59.44 | 59.85 | 59.27 | met |
-| model's worst ramp residue error (`model`) | | 0.464 | 0.385 | 0.534 | 0.383 | 0.355 | |
-| model against transistors, same corner | 0.25 mV | 0.001 | 0.041 | 0.046 | 0.003 | 0.016 | met |
-| INL and DNL of the model over a slow ramp (LSB) | | 0.31, 0.33 | 0.29, 0.14 | 0.36, 0.30 | 0.24, 0.30 | 0.26, 0.27 | |
+| common mode of the first kept conversion | 0.85 to 0.95 V | 0.903 | 0.893 | 0.899 | 0.909 | 0.900 | met |
+| SNDR, -1 dBFS near 1 MHz, 4096 points (`model`) | 55 dB (58 stretch) | 59.92 | 59.99 | 59.65 | 60.03 | 59.59 | met |
+| model's worst ramp residue error (`model`) | | 0.174 | 0.285 | 0.283 | 0.154 | 0.163 | |
+| model against transistors on the ramp, same corner | 0.25 mV | 0.036 | 0.048 | 0.022 | 0.011 | 0.024 | met |
+| model's worst error on the `steps` pattern, which no fit uses | | 0.267 | 0.245 | 0.345 | 0.213 | 0.729 | |
+| model against transistors on the `steps` pattern | 0.25 mV | 0.054 | 0.042 | 0.032 | 0.075 | 0.282 | open at ff_hot |
+| INL and DNL of the model over a slow ramp (LSB) | | 0.15, 0.17 | 0.27, 0.24 | 4.16, 2.72 | 0.13, 0.11 | 0.12, 0.11 | |
 | logic bench failures, reset unknowns (Icarus, around the model) | 0, 0 | 0, 0 | | | | | met |
-| routed logic: violations, setup and hold slack (`flow`, ss and ff, 5% derate) | 0, 0 ns, 0 ns | 0, 0.060, 0.159 | | | | | met |
-| stage-1 loop of the core alone (`core_loop`, `signoff/mdac1_core.toml`) | 55 deg | 81.1 | 83.2 | 81.7 | 80.9 | 79.0 | met |
+| routed logic: violations, setup and hold slack (`flow`, ss and ff, 5% derate) | 0, 0 ns, 0 ns | 0, 0.044, 0.158 | | | | | met |
+| stage-1 loop of the core alone (`core_loop`, `signoff/mdac1_core.toml`) | 55 deg | CORE_TT | CORE_SSC | CORE_SSH | CORE_FFC | CORE_FFH | met |
 | summing node to its own output, extracted | 0.5 fF | 0 | | | | | met |
-| worst p/n imbalance of a charge net's coupling, extracted | 0.5 fF | 0.37 | | | | | met |
-| planted faults (bias start-up, OTA2 tail digit, bank reset overlap, layout bank plate) | caught | 4 of 4 | | | | | met |
+| worst p/n imbalance of a charge net's coupling, extracted | 0.5 fF | 0.33 | | | | | met |
+| worst differential coupling of a charge pair to a pair that moves apart from it, extracted | 0.25 fF | 0.10 | | | | | met |
+| planted faults (bias start-up, OTA2 tail digit, bank reset overlap, sampling clamp dropped, layout bank plate, bank top-plate lines side by side) | caught | FAULTS | | | | | met |
 
-The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 182.1 to 199.1 uV rms. All 16 gain-booster loops, both kinds of booster in both OTAs in both phases, differential and in common mode, cross 0 dB cleanly at every corner (the note on loops inside the cells). Two of them once read a return ratio of -1, because a probe source of the stability bench stayed driven into the runs after its own (design review D1).
+The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 178.9 to 196.7 uV rms. All 16 gain-booster loops, both kinds of booster in both OTAs in both phases, differential and in common mode, cross 0 dB cleanly at every corner (the note on loops inside the cells). Two of them once read a return ratio of -1, because a probe source of the stability bench stayed driven into the runs after its own (design review D1).
 
-The model (`doc/model.md`) takes every parameter from block benches that its `model` bench runs on the cells at the same corner, and its worst ramp error comes within 0.05 mV of the transistors' at every corner. Its SNDR is the specification's figure and its INL and DNL are records; no sine or slow ramp was run on transistors. The model does not carry the slow recovery of OTA1 after an input step of 0.6 V or more (design review M2); the sine's own steps are half that, and the whole circuit across three of its zero crossings stays within 0.75 mV at every corner once the input network's lag is taken off (`make sine`, `doc/sine_segment.md`).
+The model (`doc/model.md`) takes every parameter from block benches that its `model` bench runs on the cells at the same corner. Settling and slew come from the stage transient, each OTA's output range from a block bench of its own, a recovery term from full-scale and over-range steps of its stage bench, and the capacitor ratios from the cell's capacitances. Its worst ramp error comes within 0.05 mV of the transistors' at every corner, and on the `steps` pattern, which no fit uses, within 0.08 mV at four corners and 0.28 mV at ff_hot, where its output range clips an over-range conversion too early (the pending row). Its SNDR is the specification's figure, its SNDR against the input frequency up to 4.998 MHz (59.6 to 60.2 dB at every corner) and its INL and DNL are records. INL and DNL at ss_hot show the same early clipping at the two ends of full scale, where the transistors' ramp has no code error. On transistors, `make sine` runs the whole circuit across zero crossings of a sine in any bin and compares each step with the model. At 1 MHz it met every step within 0.16 mV once the input network's lag was taken off (commit f5d8487, before the sampling clamp), and at 4.88 MHz it left 0.76 to 1.70 mV at tt (`doc/sine_segment.md`), which the model, with no input network, does not carry.
 
-The routed logic (`foyfront_logic`, the sequencer and both sub-ADC logic blocks) covers 6,239 um2 of die with 2,954 um2 of cells. Its power at tt and 160 MHz is 0.72 mW from the flow's estimate with a switching activity of 0.125 on every net, beside the 2.10 mW of the analog supply, so the front end draws about 2.82 mW, and its Walden figure of merit is 376 fJ a conversion step with the worst-corner ENOB of 9.55 bits. The logic's power is over the 0.3 mW that the plan budgeted for it; no row judges it.
+The routed logic (`foyfront_logic`, the sequencer and both sub-ADC logic blocks) covers 6,392 um2 of die with 3,045 um2 of cells. Its power at tt and 160 MHz is 0.72 mW from the flow's estimate with a switching activity of 0.125 on every net, beside the 2.64 mW of the analog supply, so the front end draws about 3.36 mW, and its Walden figure of merit is 431 fJ a conversion step with the worst-corner ENOB of 9.61 bits. The logic's power is over the 0.3 mW that the plan budgeted for it; no row judges it.
 
 The whole CI run took 83.0 CPU-minutes (82.3 user and 0.7 sys) and 16.2 minutes on 8 cores in that clean clone, against a budget of 190.
 

@@ -76,55 +76,55 @@ The values at each corner, from the runs named under Results:
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| `s1_gain` | 5307 | 3728 | 4165 | 6678 | 6544 |
-| `s1_beta` | 0.27 | 0.279 | 0.276 | 0.262 | 0.259 |
-| `s1_tau_ns` | 2.95 | 5.17 | 4.66 | 2.75 | 1.61 |
-| `s1_slew_v_per_us` | 74.1 | 47.5 | 68 | 83.8 | 124 |
-| `s1_tail` | 0.00033 | -0.00016 | 0.00034 | 0.00028 | 0.0002 |
-| `s1_range_v` | 1.05 | 1.09 | 0.7 | 1.17 | 0.824 |
-| `s1_injection_gain` | 0.0002 | 0.00027 | 0.00029 | 0.00012 | 0.00027 |
-| `s1_recovery_kick` | -0.00049 | 0.00054 | -0.00049 | -9.6e-05 | -0.00021 |
-| `s1_recovery_slew` | 0.0003 | -0.146 | 0.00093 | -0.00048 | -0.0001 |
-| `s1_recovery_tau_ns` | 0.5 | 4.23 | 0.5 | 20 | 0.5 |
-| `s1_recovery_slew_v_per_us` | 34 | 42.2 | 34 | 17.7 | 7.39 |
-| `s1_recovery_over` | -0.0018 | -0.0024 | 0.00017 | -0.0032 | -0.0035 |
-| `s1_sample_noise_uv` | 83.3 | 72.5 | 93.1 | 76.9 | 101 |
-| `s1_amplify_noise_uv` | 93.8 | 83.8 | 105 | 87.1 | 115 |
-| `s2_gain` | 7081 | 4856 | 5514 | 9025 | 8521 |
-| `s2_beta` | 0.29 | 0.317 | 0.311 | 0.267 | 0.257 |
-| `s2_tau_ns` | 3.54 | 4.81 | 4.81 | 2.94 | 2.57 |
-| `s2_slew_v_per_us` | 90.2 | 51.6 | 80.6 | 105 | 144 |
-| `s2_tail` | -0.00028 | -0.00036 | -0.00031 | -0.00021 | -0.00021 |
-| `s2_range_v` | 1.05 | 1.08 | 0.694 | 1.24 | 0.835 |
-| `s2_recovery_over` | -0.00031 | -0.00017 | -0.00061 | -0.00011 | -0.00023 |
-| `s2_storage_noise_uv` | 65.2 | 54 | 72.3 | 60.7 | 81.1 |
-| `s2_amplify_noise_uv` | 82.2 | 70.2 | 89.3 | 76.8 | 102 |
-| `s1_ratio_in_a` | -5.1e-05 | -4.5e-05 | -4.5e-05 | -5.7e-05 | -5.7e-05 |
-| `s1_ratio_dac_a` | -4.8e-05 | -4.3e-05 | -4.3e-05 | -5.5e-05 | -5.5e-05 |
-| `s1_offset_a_mv` | 0.0145 | 0.0216 | -0.0282 | 0.0703 | -0.0684 |
-| `s1_memory_residue_a` | 6.6e-05 | 2.5e-05 | 0.00014 | 4.3e-05 | 0.00052 |
-| `s1_memory_dac2_a` | -0.00041 | -0.00032 | -0.00037 | -0.00046 | -0.00065 |
-| `s2_ratio_a` | 7.8e-06 | 7e-06 | 7e-06 | 8.8e-06 | 8.8e-06 |
-| `s2_transfer_a` | 1.7e-07 | 1.5e-07 | 1.5e-07 | 1.9e-07 | 1.9e-07 |
-| `s2_offset_a_mv` | -0.0032 | 0.0025 | 0.0074 | -0.0037 | -0.005 |
-| `s2_coupling_input_a` | -0.00014 | -8.6e-05 | -5.4e-05 | -0.00016 | -0.00016 |
-| `s2_coupling_dac1_a` | 0.00014 | 0.0002 | 0.00018 | 0.00016 | 0.00015 |
-| `s1_ratio_in_b` | 5.8e-05 | 5.1e-05 | 5.1e-05 | 6.5e-05 | 6.5e-05 |
-| `s1_ratio_dac_b` | 3.1e-06 | 2.8e-06 | 2.8e-06 | 3.5e-06 | 3.5e-06 |
-| `s1_offset_b_mv` | 0.0091 | 0.0646 | -0.0534 | 0.0669 | -0.0875 |
-| `s1_memory_residue_b` | -0.0008 | -0.0007 | -0.00046 | -0.00094 | -0.00094 |
-| `s1_memory_dac2_b` | 0.00044 | 0.00044 | 0.0003 | 0.00052 | 0.00056 |
-| `s2_ratio_b` | 0.00028 | 0.00025 | 0.00025 | 0.00032 | 0.00032 |
-| `s2_transfer_b` | 0.00014 | 0.00013 | 0.00013 | 0.00016 | 0.00016 |
-| `s2_offset_b_mv` | 0.0065 | 0.0095 | 0.0284 | 0.0022 | 0.0185 |
-| `s2_coupling_input_b` | -0.00025 | -0.00027 | -0.00026 | -0.00027 | -0.00028 |
-| `s2_coupling_dac1_b` | -6.4e-06 | 1e-06 | 4.4e-07 | -4.8e-06 | -7.9e-06 |
+| `s1_gain` | 6.93e+03 | 5.18e+03 | 5.24e+03 | 8.82e+03 | 7.73e+03 |
+| `s1_beta` | 0.264 | 0.275 | 0.271 | 0.256 | 0.25 |
+| `s1_tau_ns` | 2.99 | 3.42 | 3.28 | 4.19 | 3.37 |
+| `s1_slew_v_per_us` | 107 | 68.4 | 94 | 122 | 167 |
+| `s1_tail` | 9.81e-05 | 0.000114 | 0.00015 | -4.48e-05 | -8.04e-05 |
+| `s1_range_v` | 0.884 | 1.04 | 0.594 | 1.06 | 0.612 |
+| `s1_injection_gain` | 0.000199 | 0.000315 | 0.00018 | 0.000174 | 0.000191 |
+| `s1_recovery_kick` | -6.11e-05 | -0.000631 | -0.000147 | -0.00217 | -0.000124 |
+| `s1_recovery_slew` | 0.000531 | 0.000765 | 0.000975 | 0.0431 | 0.000588 |
+| `s1_recovery_tau_ns` | 1.6 | 5.14 | 1.6 | 13.6 | 0.737 |
+| `s1_recovery_slew_v_per_us` | 34 | 4.78 | 34 | 101 | 27.3 |
+| `s1_recovery_over` | -0.00205 | -0.00302 | -0.00075 | -0.00299 | -0.00239 |
+| `s1_sample_noise_uv` | 80 | 67.6 | 88.9 | 74.1 | 97 |
+| `s1_amplify_noise_uv` | 91.9 | 80.2 | 103 | 85.1 | 112 |
+| `s2_gain` | 7.08e+03 | 4.85e+03 | 5.51e+03 | 8.99e+03 | 8.52e+03 |
+| `s2_beta` | 0.286 | 0.314 | 0.307 | 0.264 | 0.254 |
+| `s2_tau_ns` | 3.72 | 5.02 | 4.99 | 3.08 | 2.75 |
+| `s2_slew_v_per_us` | 87.8 | 50.7 | 78.8 | 101 | 140 |
+| `s2_tail` | -0.000251 | -0.000213 | -0.000227 | -0.000169 | -0.000185 |
+| `s2_range_v` | 1.05 | 1.08 | 0.691 | 1.23 | 0.837 |
+| `s2_recovery_over` | -0.000302 | -7.81e-05 | -0.000581 | -9.74e-05 | -0.000224 |
+| `s2_storage_noise_uv` | 65.1 | 53.9 | 72.2 | 60.5 | 80.9 |
+| `s2_amplify_noise_uv` | 81.8 | 70.2 | 89 | 76.3 | 101 |
+| `s1_ratio_in_a` | -0.000105 | -9.41e-05 | -9.41e-05 | -0.000119 | -0.000119 |
+| `s1_ratio_dac_a` | -0.0001 | -8.94e-05 | -8.94e-05 | -0.000113 | -0.000113 |
+| `s1_offset_a_mv` | -0.0288 | -0.0703 | -0.0632 | 0.0316 | -0.108 |
+| `s1_memory_residue_a` | 0.000104 | 7.94e-06 | 0.000142 | -1.08e-05 | 0.000464 |
+| `s1_memory_dac2_a` | -4.46e-05 | 8.61e-05 | -2.84e-05 | -1.16e-05 | -0.000173 |
+| `s2_ratio_a` | -0.000152 | -0.000136 | -0.000136 | -0.000171 | -0.000171 |
+| `s2_transfer_a` | 3.66e-08 | 3.27e-08 | 3.27e-08 | 4.13e-08 | 4.13e-08 |
+| `s2_offset_a_mv` | 0.00579 | 0.00353 | 0.0177 | 0.00431 | 0.00532 |
+| `s2_coupling_input_a` | 4.17e-05 | 8.63e-05 | 0.000113 | 3.78e-05 | 3.78e-05 |
+| `s2_coupling_dac1_a` | 4.84e-05 | 0.000155 | 0.000115 | 5.41e-05 | 4.84e-05 |
+| `s1_ratio_in_b` | -5.77e-05 | -5.16e-05 | -5.16e-05 | -6.51e-05 | -6.51e-05 |
+| `s1_ratio_dac_b` | -5.81e-05 | -5.19e-05 | -5.19e-05 | -6.55e-05 | -6.55e-05 |
+| `s1_offset_b_mv` | -0.0166 | -0.00706 | -0.0575 | 0.0363 | -0.0838 |
+| `s1_memory_residue_b` | -2.16e-05 | 0.000114 | 0.000139 | -4.39e-05 | -8.11e-05 |
+| `s1_memory_dac2_b` | -1.09e-05 | -0.000112 | -6.17e-05 | -9.28e-06 | 8.44e-05 |
+| `s2_ratio_b` | -0.000138 | -0.000123 | -0.000123 | -0.000156 | -0.000156 |
+| `s2_transfer_b` | 5.61e-08 | 5.01e-08 | 5.01e-08 | 6.33e-08 | 6.33e-08 |
+| `s2_offset_b_mv` | 0.00704 | 0.0173 | 0.0269 | 0.0066 | 0.00751 |
+| `s2_coupling_input_b` | -0.000128 | -0.00015 | -0.000148 | -0.000132 | -0.00014 |
+| `s2_coupling_dac1_b` | 3.87e-05 | 4.42e-05 | 4.71e-05 | 4.52e-05 | 4.18e-05 |
 | `sub1_high_offset_mv` | -0.169 | -0.169 | -0.169 | -2.67 | -0.169 |
 | `sub1_low_offset_mv` | 0.169 | 0.169 | 0.169 | 2.67 | 0.169 |
 | `sub2_high_offset_mv` | -0.169 | -0.169 | -0.169 | -2.67 | -0.169 |
 | `sub2_low_offset_mv` | 0.169 | 0.169 | 0.169 | 2.67 | 0.169 |
 | `comparator_sigma_mv` | 8.03 | 8.24 | 8.11 | 8.13 | 8.1 |
-| `cap_unit_sigma` | 0.0002 | 0.0002 | 0.0002 | 0.0002 | 0.0002 |
+| `cap_unit_sigma` | 0.0002 | 0.000199 | 0.000199 | 0.000201 | 0.000201 |
 
 ## The model bench
 
@@ -180,66 +180,66 @@ The budget from the runs named under Results, in mV referred to the input at the
 
 | effect | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| worst step, input (mV) | 590.6 | 159.4 | 590.6 | -571.9 | -159.4 |
-| OTA1 gain | -0.148 | +0.097 | -0.182 | +0.114 | -0.062 |
-| OTA2 gain | -0.068 | -0.006 | -0.082 | +0.050 | +0.004 |
-| settling | -0.058 | +0.034 | -0.146 | +0.052 | -0.030 |
-| ratio | -0.015 | +0.010 | -0.014 | +0.016 | -0.008 |
-| memory and coupling | -0.106 | +0.022 | -0.053 | +0.123 | -0.150 |
-| switch charge | +0.060 | +0.022 | +0.085 | -0.033 | -0.021 |
-| recovery | -0.142 | +0.084 | -0.143 | +0.045 | -0.029 |
-| offsets | +0.006 | +0.035 | -0.012 | +0.034 | -0.035 |
+| worst step, input (mV) | -590.6 | -590.6 | 571.9 | -590.6 | 571.9 |
+| OTA1 gain | +0.117 | +0.148 | -0.139 | +0.096 | -0.105 |
+| OTA2 gain | +0.069 | +0.092 | -0.072 | +0.059 | -0.056 |
+| settling | -0.003 | +0.072 | -0.051 | -0.018 | +0.043 |
+| ratio | +0.016 | +0.014 | -0.012 | +0.018 | -0.015 |
+| memory and coupling | +0.022 | +0.015 | +0.002 | +0.028 | -0.010 |
+| switch charge | -0.059 | -0.093 | +0.051 | -0.051 | +0.055 |
+| recovery | +0.018 | +0.035 | -0.040 | +0.003 | -0.034 |
+| offsets | -0.007 | +0.001 | -0.022 | +0.020 | -0.040 |
 | comparators | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
 | range | +0.000 | +0.000 | +0.000 | +0.000 | +0.000 |
-| sum | -0.472 | +0.297 | -0.548 | +0.402 | -0.331 |
-| left over | -0.000 | +0.000 | -0.001 | +0.000 | -0.000 |
-| model, worst ramp step | -0.472 | +0.297 | -0.548 | +0.402 | -0.331 |
+| sum | +0.174 | +0.284 | -0.283 | +0.153 | -0.163 |
+| left over | +0.000 | +0.000 | -0.000 | +0.000 | -0.000 |
+| model, worst ramp step | +0.174 | +0.285 | -0.283 | +0.154 | -0.163 |
 
 The slope of the error against the input over each stage-1 segment, low/middle/high (D1 = -1/0/+1), in percent, from the same runs:
 
 | effect | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| OTA1 gain | -0.051/-0.051/-0.051 | -0.069/-0.069/-0.069 | -0.063/-0.063/-0.063 | -0.042/-0.042/-0.042 | -0.044/-0.044/-0.044 |
-| OTA2 gain | -0.011/+0.006/-0.011 | -0.014/+0.008/-0.014 | -0.013/+0.008/-0.013 | -0.009/+0.005/-0.009 | -0.010/+0.006/-0.010 |
-| settling | -0.027/-0.036/-0.027 | -0.032/-0.025/-0.032 | -0.050/-0.051/-0.050 | -0.024/-0.031/-0.024 | -0.015/-0.023/-0.015 |
-| ratio | +0.004/-0.002/+0.003 | +0.004/-0.001/+0.002 | +0.004/-0.001/+0.002 | +0.005/-0.002/+0.003 | +0.005/-0.002/+0.003 |
-| memory and coupling | -0.045/-0.044/-0.036 | -0.035/-0.034/-0.027 | -0.029/-0.034/-0.024 | -0.052/-0.050/-0.042 | -0.041/-0.048/-0.031 |
-| switch charge | +0.010/+0.010/+0.010 | +0.014/+0.014/+0.014 | +0.014/+0.014/+0.014 | +0.006/+0.006/+0.006 | +0.013/+0.013/+0.013 |
-| recovery | -0.049/-0.032/-0.041 | +0.052/+0.034/+0.044 | -0.049/-0.032/-0.041 | -0.016/-0.010/-0.014 | -0.024/-0.013/-0.020 |
-| offsets | +0.000/+0.000/+0.000 | -0.001/-0.001/-0.001 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 |
+| OTA1 gain | -0.040/-0.040/-0.040 | -0.051/-0.051/-0.051 | -0.051/-0.051/-0.051 | -0.033/-0.033/-0.033 | -0.039/-0.039/-0.039 |
+| OTA2 gain | -0.011/+0.006/-0.011 | -0.014/+0.009/-0.014 | -0.013/+0.008/-0.013 | -0.009/+0.005/-0.009 | -0.010/+0.006/-0.010 |
+| settling | -0.005/-0.013/-0.005 | -0.016/-0.011/-0.016 | -0.017/-0.015/-0.017 | +0.002/-0.004/+0.002 | +0.012/+0.005/+0.012 |
+| ratio | -0.004/+0.001/-0.004 | -0.004/+0.001/-0.004 | -0.004/+0.001/-0.004 | -0.004/+0.001/-0.005 | -0.004/+0.001/-0.005 |
+| memory and coupling | -0.002/-0.002/-0.000 | +0.003/+0.007/+0.005 | +0.006/+0.003/+0.007 | -0.006/-0.004/-0.004 | +0.009/+0.004/+0.011 |
+| switch charge | +0.010/+0.010/+0.010 | +0.016/+0.016/+0.016 | +0.009/+0.009/+0.009 | +0.009/+0.009/+0.009 | +0.010/+0.010/+0.010 |
+| recovery | -0.006/-0.004/-0.005 | -0.027/-0.037/-0.022 | -0.015/-0.010/-0.012 | -0.001/-0.001/-0.001 | -0.012/-0.008/-0.010 |
+| offsets | -0.000/-0.000/-0.000 | -0.001/-0.002/-0.001 | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 | -0.000/-0.001/-0.000 |
 | comparators | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 |
 | range | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 | +0.000/+0.000/+0.000 |
-| sum | -0.168/-0.148/-0.153 | -0.081/-0.075/-0.083 | -0.185/-0.159/-0.173 | -0.132/-0.125/-0.122 | -0.115/-0.110/-0.104 |
-| left over | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 |
-| model | -0.168/-0.148/-0.153 | -0.081/-0.075/-0.083 | -0.185/-0.159/-0.174 | -0.132/-0.125/-0.122 | -0.115/-0.110/-0.104 |
+| sum | -0.058/-0.042/-0.056 | -0.095/-0.069/-0.087 | -0.085/-0.055/-0.082 | -0.043/-0.026/-0.041 | -0.036/-0.022/-0.032 |
+| left over | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 | -0.000/-0.000/-0.000 | +0.000/-0.000/+0.000 |
+| model, worst ramp step | -0.058/-0.042/-0.056 | -0.095/-0.069/-0.087 | -0.085/-0.055/-0.082 | -0.043/-0.026/-0.041 | -0.036/-0.022/-0.032 |
 
-At tt the worst step is the top of the ramp, and its -0.47 mV is OTA1's finite gain (-0.15), OTA1's recovery from the sampling kick (-0.14), the banks' coupling to the conversion before (-0.11), OTA2's gain (-0.07) and settling (-0.06), less the switch charge (+0.06). Every corner has a slope of -0.08 to -0.19% a segment, of which OTA1's gain is -0.04 to -0.07%, settling -0.015 to -0.05%, the couplings -0.02 to -0.05% and the recovery -0.05 to +0.05% (positive at ss_cold, where OTA1's recovery overshoots its kick). The capacitor ratios give less than 0.02 mV at any corner.
+At tt the worst step is the bottom of the ramp, and its +0.17 mV is mostly the finite gain of OTA1 (+0.12) and OTA2 (+0.07), less the switch charge (-0.06). Every corner now has a slope of -0.02 to -0.10% a segment, of which OTA1's gain is -0.03 to -0.05% and OTA2's about -0.01%. Settling is at most 0.07 mV (ss_cold), the couplings between the banks at most 0.03 mV, the recovery from the sampling kick at most 0.04 mV, and the capacitor ratios less than 0.02 mV at any corner. Against the budget of commit 0ada185, before the clamp, the layout of the banks and the OTA1 bias, the recovery share fell from 0.14 to 0.02 mV at tt and the couplings from 0.11 to 0.02 mV.
 
 ## Results
 
-The model bench ran at each corner through `signoff sim signoff/foyfront.toml model --corner C --samples 0` on commit 0ada185, whose circuit is that of commit a6e9988. The transistor figures of the ramp are the `ramp` rows of the clean-clone CI run of commit a6e9988, and the steps pattern on transistors is the `steps` bench, which the goals compare at each corner. Differences are in mV, referred to input, and CPU time is user plus sys of the whole command, on a machine shared with other runs.
+The figures below are from the `model`, `ramp` and `steps` benches of the clean-clone CI run of commit facd361 (`.ci/run`, then `signoff run signoff/foyfront.toml`), whose circuit has the sampling clamp and the OTA1 bias of 15 uA. Differences are in mV, referred to input.
 
-| corner | ramp, transistors (mV) | ramp, model (mV) | difference | steps, model (mV) | SNDR (dB) | INL (LSB) | DNL (LSB) | fit left, stage 1 and 2 (uV rms) | CPU (min) |
+| corner | ramp, transistors | ramp, model | difference | steps, transistors | steps, model | difference | SNDR (dB) | INL, DNL (LSB) | fit left, stage 1 and 2 (uV rms) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.462 | 0.472 | 0.010 | 0.477 | 59.61 | 0.34 | 0.36 | 23, 79 | 6.2 |
-| ss_cold | 0.344 | 0.297 | 0.047 | 5.252 | 59.83 | 0.23 | 0.17 | 136, 146 | 6.6 |
-| ss_hot | 0.580 | 0.548 | 0.032 | 0.578 | 59.34 | 0.40 | 0.36 | 62, 155 | 6.7 |
-| ff_cold | 0.386 | 0.402 | 0.016 | 0.402 | 59.80 | 0.27 | 0.33 | 18, 88 | 7.0 |
-| ff_hot | 0.371 | 0.331 | 0.040 | 0.629 | 59.30 | 0.26 | 0.27 | 67, 86 | 5.9 |
+| tt | 0.210 | 0.174 | 0.036 | 0.213 | 0.267 | 0.054 | 59.92 | 0.15, 0.17 | 35, 72 |
+| ss_cold | 0.333 | 0.285 | 0.048 | 0.288 | 0.245 | 0.042 | 59.99 | 0.27, 0.24 | 98, 157 |
+| ss_hot | 0.305 | 0.283 | 0.022 | 0.312 | 0.345 | 0.032 | 59.65 | 4.16, 2.72 | 48, 163 |
+| ff_cold | 0.143 | 0.154 | 0.011 | 0.138 | 0.213 | 0.075 | 60.03 | 0.13, 0.11 | 21, 70 |
+| ff_hot | 0.187 | 0.163 | 0.024 | 0.447 | 0.729 | 0.282 | 59.59 | 0.12, 0.11 | 118, 75 |
 
-Every corner meets the agreement goal of 0.25 mV on the ramp and the SNDR row of 55 dB, and the stretch of 58 dB. The block benches that this work added (the ranges bench, and 15 more conversions in the stage bench) cost about 1.3 CPU-minutes a corner.
+Every corner meets the agreement goal of 0.25 mV on the ramp and the SNDR row of 55 dB, and the stretch of 58 dB. On the `steps` pattern, which no fit sees, four corners meet the 0.25 mV goal and ff_hot misses it at 0.282 mV, so that goal stands in `signoff/pending`. Its worst conversion is -550 mV after +900 mV, where the model is 0.73 mV off and the transistors 0.45 mV. At ff_hot the model clips stage 1 at its fitted range of 0.61 V, while the transistors' OTA1 keeps moving past it, and the over-range term fitted on the stage bench's own over-range inputs then makes twice the next conversion's error. The same range is behind the INL and DNL at ss_hot: the fitted range of 0.59 V lies below the largest stage-1 residue of a ramp past full scale, so in the model's slow ramp the inputs near both ends of full scale pile up on the two outermost codes (DNL of +2.7 at codes 1 and 1022, +1.5 at 2 and 1021), while the transistors' ramp has no code error at any corner. The range bench reads where OTA1's gain falls to a tenth, which is earlier than where the stage stops holding its residue.
 
 SNDR of the -1 dBFS sine against its frequency, in dB, from the same runs:
 
 | corner | 0.999 MHz | 2.000 MHz | 3.000 MHz | 4.001 MHz | 4.998 MHz |
 |---|---|---|---|---|---|
-| tt | 59.61 | 59.78 | 59.46 | 59.79 | 59.76 |
-| ss_cold | 59.83 | 59.48 | 51.71 | 51.03 | 51.78 |
-| ss_hot | 59.34 | 59.53 | 59.33 | 59.60 | 59.58 |
-| ff_cold | 59.80 | 59.94 | 59.54 | 59.67 | 59.85 |
-| ff_hot | 59.30 | 59.58 | 59.31 | 59.36 | 59.39 |
+| tt | 59.92 | 59.98 | 59.91 | 60.02 | 59.98 |
+| ss_cold | 59.99 | 59.96 | 60.00 | 60.16 | 60.08 |
+| ss_hot | 59.65 | 59.73 | 59.65 | 59.69 | 59.73 |
+| ff_cold | 60.03 | 60.21 | 60.08 | 60.14 | 60.15 |
+| ff_hot | 59.59 | 59.71 | 59.56 | 59.62 | 59.57 |
 
-At ss_cold the sine's steps reach the kicks at which OTA1 slews through most of its sampling phase from about 3 MHz on, and SNDR falls by 8 dB. At the other corners the model finds no loss up to 5 MHz. On transistors, a segment of the sine at 4.998 MHz was run at tt only (the sine segment document); its conversions came out 2 to 2.7 mV further from the ideal than the model's, with the input network's lag taken off as a delay, which the model does not carry and which this table therefore does not show.
+With the sampling clamp, OTA1 no longer slews through its sampling phase at ss_cold, and the model finds no loss up to 5 MHz at any corner. On transistors, a segment of the sine at 4.880 MHz was run at tt (the sine segment document); its conversions came out 0.76 to 1.70 mV from the model's once the input network's lag was taken off as a delay. The model carries no input network, so this table does not show that share.
 
 
 ## Running it
