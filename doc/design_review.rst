@@ -266,7 +266,9 @@ drawn and extracted after it.
        from vcm, and OTA1 has 3.5 ticks left for its offset (the note on the
        step recovery). The logic bench checks the overlap rule of R5.
      - ``steps`` bench at every corner (rows ``step_error`` and
-       ``step_code_errors``) and its planted fault ``sampling_clamp_dropped``.
+       ``step_code_errors``). The planted fault ``sampling_clamp_dropped`` is
+       caught by the logic bench. With OTA1's bias at 15 uA (D6) the steps
+       bench passes without the clamp too (the note on the step recovery).
    * - B1
      - The booster loops close inside each OTA, so no port drive opens them and
        their margin row had no figure.

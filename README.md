@@ -69,11 +69,11 @@ Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit
 | INL and DNL of the model over a slow ramp (LSB) | | 0.15, 0.17 | 0.27, 0.24 | 4.16, 2.72 | 0.13, 0.11 | 0.12, 0.11 | |
 | logic bench failures, reset unknowns (Icarus, around the model) | 0, 0 | 0, 0 | | | | | met |
 | routed logic: violations, setup and hold slack (`flow`, ss and ff, 5% derate) | 0, 0 ns, 0 ns | 0, 0.044, 0.158 | | | | | met |
-| stage-1 loop of the core alone (`core_loop`, `signoff/mdac1_core.toml`) | 55 deg | CORE_TT | CORE_SSC | CORE_SSH | CORE_FFC | CORE_FFH | met |
+| stage-1 loop of the core alone (`core_loop`, `signoff/mdac1_core.toml`) | 55 deg | 80.5 | 82.7 | 81.0 | 80.5 | 78.2 | met |
 | summing node to its own output, extracted | 0.5 fF | 0 | | | | | met |
 | worst p/n imbalance of a charge net's coupling, extracted | 0.5 fF | 0.33 | | | | | met |
 | worst differential coupling of a charge pair to a pair that moves apart from it, extracted | 0.25 fF | 0.10 | | | | | met |
-| planted faults (bias start-up, OTA2 tail digit, bank reset overlap, sampling clamp dropped, layout bank plate, bank top-plate lines side by side) | caught | FAULTS | | | | | met |
+| planted faults (bias start-up, OTA2 tail digit, bank reset overlap, sampling clamp dropped, layout bank plate, bank top-plate lines side by side) | caught | 6 of 6 (facd361: 5 of 6, see the note on the step recovery) | | | | | met |
 
 The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 178.9 to 196.7 uV rms. All 16 gain-booster loops, both kinds of booster in both OTAs in both phases, differential and in common mode, cross 0 dB cleanly at every corner (the note on loops inside the cells). Two of them once read a return ratio of -1, because a probe source of the stability bench stayed driven into the runs after its own (design review D1).
 
@@ -81,7 +81,7 @@ The model (`doc/model.md`) takes every parameter from block benches that its `mo
 
 The routed logic (`foyfront_logic`, the sequencer and both sub-ADC logic blocks) covers 6,392 um2 of die with 3,045 um2 of cells. Its power at tt and 160 MHz is 0.72 mW from the flow's estimate with a switching activity of 0.125 on every net, beside the 2.64 mW of the analog supply, so the front end draws about 3.36 mW, and its Walden figure of merit is 431 fJ a conversion step with the worst-corner ENOB of 9.61 bits. The logic's power is over the 0.3 mW that the plan budgeted for it; no row judges it.
 
-The whole CI run took 83.0 CPU-minutes (82.3 user and 0.7 sys) and 16.2 minutes on 8 cores in that clean clone, against a budget of 190.
+The CI run of facd361 took 204.8 CPU-minutes (202.9 user and 1.9 sys) and 43 minutes on 8 cores, with a second CI run beside it for part of that time, against a budget of 150. It is over the budget, and the steps bench (about 4 to 5 CPU-minutes a corner) and the model bench (about 7) are where it goes.
 
 Other records, outside CI: the ramp over ten mismatch seeds at tt (`make mc`), which gives a worst residue error of 0.806 mV, a mean of 0.642 mV and a standard deviation of 0.111 mV over the seeds on the extracted core (`doc/mc.md`, commit 24e5e88, before the booster ports were drawn), and 0.444, 0.302 and 0.099 mV on the core's schematic (`doc/mc_schematic.md`, commit c44022a), with no seed over the 1.2 mV limit; every short bench at eight crossed corners (`make crossed`, `doc/crossed_corners.md`); the ramp with a summing-node coupling put into the schematic (`make coupling`, design review L2).
 
@@ -115,7 +115,7 @@ The figures come from `signoff run signoff/mdac1_core.toml` and `signoff extract
 | worst differential coupling of a charge pair to a pair that moves apart from it (`differential_coupling_ff`) | 0.10 fF (bank B's top plates to bank A's f plates), 2.50 fF before |
 | controls to `s2p` and to `s2n` | 1.83 fF each, all from the gates of their own switches |
 | summing node to ground | 324 fF on each side (293 fF before) |
-| stage-1 phase margin on the extracted core (`core_loop`) | 79.1 to 83.1 degrees over the five corners |
+| stage-1 phase margin on the extracted core (`core_loop`) | 78.2 to 82.7 degrees over the five corners in the CI run of commit facd361, with the OTA1 bias of 15 uA (79.1 to 83.1 at 10 uA, commit 4ec1897) |
 
 The rows `summing_node_coupling`, `charge_net_balance` and `differential_coupling` of `signoff/mdac1_core.toml` read these three figures from the extracted netlist with `python3 -m foyfront.extracted`, once, because no corner changes them.
 

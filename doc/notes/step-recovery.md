@@ -76,3 +76,14 @@ On a 16-step ramp at ss_cold the summing node at phi1e is the same with the old 
 - Cause: copies of the steps deck with the internal nodes saved and a four-conversion pattern (0.55, -0.55, 0.57, 0.10 V) at ss_cold on commit b4fc08d, once with the p-booster tails at 40 uA in the schematic and the extracted netlist.
 - Fix and over-range: the same copies with the reset extended, a six-conversion pattern (0.55, 0.90, -0.55, -0.55, 0.55, -0.55 V) at tt and ff_hot, once with the bank-to-bank capacitors removed, and 16-step ramps at ss_cold with the old sequencer, the new one and the reset released at tick 2 and 4, on the extracted core and (old and new) on the schematic.
 - After: the `steps` bench and the 64-step `ramp` at the five corners, and `power`, `stability`, `noise` and `model` at tt, on the commit that extends the reset. The ramp figures before are those of the sign-off run of commit a6e9988, whose circuits and sequencer are those of b4fc08d.
+
+## With the redrawn banks and the OTA1 bias of 15 uA
+
+Two later changes moved these figures: the layout that balances the banks' plates across p and n (design review D3), and OTA1's bias raised from 10 to 15 uA (the note on the residue margin and OTA1's bias). The clean-clone CI run of commit facd361 gave the `steps` bench with the clamp, and its planted fault `sampling_clamp_dropped` reran the same bench without it:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `step_error_mv`, with the clamp | 0.213 | 0.288 | 0.312 | 0.138 | 0.447 |
+| `step_error_mv`, without it | 0.274 | 0.182 | 0.383 | 0.097 | 0.384 |
+
+With 1.5 times the current, OTA1 takes back the kick itself in time, and the steps bench no longer fails without the clamp. So the planted fault is now caught by the logic bench, which requires the reset of the bank that has joined stage 1 to be on when phi1 rises. The clamp still lowers the worst error at tt and ss_hot, but raises it at ss_cold, ff_cold and ff_hot. Its worst over the corners is 0.447 mV, against 0.384 mV without it. Whether the clamp should stay at this bias needs the ramp at every corner without it as well, which was not run.
