@@ -39,7 +39,7 @@ The stage-1 feedback capacitor is a compound network of two banks, A and B, each
 
 ## Results
 
-Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit facd361 with an empty HOME. Its `signoff run` ended SIGNOFF PASS for `signoff/mdac1_core.toml` and `signoff/crossed.toml`, and for `signoff/foyfront.toml` it failed only on the goal that holds the model to the transistors on the `steps` pattern at ff_hot, which now stands in `signoff/pending`, so the verdict of that configuration is SIGNOFF OPEN. The stage-1 core is the extracted layout (Magic's capacitances, its parallel fingers joined by `make extract`) in every whole-circuit, stability, noise and model block bench, and every other block is its schematic. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner. `doc/datasheet.md` holds the same run with its plots.
+Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit facd361 with an empty HOME. Its `signoff run` ended SIGNOFF PASS for `signoff/mdac1_core.toml` and `signoff/crossed.toml`. For `signoff/foyfront.toml` it failed on two items. One is the goal that holds the model to the transistors on the `steps` pattern at ff_hot, which now stands in `signoff/pending`. The other is the planted fault `sampling_clamp_dropped`, which the `steps` bench no longer caught once OTA1's bias was raised, and which the logic bench catches since commit 23f994e (a patched copy through `make sequencer`, 1029 failures). The stage-1 core is the extracted layout (Magic's capacitances, its parallel fingers joined by `make extract`) in every whole-circuit, stability, noise and model block bench, and every other block is its schematic. Corners are tt (1.80 V, 27 C), ss at 1.71 V and -40 or 125 C, and ff at 1.89 V and -40 or 125 C, with slow or fast resistors and capacitors. The noise rows are taken at 125 C at every corner. `doc/datasheet.md` holds the same run with its plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit
 | summing node to its own output, extracted | 0.5 fF | 0 | | | | | met |
 | worst p/n imbalance of a charge net's coupling, extracted | 0.5 fF | 0.33 | | | | | met |
 | worst differential coupling of a charge pair to a pair that moves apart from it, extracted | 0.25 fF | 0.10 | | | | | met |
-| planted faults (bias start-up, OTA2 tail digit, bank reset overlap, sampling clamp dropped, layout bank plate, bank top-plate lines side by side) | caught | 6 of 6 (facd361: 5 of 6, see the note on the step recovery) | | | | | met |
+| planted faults (bias start-up, OTA2 tail digit, bank reset overlap, sampling clamp dropped, layout bank plate, bank top-plate lines side by side) | caught | 5 of 6 in that run; the sixth by the logic bench since 23f994e | | | | | met |
 
 The noise bench holds every corner at 125 C, so the cold corners repeat the hot ones. The noise at the eight crossings of `signoff/crossed.toml` is 178.9 to 196.7 uV rms. All 16 gain-booster loops, both kinds of booster in both OTAs in both phases, differential and in common mode, cross 0 dB cleanly at every corner (the note on loops inside the cells). Two of them once read a return ratio of -1, because a probe source of the stability bench stayed driven into the runs after its own (design review D1).
 
