@@ -85,7 +85,7 @@ def test_fewer_conversions_than_the_pattern_fail(tmp_path):
         run(tmp_path, levels=PATTERN[:keep])
 
 
-@pytest.mark.parametrize("name", ["garbled.raw", "truncated.raw"])
+@pytest.mark.parametrize("name", ["garbled_raw.txt", "truncated_raw.txt"])
 def test_broken_raw_files_fail(name):
     with pytest.raises(RawFileError):
         read_raw(CASES / name)
@@ -101,7 +101,7 @@ def test_cut_run_fails(tmp_path):
 
 def test_command_exits_non_zero_on_a_missing_or_broken_raw(tmp_path, capsys):
     assert main([str(tmp_path / "none.raw")]) == 1
-    assert main([str(CASES / "garbled.raw")]) == 1
+    assert main([str(CASES / "garbled_raw.txt")]) == 1
 
 
 def test_command_prints_the_figures(tmp_path, capsys):
