@@ -137,14 +137,15 @@ def figures(log, names, source):
     return found
 
 
-def listed(log, word, count, source):
-    """Values of the lines "word index value", index 0 to count - 1."""
+def indexed(log, word, count, width, source):
+    """Values of the lines "word index v1 .. vwidth", index 0 to count - 1,
+    as an array of count rows (a flat array when width is 1)."""
     values = {}
     for line in log.splitlines():
         parts = line.split()
-        if len(parts) == 3 and parts[0] == word:
+        if len(parts) == 2 + width and parts[0] == word:
             try:
-                values[int(parts[1])] = float(parts[2])
+                values[int(parts[1])] = [float(part) for part in parts[2:]]
             except ValueError:
                 raise BlockError(f"{source}: unreadable line {line!r}") from None
     missing = [index for index in range(count) if index not in values]
@@ -153,7 +154,12 @@ def listed(log, word, count, source):
     result = np.array([values[index] for index in range(count)])
     if not np.all(np.isfinite(result)):
         raise BlockError(f"{source}: a {word} is not finite")
-    return result
+    return result[:, 0] if width == 1 else result
+
+
+def listed(log, word, count, source):
+    """Values of the lines "word index value", index 0 to count - 1."""
+    return indexed(log, word, count, 1, source)
 
 
 # comparators and capacitors
@@ -511,20 +517,9 @@ def output_ranges(log, fraction=0.1):
 
 def listed_pairs(log, word, count, source):
     """Values of the lines "word index first second", index 0 to count - 1."""
-    values = {}
-    for line in log.splitlines():
-        parts = line.split()
-        if len(parts) == 4 and parts[0] == word:
-            try:
-                values[int(parts[1])] = (float(parts[2]), float(parts[3]))
-            except ValueError:
-                raise BlockError(f"{source}: unreadable line {line!r}") from None
-    missing = [index for index in range(count) if index not in values]
-    if missing:
-        raise BlockError(f"{source}: no {word} for {missing}")
-    result = np.array([values[index] for index in range(count)])
+    result = indexed(log, word, count, 2, source)
     # a failed measure reads 1e9 in the deck
-    if not np.all(np.isfinite(result)) or np.any(np.abs(result) > 10):
+    if np.any(np.abs(result) > 10):
         raise BlockError(f"{source}: a {word} is not a voltage")
     return result
 
