@@ -366,3 +366,10 @@ drawn and extracted after it.
        0.30 mV at ss_cold and ss_hot.
      - ``model`` bench at every corner; the budget table in the model's
        document.
+   * - U1
+     - README and datasheet gave 0.75 pF units, no over-range bound for
+       ``steps``, nor the invalid conversions after reset.
+     - minor
+     - 22 um units (0.98 pF), the +-0.9 V bound and four invalid conversions
+       after reset, stated.
+     - Ports table, ``step_error``.

@@ -419,8 +419,10 @@ motor-drive chip that digitises phase-current and vibration sensors. It samples 
 input, resolves two 1.5-bit stages and hands the chip's 8-bit back end two redundant digits and a residue \
 amplified by four. The back end samples the residue on 0.25 pF per side, which is the load in every testbench.
 
-The stage-1 feedback capacitor is a compound network of two banks, A and B, each of two 0.75 pF \
-`cap_mim_m3_1` units per side. A bank collects the settled stage-1 residue and then unfolds into stage 2 as \
+The stage-1 feedback capacitor is a compound network of two banks, A and B, each of two 22 um \
+`cap_mim_m3_1` units per side, about 0.98 pF each at tt (the unit that the model's `comparators` bench \
+measured at commit c6b1509), so a bank is about 1.96 pF a side and Cs1, four units, about 3.9 pF a side. \
+A bank collects the settled stage-1 residue and then unfolds into stage 2 as \
 its sampling network, one half on the stage-2 feedback node and one half on the DAC node (Simultaneous \
 Capacitor Sharing and Scaling for Reduced Power in Pipeline ADCs, Section III). Stage 1 therefore drives no \
 next-stage load, and stage 2 works on half-size capacitors. The banks alternate under `chA` and `chB`, and \
@@ -434,10 +436,10 @@ PORTS = """\
 | port | direction | function |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.71 to 1.89 V and ground |
-| `vinp`, `vinn` | input | 1.2 Vpp differential around 0.9 V |
+| `vinp`, `vinn` | input | 1.2 Vpp differential around 0.9 V; after an input of +-1.0 V differential, the next conversion misses the 0.9 mV residue limit at ff_hot |
 | `refp`, `refn`, `vcm` | input | 1.20, 0.60 and 0.90 V from the chip |
 | `clk` | input | 160 MHz, sixteen ticks a conversion |
-| `rst_n` | input | asynchronous reset, active low, at least 200 ns |
+| `rst_n` | input | asynchronous reset, active low, at least 200 ns; the first four conversions after `rst_n` rises are not valid, and the first of them misses the residue limit at ss_cold |
 | `resp`, `resn` | output | residue times four, valid at the fall of `be_sample` |
 | `be_sample` | output | back-end sampling phase |
 | `d1_1 d1_0`, `d2_1 d2_0` | output | stage digits aligned with the residue, 00 = -1, 01 = 0, 11 = +1 |

@@ -2,7 +2,7 @@
 
 foyfront is the front end of a 10-bit, 10 MS/s pipeline ADC in SKY130 at 1.8 V, for an industrial motor-drive chip that digitises phase-current and vibration sensors. It samples the differential input, resolves two 1.5-bit stages and hands the chip's 8-bit back end two redundant digits and a residue amplified by four. The back end's sampling capacitor, 0.25 pF per side, is the load on every bench.
 
-The stage-1 feedback capacitor is a compound network of two banks, A and B, each made of two 0.75 pF `cap_mim_m3_1` units per side. A bank collects the settled stage-1 residue, then unfolds into stage 2 as its sampling network, one half on the stage-2 feedback node and one half on the DAC node (Simultaneous Capacitor Sharing and Scaling for Reduced Power in Pipeline ADCs, Section III). Stage 1 therefore drives no next-stage load, and stage 2 works on half-size capacitors. The banks alternate under `chA` and `chB`, and the idle bank is reset before it returns to stage 1.
+The stage-1 feedback capacitor is a compound network of two banks, A and B, each made of two 22 um `cap_mim_m3_1` units per side, about 0.98 pF each at tt (the unit that the model's `comparators` bench measured at commit c6b1509), so a bank is about 1.96 pF a side and Cs1, four units, about 3.9 pF a side. A bank collects the settled stage-1 residue, then unfolds into stage 2 as its sampling network, one half on the stage-2 feedback node and one half on the DAC node (Simultaneous Capacitor Sharing and Scaling for Reduced Power in Pipeline ADCs, Section III). Stage 1 therefore drives no next-stage load, and stage 2 works on half-size capacitors. The banks alternate under `chA` and `chB`, and the idle bank is reset before it returns to stage 1.
 
 ## Block diagram
 
@@ -10,7 +10,7 @@ The stage-1 feedback capacitor is a compound network of two banks, A and B, each
             vinp/vinn                      bank X (A or B) in stage 1
   ──25 Ω──►─┬─────────────┐          ┌──────────────────────────────┐
             │   input TGs  ▼          │                              │
-            │   ┌──────── Cs1 3.0 pF ─┴─ s1 ──► OTA1 ──► out1 ───────┘
+            │   ┌──── Cs1 4 × 0.98 pF ┴─ s1 ──► OTA1 ──► out1 ───────┘
             │   │   DAC1 (refp/vcm/refn)       ▲ autozero     │
             │   │                              │              ├──► sub-ADC 2 ──┐
             ▼   │                                             │                │
@@ -28,10 +28,10 @@ The stage-1 feedback capacitor is a compound network of two banks, A and B, each
 | port | direction | function |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.71 to 1.89 V and ground |
-| `vinp`, `vinn` | input | 1.2 Vpp differential around 0.9 V |
+| `vinp`, `vinn` | input | 1.2 Vpp differential around 0.9 V; after an input of +-1.0 V differential, the next conversion misses the 0.9 mV residue limit at ff_hot |
 | `refp`, `refn`, `vcm` | input | 1.20, 0.60 and 0.90 V from the chip |
 | `clk` | input | 160 MHz, sixteen ticks a conversion |
-| `rst_n` | input | asynchronous reset, active low, at least 200 ns |
+| `rst_n` | input | asynchronous reset, active low, at least 200 ns; the first four conversions after `rst_n` rises are not valid, and the first of them misses the residue limit at ss_cold |
 | `resp`, `resn` | output | residue times four, valid at the fall of `be_sample` |
 | `be_sample` | output | back-end sampling phase |
 | `d1_1 d1_0`, `d2_1 d2_0` | output | stage digits aligned with the residue, 00 = -1, 01 = 0, 11 = +1 |
@@ -46,7 +46,7 @@ Every figure below comes from `.ci/run` (`make test`) in a clean clone of commit
 | ramp steps more than 1 LSB off (`ramp`, 64 steps) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | worst residue error, referred to input (`ramp`) | 0.9 mV | 0.210 | 0.333 | 0.305 | 0.143 | 0.187 | met |
 | the same with mismatch, three fixed seeds at tt | 1.2 mV | 0.450, 0.358, 0.388 | | | | | met |
-| worst residue error of an in-range conversion after full-scale steps and over-range inputs (`steps`) | 0.9 mV | 0.213 | 0.288 | 0.312 | 0.138 | 0.447 | met |
+| worst residue error of an in-range conversion after full-scale steps and over-range inputs up to +-0.9 V differential, 1.5 times full scale (`steps`) | 0.9 mV | 0.213 | 0.288 | 0.312 | 0.138 | 0.447 | met |
 | conversions of the `steps` pattern more than 1 LSB off | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | input-referred noise at 125 C (`noise`, estimate) | 230 uV rms | 187.6 | 177.7 | 177.7 | 197.0 | 197.0 | met |
 | stage-1 amplify phase margin (`stability`) | 55 deg | 80.5 | 82.7 | 81.0 | 80.6 | 78.3 | met |
